@@ -1,11 +1,11 @@
-TIA block bench: loop phase margin, bandwidth, gain and output level
+TIA block bench: loop phase margin, bandwidth, gain, output level and distortion
 * The sign-off tool supplies the corner libraries, .temp, .param vdd and the
 * leaf cell rhimir_ota. Figures print as "name = value"; a failed
 * measurement prints "name = failed".
 .include spice/rhimir_tia_fb.spice
 .include spice/rhimir_tia.spice
 
-.param iz=4u cz=1p
+.param iz=4u cz=500f
 .option method=gear reltol=1e-4
 
 * supply and reference
@@ -35,7 +35,8 @@ XFBI ai ini 0 rhimir_tia_fb
 VMDD vdd vdd_tia dc 0
 VMSS vss_tia 0 dc 0
 IB vdd ib dc 1u
-IZ vdd in dc {iz} ac 1
+* 2 uA of 10 kHz signal for the distortion run
+IZ vdd in dc {iz} ac 1 sin({iz} 2u 10k)
 CZ in 0 {cz}
 XTIA vdd_tia vss_tia in ref out ib rhimir_tia
 CL out 0 2p
@@ -45,8 +46,8 @@ set num_threads=1
 set pmmin = 1000
 set bwmin = 1000
 set gainmin = 1000
-foreach czv 500f 1p
-  foreach izv 0 4u 8u
+foreach czv 50f 500f
+  foreach izv 2u 4u 6.5u
     set tag = cz{$czv}_iz{$izv}
     alterparam iz = $izv
     alterparam cz = $czv
@@ -59,6 +60,9 @@ foreach czv 500f 1p
     echo "tia_out_v_$tag = $&out_v"
     echo "tia_idd_ua_$tag = $&idd_ua"
     echo "tia_iss_ua_$tag = $&iss_ua"
+    * own current of the amplifier, the bias input included and Iz left out
+    let ota_ua = iss_ua - $izv*1e6
+    echo "tia_ota_ua_$tag = $&ota_ua"
     * loop gain and closed loop response
     ac dec 40 10 1g
     let vx1 = v(outv)
@@ -121,7 +125,7 @@ echo "tia_loop_gain_db = $gainmin"
 
 * output swing, where the transresistance stays within 0.5 % of its value at 4 uA
 alterparam iz = 4u
-alterparam cz = 1p
+alterparam cz = 500f
 reset
 dc IZ -16u 16u 0.05u
 let rt = -deriv(v(out))
@@ -148,5 +152,15 @@ if rt4 > 0
 else
   echo "tia_transresistance_kohm = failed"
 end
+
+* distortion, 2 uA at 10 kHz on 4 uA
+reset
+tran 20n 300u 0 20n
+* fourier takes the last period, two periods after the start
+fourier 10k v(out)
+let thd_pct = thd11
+let amplitude_mv = fourier11[1][1] * 1e3
+echo "tia_amplitude_mv = $&amplitude_mv"
+echo "tia_thd_pct = $&thd_pct"
 .endc
 .end

@@ -1,0 +1,36 @@
+# rhimir build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := rhimir_bias rhimir_frontend rhimir_core rhimir_replica rhimir_conveyor rhimir_ota
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists function test unit signoff clean
+
+all: function
+
+netlists: $(NETLISTS)
+
+# Leaf netlists from the schematics. xschem exits 1 without a netlist when
+# HOME has no .xschem folder, so the folder is made first.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@echo "netlist $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(@D)/$*.log; exit 1; }
+
+function: netlists
+	signoff sim signoff/rhimir.toml function --corner tt
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit $$?; done
+
+test: netlists unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+Current gain against VC2/VC1 at the control points
+.include spice/rhimir_amp.spice
+.include spice/rhimir_tia_fb.spice
+.include spice/rhimir_tia.spice
+.param vc1=0.01 vc2=0.1
+VDD vdd 0 {vdd}
+.include benches/channel.inc
+IPD vdd in dc 0 ac 1
+
+* amplifier, gain probe, TIA and load
+Xamp vdd 0 ibias in vc1 vc2 z vref iota rhimir_amp
+VPROBE z zin 0
+Xtia vdd 0 zin vref out iota rhimir_tia
+COUT out 0 2p
+
+* operating point guide
+* The .op at ss_cold can settle with G near 0.95 V, a state that a supply ramp never reaches.
+.nodeset v(xamp.g)=0.6
+
+.control
+set num_threads=1
+* control points P1 to P7, then (100, 10) mV for the stretch row
+compose vc1_list values 0.01 0.01 0.01 0.0333 0.1 0.1 0.03 0.1
+compose vc2_list values 0.1 0.03 0.01 0.01 0.03 0.1 0.1 0.01
+let error_max = 0
+let count = 0
+let k = 0
+while k < 8
+  let point = k + 1
+  let vc1_now = vc1_list[k]
+  let vc2_now = vc2_list[k]
+  alterparam vc1 = $&vc1_now
+  alterparam vc2 = $&vc2_now
+  reset
+  op
+  * offsets at the drains of M1 and M2
+  let s1_offset_mv = (v(xamp.s1) - v(vc1)) * 1e3
+  let x_offset_mv = (v(xamp.x) - v(vc2)) * 1e3
+  echo "s1_offset_mv_p$&point = $&s1_offset_mv"
+  echo "x_offset_mv_p$&point = $&x_offset_mv"
+  ac lin 1 10k 10k
+  * gain at 10 kHz against the ratio at the pins' sources
+  let gain_now = mag(i(vprobe))
+  let error_now = 100 * (gain_now / (vc2_now / vc1_now) - 1)
+  echo "gain_p$&point = $&gain_now"
+  echo "error_pct_p$&point = $&error_now"
+  if k < 7
+    if abs(error_now) > error_max
+      let error_max = abs(error_now)
+    end
+    let count = count + 1
+  else
+    let error_r0p1 = abs(error_now)
+  end
+  let k = k + 1
+end
+if count = 7
+  echo "error_max_pct = $&error_max"
+  echo "error_r0p1_pct = $&error_r0p1"
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+Output distortion at 10 kHz and +20 dB
+.include spice/rhimir_amp.spice
+.include spice/rhimir_tia_fb.spice
+.include spice/rhimir_tia.spice
+.include spice/rhimir.spice
+.param vc1=0.01 vc2=0.1
+VDD vdd 0 {vdd}
+.include benches/channel.inc
+* 0.2 uA, a tenth of the bias current
+IPD vdd in dc 0 sin(0 0.2u 10k)
+
+* channel and load
+Xdut vdd 0 ibias in vc1 vc2 out rhimir
+COUT out 0 2p
+
+* operating point guide, see the gain bench
+.nodeset v(xdut.xamp.g)=0.6
+
+.control
+set num_threads=1
+save v(out)
+tran 20n 300u 0 50n
+* fourier takes the last period, two periods after the start
+fourier 10k v(out)
+let thd_pct = thd11
+let amplitude_mv = fourier11[1][1] * 1e3
+echo "amplitude_mv = $&amplitude_mv"
+echo "thd_pct = $&thd_pct"
+.endc
+.end

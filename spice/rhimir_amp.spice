@@ -1,0 +1,15 @@
+* Resistive mirror current amplifier
+* Z sources the amplified photocurrent. The core's D3 and G ports are joined here, so a bench can open the loop between them.
+
+.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA
+* bias and reference
+Xbias VDD VSS IBIAS VG0 VREF G I4 IOTA VBPC rhimir_bias
+* input and VB1 decoupling
+Xfront IN S1 VB1 VSS rhimir_frontend
+* triode pair, input pair and conveyor pair
+Xcore S1 G G VB1 I4 VC1 X VC2 DX DY VSS rhimir_core
+* bias and cancellation replicas
+Xrep VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC rhimir_replica
+* conveyor mirror
+Xconv VDD VSS DX DY Z IBIAS VBPC rhimir_conveyor
+.ends rhimir_amp

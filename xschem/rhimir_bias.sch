@@ -1,0 +1,143 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Bias generator} -560 -560 0 0 0.6 0.6 {}
+C {devices/iopin.sym} -520 -460 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -520 -430 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -520 -400 0 0 {name=p3 lab=IBIAS}
+C {devices/iopin.sym} -520 -370 0 0 {name=p4 lab=VG0}
+C {devices/iopin.sym} -520 -340 0 0 {name=p5 lab=VREF}
+C {devices/iopin.sym} -520 -310 0 0 {name=p6 lab=IG}
+C {devices/iopin.sym} -520 -280 0 0 {name=p7 lab=I4}
+C {devices/iopin.sym} -520 -250 0 0 {name=p8 lab=IOTA}
+C {devices/iopin.sym} -520 -220 0 0 {name=p9 lab=VBPC}
+T {IBIAS input diode} -60 -440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPB l=4u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {eight 0.25 uA units, the reference of every PMOS source} 120 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -270 0 0 {name=MPBC l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -240 0 1 {name=l5 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} -20 -270 0 0 {name=l6 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l7 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {low-voltage cascode, holds the unit drain at the copies' level} 120 -280 0 0 0.2 0.2 {}
+T {NMOS bias} -60 -180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=MPN l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -110 0 1 {name=l9 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} -20 -140 0 0 {name=l10 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -140 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {one unit, 0.25 uA} 120 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -10 0 0 {name=MNN l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -40 0 1 {name=l13 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} -20 -10 0 0 {name=l14 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 20 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -10 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {NMOS unit} 120 -20 0 0 0.2 0.2 {}
+T {Cascode gate VBPC} -60 80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MPCB l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 150 0 1 {name=l17 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} -20 120 0 0 {name=l18 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 20 90 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 120 0 1 {name=l20 sig_type=std_logic lab=VDD}
+T {W/L 1/16 of the unit gives about 0.15 V of drain room} 120 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNCB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 220 0 1 {name=l21 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l22 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 280 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {one NMOS unit} 120 240 0 0 0.2 0.2 {}
+T {Filter for IG and I4} -60 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 0 380 0 0 {name=RF w=0.5u l=25u model=rhigh body=VDD spiceprefix=X b=14 m=1}
+C {devices/lab_pin.sym} 0 350 0 0 {name=l25 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 0 410 0 0 {name=l26 sig_type=std_logic lab=VBPF}
+T {about 1.1 MOhm, with CF a 2 us low-pass on the source gates, short enough for start-up} 120 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 510 0 0 {name=CF model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 480 0 0 {name=l27 sig_type=std_logic lab=VBPF}
+C {devices/lab_pin.sym} 0 540 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {about 1.9 pF to VDD, the sources' own rail} 120 500 0 0 0.2 0.2 {}
+T {IG into G} -60 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MG1 l=4u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l29 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l30 sig_type=std_logic lab=VBPF}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 640 0 1 {name=l32 sig_type=std_logic lab=VDD}
+T {six units, 1.5 uA, below the smallest I1} 120 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -400 0 0 {name=MG2 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 -370 0 1 {name=l33 sig_type=std_logic lab=IG}
+C {devices/lab_pin.sym} 500 -400 0 0 {name=l34 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 540 -430 0 1 {name=l35 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 540 -400 0 1 {name=l36 sig_type=std_logic lab=VDD}
+T {cascode for a high resistance at G, kept narrow for a small CG} 640 -410 0 0 0.2 0.2 {}
+T {I4 into the M4 stack} 460 -310 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -270 0 0 {name=M41 l=4u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 -240 0 1 {name=l37 sig_type=std_logic lab=f1}
+C {devices/lab_pin.sym} 500 -270 0 0 {name=l38 sig_type=std_logic lab=VBPF}
+C {devices/lab_pin.sym} 540 -300 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 -270 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {equal to the IG source, so that M3 and M4 carry one current} 640 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -140 0 0 {name=M42 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 -110 0 1 {name=l41 sig_type=std_logic lab=I4}
+C {devices/lab_pin.sym} 500 -140 0 0 {name=l42 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 540 -170 0 1 {name=l43 sig_type=std_logic lab=f1}
+C {devices/lab_pin.sym} 540 -140 0 1 {name=l44 sig_type=std_logic lab=VDD}
+T {equal to the IG cascode} 640 -150 0 0 0.2 0.2 {}
+T {OTA bias current} 460 -50 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -10 0 0 {name=MO1 l=4u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 20 0 1 {name=l45 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 500 -10 0 0 {name=l46 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 540 -40 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 -10 0 1 {name=l48 sig_type=std_logic lab=VDD}
+T {four units, 1 uA} 640 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 120 0 0 {name=MO2 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 150 0 1 {name=l49 sig_type=std_logic lab=IOTA}
+C {devices/lab_pin.sym} 500 120 0 0 {name=l50 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 540 90 0 1 {name=l51 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 540 120 0 1 {name=l52 sig_type=std_logic lab=VDD}
+T {cascode} 640 110 0 0 0.2 0.2 {}
+T {VG0 generator} 460 210 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 250 0 0 {name=MV1 l=4u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 280 0 1 {name=l53 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 500 250 0 0 {name=l54 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 540 220 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 250 0 1 {name=l56 sig_type=std_logic lab=VDD}
+T {four units, 1 uA, a copy of IBIAS} 640 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 380 0 0 {name=MV2 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 410 0 1 {name=l57 sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 500 380 0 0 {name=l58 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 540 350 0 1 {name=l59 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 540 380 0 1 {name=l60 sig_type=std_logic lab=VDD}
+T {cascode} 640 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 510 0 0 {name=R0 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=16 m=1}
+C {devices/lab_pin.sym} 520 480 0 0 {name=l61 sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 520 540 0 0 {name=l62 sig_type=std_logic lab=vd}
+T {about 360 kOhm, the drop sets Vov0 near 0.27 V without following beta} 640 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 640 0 0 {name=MD l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 610 0 1 {name=l63 sig_type=std_logic lab=vd}
+C {devices/lab_pin.sym} 500 640 0 0 {name=l64 sig_type=std_logic lab=vd}
+C {devices/lab_pin.sym} 540 670 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 640 0 1 {name=l66 sig_type=std_logic lab=VSS}
+T {weak-inversion diode at L of M1, tracks the threshold of M1 and M2} 640 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 -400 0 0 {name=CV model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 -430 0 0 {name=l67 sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 1040 -370 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {decouples the replica gates} 1160 -410 0 0 0.2 0.2 {}
+T {VREF divider} 980 -310 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 1040 -270 0 0 {name=RA w=0.5u l=20u model=rhigh body=VSS spiceprefix=X b=7 m=1}
+C {devices/lab_pin.sym} 1040 -300 0 0 {name=l69 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1040 -240 0 0 {name=l70 sig_type=std_logic lab=VREF}
+T {about 470 kOhm, 1.3 uA through the divider} 1160 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 -140 0 0 {name=RB w=0.5u l=20u model=rhigh body=VSS spiceprefix=X b=7 m=1}
+C {devices/lab_pin.sym} 1040 -170 0 0 {name=l71 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1040 -110 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {equal half, VREF = VDD/2} 1160 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 -10 0 0 {name=CR model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 -40 0 0 {name=l73 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1040 20 0 0 {name=l74 sig_type=std_logic lab=VSS}
+T {about 1.3 pF, holds VREF against the OTA input} 1160 -20 0 0 0.2 0.2 {}

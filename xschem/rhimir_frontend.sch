@@ -1,0 +1,21 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Photodiode front end} -560 -560 0 0 0.6 0.6 {}
+C {devices/iopin.sym} -520 -460 0 0 {name=p1 lab=IN}
+C {devices/iopin.sym} -520 -430 0 0 {name=p2 lab=S1}
+C {devices/iopin.sym} -520 -400 0 0 {name=p3 lab=VB1}
+C {devices/iopin.sym} -520 -370 0 0 {name=p4 lab=VSS}
+T {Isolation resistor} -60 -440 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RISO w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 -430 0 0 {name=l1 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 0 -370 0 0 {name=l2 sig_type=std_logic lab=S1}
+T {about 5 kOhm, hides the 2 pF photodiode from S1 above 16 MHz} 120 -410 0 0 0.2 0.2 {}
+T {VB1 decoupling} -60 -310 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -270 0 0 {name=CB model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -300 0 0 {name=l3 sig_type=std_logic lab=VB1}
+C {devices/lab_pin.sym} 0 -240 0 0 {name=l4 sig_type=std_logic lab=VSS}
+T {about 1.9 pF, AC ground for M3's gate, recharged by I4 in about 0.1 us} 120 -280 0 0 0.2 0.2 {}

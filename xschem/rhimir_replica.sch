@@ -1,0 +1,292 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Bias and cancellation replicas} -560 -560 0 0 0.6 0.6 {}
+C {devices/iopin.sym} -520 -460 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -520 -430 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -520 -400 0 0 {name=p3 lab=VG0}
+C {devices/iopin.sym} -520 -370 0 0 {name=p4 lab=VC1}
+C {devices/iopin.sym} -520 -340 0 0 {name=p5 lab=VC2}
+C {devices/iopin.sym} -520 -310 0 0 {name=p6 lab=S1}
+C {devices/iopin.sym} -520 -280 0 0 {name=p7 lab=X}
+C {devices/iopin.sym} -520 -250 0 0 {name=p8 lab=IBIAS}
+C {devices/iopin.sym} -520 -220 0 0 {name=p9 lab=VBPC}
+T {Quarter copy of M1} -60 -440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1r1 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 sig_type=std_logic lab=sr1}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 sig_type=std_logic lab=m1m}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {two M1 units in series, a quarter of M1} 120 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -270 0 0 {name=M1r2 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l5 sig_type=std_logic lab=m1m}
+C {devices/lab_pin.sym} -20 -270 0 0 {name=l6 sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 20 -240 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {second series unit} 120 -280 0 0 0.2 0.2 {}
+T {Bias replica pair} -60 -180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M3r l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l9 sig_type=std_logic lab=d3r}
+C {devices/lab_pin.sym} -20 -140 0 0 {name=l10 sig_type=std_logic lab=VB1R}
+C {devices/lab_pin.sym} 20 -110 0 1 {name=l11 sig_type=std_logic lab=sr1}
+C {devices/lab_pin.sym} 20 -140 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {equal to M3 for a matched offset} 120 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -10 0 0 {name=M3rc l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -40 0 1 {name=l13 sig_type=std_logic lab=d3rc}
+C {devices/lab_pin.sym} -20 -10 0 0 {name=l14 sig_type=std_logic lab=K1R}
+C {devices/lab_pin.sym} 20 20 0 1 {name=l15 sig_type=std_logic lab=d3r}
+C {devices/lab_pin.sym} 20 -10 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {cascode, four times wider than M3c for 7 uA of I1/4 at ss_cold} 120 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M3rcc l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 90 0 1 {name=l17 sig_type=std_logic lab=pd1}
+C {devices/lab_pin.sym} -20 120 0 0 {name=l18 sig_type=std_logic lab=KK1R}
+C {devices/lab_pin.sym} 20 150 0 1 {name=l19 sig_type=std_logic lab=d3rc}
+C {devices/lab_pin.sym} 20 120 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {second cascode takes the drop to the PMOS diode} 120 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M4r l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 220 0 1 {name=l21 sig_type=std_logic lab=VB1R}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l22 sig_type=std_logic lab=VB1R}
+C {devices/lab_pin.sym} 20 280 0 1 {name=l23 sig_type=std_logic lab=VC1}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {equal to M4} 120 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=M4rk l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l25 sig_type=std_logic lab=K1R}
+C {devices/lab_pin.sym} -20 380 0 0 {name=l26 sig_type=std_logic lab=K1R}
+C {devices/lab_pin.sym} 20 410 0 1 {name=l27 sig_type=std_logic lab=VB1R}
+C {devices/lab_pin.sym} 20 380 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {cascode gate diode like M4k} 120 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=M4rkk l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l29 sig_type=std_logic lab=KK1R}
+C {devices/lab_pin.sym} -20 510 0 0 {name=l30 sig_type=std_logic lab=KK1R}
+C {devices/lab_pin.sym} 20 540 0 1 {name=l31 sig_type=std_logic lab=K1R}
+C {devices/lab_pin.sym} 20 510 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {second cascode gate diode} 120 500 0 0 0.2 0.2 {}
+T {Bias replica mirror} -60 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MP1 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l33 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l34 sig_type=std_logic lab=pd1}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 640 0 1 {name=l36 sig_type=std_logic lab=VDD}
+T {diode, carries (I1 - IG)/4} 120 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -400 0 0 {name=MP1c l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 -370 0 1 {name=l37 sig_type=std_logic lab=pd1}
+C {devices/lab_pin.sym} 500 -400 0 0 {name=l38 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 540 -430 0 1 {name=l39 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 540 -400 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {wide-swing cascode} 640 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -270 0 0 {name=MQ1 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 -240 0 1 {name=l41 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 500 -270 0 0 {name=l42 sig_type=std_logic lab=pd1}
+C {devices/lab_pin.sym} 540 -300 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 -270 0 1 {name=l44 sig_type=std_logic lab=VDD}
+T {unit copy back to the M4r stack} 640 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -140 0 0 {name=MQ1c l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 -110 0 1 {name=l45 sig_type=std_logic lab=KK1R}
+C {devices/lab_pin.sym} 500 -140 0 0 {name=l46 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 540 -170 0 1 {name=l47 sig_type=std_logic lab=q1}
+C {devices/lab_pin.sym} 540 -140 0 1 {name=l48 sig_type=std_logic lab=VDD}
+T {cascode} 640 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 520 -10 0 0 {name=RF1 w=0.5u l=20u model=rhigh body=VDD spiceprefix=X b=7 m=1}
+C {devices/lab_pin.sym} 520 -40 0 0 {name=l49 sig_type=std_logic lab=pd1}
+C {devices/lab_pin.sym} 520 20 0 0 {name=l50 sig_type=std_logic lab=pf1}
+T {about 470 kOhm gate filter for the output copy} 640 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 120 0 0 {name=CF1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 90 0 0 {name=l51 sig_type=std_logic lab=pf1}
+C {devices/lab_pin.sym} 520 150 0 0 {name=l52 sig_type=std_logic lab=VDD}
+T {about 0.6 pF, corner near 0.5 MHz} 640 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 250 0 0 {name=MO1 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 280 0 1 {name=l53 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 500 250 0 0 {name=l54 sig_type=std_logic lab=pf1}
+C {devices/lab_pin.sym} 540 220 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 250 0 1 {name=l56 sig_type=std_logic lab=VDD}
+T {four times the diode, I1 - IG into S1} 640 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 380 0 0 {name=MO1c l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 410 0 1 {name=l57 sig_type=std_logic lab=S1}
+C {devices/lab_pin.sym} 500 380 0 0 {name=l58 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 540 350 0 1 {name=l59 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 540 380 0 1 {name=l60 sig_type=std_logic lab=VDD}
+T {cascode} 640 370 0 0 0.2 0.2 {}
+T {IG/4 subtraction} 460 470 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 510 0 0 {name=MI1 l=4u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 540 0 1 {name=l61 sig_type=std_logic lab=i1}
+C {devices/lab_pin.sym} 500 510 0 0 {name=l62 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 540 480 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 510 0 1 {name=l64 sig_type=std_logic lab=VDD}
+T {IG/4 into the diode node, also the start-up current} 640 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 640 0 0 {name=MI1c l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 670 0 1 {name=l65 sig_type=std_logic lab=pd1}
+C {devices/lab_pin.sym} 500 640 0 0 {name=l66 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 540 610 0 1 {name=l67 sig_type=std_logic lab=i1}
+C {devices/lab_pin.sym} 540 640 0 1 {name=l68 sig_type=std_logic lab=VDD}
+T {cascode} 640 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -400 0 0 {name=MI2 l=4u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -370 0 1 {name=l69 sig_type=std_logic lab=i2}
+C {devices/lab_pin.sym} 1020 -400 0 0 {name=l70 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 1060 -430 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1060 -400 0 1 {name=l72 sig_type=std_logic lab=VDD}
+T {the same IG/4 into the M4r stack keeps the pair balanced} 1160 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -270 0 0 {name=MI2c l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -240 0 1 {name=l73 sig_type=std_logic lab=KK1R}
+C {devices/lab_pin.sym} 1020 -270 0 0 {name=l74 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1060 -300 0 1 {name=l75 sig_type=std_logic lab=i2}
+C {devices/lab_pin.sym} 1060 -270 0 1 {name=l76 sig_type=std_logic lab=VDD}
+T {cascode} 1160 -280 0 0 0.2 0.2 {}
+T {Sixteenth copy of M2} 980 -180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -140 0 0 {name=M2r1 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -170 0 1 {name=l77 sig_type=std_logic lab=sr2}
+C {devices/lab_pin.sym} 1020 -140 0 0 {name=l78 sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 1060 -110 0 1 {name=l79 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1060 -140 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {eight M2 units in series, a sixteenth of M2} 1160 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -10 0 0 {name=M2r2 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -40 0 1 {name=l81 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1020 -10 0 0 {name=l82 sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 1060 20 0 1 {name=l83 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1060 -10 0 1 {name=l84 sig_type=std_logic lab=VSS}
+T {series unit} 1160 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 120 0 0 {name=M2r3 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 90 0 1 {name=l85 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1020 120 0 0 {name=l86 sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 1060 150 0 1 {name=l87 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 1060 120 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {series unit} 1160 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 250 0 0 {name=M2r4 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 220 0 1 {name=l89 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 1020 250 0 0 {name=l90 sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 1060 280 0 1 {name=l91 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 1060 250 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {series unit} 1160 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 380 0 0 {name=M2r5 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 350 0 1 {name=l93 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 1020 380 0 0 {name=l94 sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 1060 410 0 1 {name=l95 sig_type=std_logic lab=n5}
+C {devices/lab_pin.sym} 1060 380 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {series unit} 1160 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 510 0 0 {name=M2r6 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 480 0 1 {name=l97 sig_type=std_logic lab=n5}
+C {devices/lab_pin.sym} 1020 510 0 0 {name=l98 sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 1060 540 0 1 {name=l99 sig_type=std_logic lab=n6}
+C {devices/lab_pin.sym} 1060 510 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {series unit} 1160 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 640 0 0 {name=M2r7 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 610 0 1 {name=l101 sig_type=std_logic lab=n6}
+C {devices/lab_pin.sym} 1020 640 0 0 {name=l102 sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 1060 670 0 1 {name=l103 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 1060 640 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {series unit} 1160 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -400 0 0 {name=M2r8 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -430 0 1 {name=l105 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 1540 -400 0 0 {name=l106 sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 1580 -370 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 -400 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {series unit} 1680 -410 0 0 0.2 0.2 {}
+T {Cancel replica pair} 1500 -310 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -270 0 0 {name=M3s l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -300 0 1 {name=l109 sig_type=std_logic lab=d3s}
+C {devices/lab_pin.sym} 1540 -270 0 0 {name=l110 sig_type=std_logic lab=VB2R}
+C {devices/lab_pin.sym} 1580 -240 0 1 {name=l111 sig_type=std_logic lab=sr2}
+C {devices/lab_pin.sym} 1580 -270 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {same pair as the bias replica} 1680 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -140 0 0 {name=M3sc l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -170 0 1 {name=l113 sig_type=std_logic lab=d3sc}
+C {devices/lab_pin.sym} 1540 -140 0 0 {name=l114 sig_type=std_logic lab=K2R}
+C {devices/lab_pin.sym} 1580 -110 0 1 {name=l115 sig_type=std_logic lab=d3s}
+C {devices/lab_pin.sym} 1580 -140 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {cascode} 1680 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -10 0 0 {name=M3scc l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -40 0 1 {name=l117 sig_type=std_logic lab=pd2}
+C {devices/lab_pin.sym} 1540 -10 0 0 {name=l118 sig_type=std_logic lab=KK2R}
+C {devices/lab_pin.sym} 1580 20 0 1 {name=l119 sig_type=std_logic lab=d3sc}
+C {devices/lab_pin.sym} 1580 -10 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {second cascode} 1680 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 120 0 0 {name=M4s l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 90 0 1 {name=l121 sig_type=std_logic lab=VB2R}
+C {devices/lab_pin.sym} 1540 120 0 0 {name=l122 sig_type=std_logic lab=VB2R}
+C {devices/lab_pin.sym} 1580 150 0 1 {name=l123 sig_type=std_logic lab=VC2}
+C {devices/lab_pin.sym} 1580 120 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {identical to M3s} 1680 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 250 0 0 {name=M4sk l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 220 0 1 {name=l125 sig_type=std_logic lab=K2R}
+C {devices/lab_pin.sym} 1540 250 0 0 {name=l126 sig_type=std_logic lab=K2R}
+C {devices/lab_pin.sym} 1580 280 0 1 {name=l127 sig_type=std_logic lab=VB2R}
+C {devices/lab_pin.sym} 1580 250 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {cascode gate diode} 1680 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 380 0 0 {name=M4skk l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 350 0 1 {name=l129 sig_type=std_logic lab=KK2R}
+C {devices/lab_pin.sym} 1540 380 0 0 {name=l130 sig_type=std_logic lab=KK2R}
+C {devices/lab_pin.sym} 1580 410 0 1 {name=l131 sig_type=std_logic lab=K2R}
+C {devices/lab_pin.sym} 1580 380 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {second cascode gate diode} 1680 370 0 0 0.2 0.2 {}
+T {Cancel replica mirror} 1500 470 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 510 0 0 {name=MP2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 540 0 1 {name=l133 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 1540 510 0 0 {name=l134 sig_type=std_logic lab=pd2}
+C {devices/lab_pin.sym} 1580 480 0 1 {name=l135 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 510 0 1 {name=l136 sig_type=std_logic lab=VDD}
+T {diode, carries (I2 - Imin)/16 and turns off below Imin} 1680 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 640 0 0 {name=MP2c l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 670 0 1 {name=l137 sig_type=std_logic lab=pd2}
+C {devices/lab_pin.sym} 1540 640 0 0 {name=l138 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1580 610 0 1 {name=l139 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 1580 640 0 1 {name=l140 sig_type=std_logic lab=VDD}
+T {wide-swing cascode} 1680 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -400 0 0 {name=MQ2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -370 0 1 {name=l141 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 2060 -400 0 0 {name=l142 sig_type=std_logic lab=pd2}
+C {devices/lab_pin.sym} 2100 -430 0 1 {name=l143 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2100 -400 0 1 {name=l144 sig_type=std_logic lab=VDD}
+T {unit copy back to the M4s stack} 2200 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -270 0 0 {name=MQ2c l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -240 0 1 {name=l145 sig_type=std_logic lab=KK2R}
+C {devices/lab_pin.sym} 2060 -270 0 0 {name=l146 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 2100 -300 0 1 {name=l147 sig_type=std_logic lab=q2}
+C {devices/lab_pin.sym} 2100 -270 0 1 {name=l148 sig_type=std_logic lab=VDD}
+T {cascode} 2200 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2080 -140 0 0 {name=RF2 w=0.5u l=20u model=rhigh body=VDD spiceprefix=X b=7 m=1}
+C {devices/lab_pin.sym} 2080 -170 0 0 {name=l149 sig_type=std_logic lab=pd2}
+C {devices/lab_pin.sym} 2080 -110 0 0 {name=l150 sig_type=std_logic lab=pf2}
+T {about 470 kOhm gate filter} 2200 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2080 -10 0 0 {name=CF2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -40 0 0 {name=l151 sig_type=std_logic lab=pf2}
+C {devices/lab_pin.sym} 2080 20 0 0 {name=l152 sig_type=std_logic lab=VDD}
+T {about 0.6 pF} 2200 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 120 0 0 {name=MO2 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2100 150 0 1 {name=l153 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 2060 120 0 0 {name=l154 sig_type=std_logic lab=pf2}
+C {devices/lab_pin.sym} 2100 90 0 1 {name=l155 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2100 120 0 1 {name=l156 sig_type=std_logic lab=VDD}
+T {sixteen times the diode, I2 - Imin into X} 2200 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 250 0 0 {name=MO2c l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2100 280 0 1 {name=l157 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 2060 250 0 0 {name=l158 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 2100 220 0 1 {name=l159 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 2100 250 0 1 {name=l160 sig_type=std_logic lab=VDD}
+T {cascode} 2200 240 0 0 0.2 0.2 {}
+T {Imin/16 subtraction} 2020 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=MJ1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2100 410 0 1 {name=l161 sig_type=std_logic lab=j1}
+C {devices/lab_pin.sym} 2060 380 0 0 {name=l162 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 2100 350 0 1 {name=l163 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2100 380 0 1 {name=l164 sig_type=std_logic lab=VDD}
+T {one unit, Imin/16, also the start-up current} 2200 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 510 0 0 {name=MJ1c l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2100 540 0 1 {name=l165 sig_type=std_logic lab=pd2}
+C {devices/lab_pin.sym} 2060 510 0 0 {name=l166 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 2100 480 0 1 {name=l167 sig_type=std_logic lab=j1}
+C {devices/lab_pin.sym} 2100 510 0 1 {name=l168 sig_type=std_logic lab=VDD}
+T {cascode} 2200 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 640 0 0 {name=MJ2 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2100 670 0 1 {name=l169 sig_type=std_logic lab=j2}
+C {devices/lab_pin.sym} 2060 640 0 0 {name=l170 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 2100 610 0 1 {name=l171 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2100 640 0 1 {name=l172 sig_type=std_logic lab=VDD}
+T {the same into the M4s stack} 2200 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=MJ2c l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -370 0 1 {name=l173 sig_type=std_logic lab=KK2R}
+C {devices/lab_pin.sym} 2580 -400 0 0 {name=l174 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 2620 -430 0 1 {name=l175 sig_type=std_logic lab=j2}
+C {devices/lab_pin.sym} 2620 -400 0 1 {name=l176 sig_type=std_logic lab=VDD}
+T {cascode} 2720 -410 0 0 0.2 0.2 {}
