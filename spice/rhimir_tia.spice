@@ -1,5 +1,5 @@
 * Transimpedance stage
-* OUT = REF - Rf * I(IN), with Rf = 50 kOhm and Cf = 0.6 pF.
+* OUT = REF - Rf * I(IN), with Rf = 50 kOhm and Cf = 0.55 pF.
 * IN takes the channel current Z, REF is the VDD/2 reference,
 * IB takes the 1 uA bias current sourced by the bias block.
 
