@@ -20,8 +20,8 @@ COUT out 0 2p
 .control
 set num_threads=1
 op
-* M27 rests at Iz plus the 0.25 uA start-up injection into DX
-let i27_ua = (i(vprobe) + 0.25e-6) * 1e6
+* M27's own current, the follower's share of M2's current
+let i27_ua = @n.xamp.xcore.xm27.nsg13_lv_nmos[ids] * 1e6
 let iz_ua = i(vprobe) * 1e6
 let s1_offset_mv = (v(xamp.s1) - v(vc1)) * 1e3
 let x_offset_mv = (v(xamp.x) - v(vc2)) * 1e3

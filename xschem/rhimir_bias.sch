@@ -63,12 +63,12 @@ C {devices/lab_pin.sym} 0 480 0 0 {name=l27 sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 0 540 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {about 1.9 pF to VDD, the sources' own rail} 120 500 0 0 0.2 0.2 {}
 T {IG into G} -60 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MG1 l=4u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MG1 l=8u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l29 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l30 sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {six units, 1.5 uA, below the smallest I1} 120 630 0 0 0.2 0.2 {}
+T {1.5 uA, below the smallest I1, 192 um2 because its match to I4 sets the S1 offset} 120 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -400 0 0 {name=MG2 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -370 0 1 {name=l33 sig_type=std_logic lab=IG}
 C {devices/lab_pin.sym} 500 -400 0 0 {name=l34 sig_type=std_logic lab=VBPC}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 540 -430 0 1 {name=l35 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 540 -400 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {cascode for a high resistance at G, kept narrow for a small CG} 640 -410 0 0 0.2 0.2 {}
 T {I4 into the M4 stack} 460 -310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -270 0 0 {name=M41 l=4u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -270 0 0 {name=M41 l=8u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -240 0 1 {name=l37 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 500 -270 0 0 {name=l38 sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l39 sig_type=std_logic lab=VDD}

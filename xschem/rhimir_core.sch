@@ -42,12 +42,12 @@ C {devices/lab_pin.sym} 20 20 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {second unit of M2} 120 -20 0 0 0.2 0.2 {}
 T {Input pair M3 and M4} -60 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M3 l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M3 l=2.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l17 sig_type=std_logic lab=d3i}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l18 sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l19 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {320 um2, weak inversion keeps its gate capacitance off S1} 120 110 0 0 0.2 0.2 {}
+T {150 um2 in weak inversion, a larger M3 puts its capacitance inside the core loop at VC1 = 100 mV} 120 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M3c l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l21 sig_type=std_logic lab=d3c}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 sig_type=std_logic lab=K}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} -20 380 0 0 {name=l26 sig_type=std_logic lab=I4}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l27 sig_type=std_logic lab=d3c}
 C {devices/lab_pin.sym} 20 380 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {second cascode raises RG above 50 MOhm, one finger for a small CG} 120 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=M4 l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=M4 l=2.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l29 sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} -20 510 0 0 {name=l30 sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 20 540 0 1 {name=l31 sig_type=std_logic lab=VC1}
@@ -79,19 +79,19 @@ C {devices/lab_pin.sym} 540 -370 0 1 {name=l39 sig_type=std_logic lab=K}
 C {devices/lab_pin.sym} 540 -400 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {identical to M3cc, sets the second cascode gate} 640 -410 0 0 0.2 0.2 {}
 T {Conveyor pair M27 and M28} 460 -310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -270 0 0 {name=M27 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -270 0 0 {name=M27 l=6u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l41 sig_type=std_logic lab=d27i}
 C {devices/lab_pin.sym} 500 -270 0 0 {name=l42 sig_type=std_logic lab=VB2}
 C {devices/lab_pin.sym} 540 -240 0 1 {name=l43 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 540 -270 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {carries Imin plus signal, W/L 2 keeps VGS near 0.3 V} 640 -280 0 0 0.2 0.2 {}
+T {carries Imin plus signal, 96 um2 for a 0.5 mV X offset sigma} 640 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -140 0 0 {name=M27c l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -170 0 1 {name=l45 sig_type=std_logic lab=DX}
 C {devices/lab_pin.sym} 500 -140 0 0 {name=l46 sig_type=std_logic lab=DY}
 C {devices/lab_pin.sym} 540 -110 0 1 {name=l47 sig_type=std_logic lab=d27i}
 C {devices/lab_pin.sym} 540 -140 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {cascode, its gate one diode above VB2 puts M27's drain at VB2} 640 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -10 0 0 {name=M28 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -10 0 0 {name=M28 l=6u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -40 0 1 {name=l49 sig_type=std_logic lab=VB2}
 C {devices/lab_pin.sym} 500 -10 0 0 {name=l50 sig_type=std_logic lab=VB2}
 C {devices/lab_pin.sym} 540 20 0 1 {name=l51 sig_type=std_logic lab=VC2}

@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 20 540 0 1 {name=l31 sig_type=std_logic lab=K1R}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {second cascode gate diode} 120 500 0 0 0.2 0.2 {}
 T {Bias replica mirror} -60 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MP1 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MP1 l=4u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l33 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l34 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l35 sig_type=std_logic lab=VDD}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 500 -400 0 0 {name=l38 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 540 -430 0 1 {name=l39 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 540 -400 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {wide-swing cascode} 640 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -270 0 0 {name=MQ1 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -270 0 0 {name=MQ1 l=4u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -240 0 1 {name=l41 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 500 -270 0 0 {name=l42 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l43 sig_type=std_logic lab=VDD}
@@ -97,7 +97,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 120 0 0 {name=CF1 model=cap_cmim w=20u l=20u m=1 
 C {devices/lab_pin.sym} 520 90 0 0 {name=l51 sig_type=std_logic lab=pf1}
 C {devices/lab_pin.sym} 520 150 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {about 0.6 pF, corner near 0.5 MHz} 640 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 250 0 0 {name=MO1 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 250 0 0 {name=MO1 l=4u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 280 0 1 {name=l53 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 500 250 0 0 {name=l54 sig_type=std_logic lab=pf1}
 C {devices/lab_pin.sym} 540 220 0 1 {name=l55 sig_type=std_logic lab=VDD}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 540 350 0 1 {name=l59 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 540 380 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {cascode} 640 370 0 0 0.2 0.2 {}
 T {IG/4 subtraction} 460 470 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 510 0 0 {name=MI1 l=4u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 510 0 0 {name=MI1 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 540 0 1 {name=l61 sig_type=std_logic lab=i1}
 C {devices/lab_pin.sym} 500 510 0 0 {name=l62 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l63 sig_type=std_logic lab=VDD}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 500 640 0 0 {name=l66 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 540 610 0 1 {name=l67 sig_type=std_logic lab=i1}
 C {devices/lab_pin.sym} 540 640 0 1 {name=l68 sig_type=std_logic lab=VDD}
 T {cascode} 640 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -400 0 0 {name=MI2 l=4u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -400 0 0 {name=MI2 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -370 0 1 {name=l69 sig_type=std_logic lab=i2}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l70 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1060 -430 0 1 {name=l71 sig_type=std_logic lab=VDD}
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 1580 410 0 1 {name=l131 sig_type=std_logic lab=K2R}
 C {devices/lab_pin.sym} 1580 380 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {second cascode gate diode} 1680 370 0 0 0.2 0.2 {}
 T {Cancel replica mirror} 1500 470 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 510 0 0 {name=MP2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 510 0 0 {name=MP2 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 540 0 1 {name=l133 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 1540 510 0 0 {name=l134 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 1580 480 0 1 {name=l135 sig_type=std_logic lab=VDD}
@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 1540 640 0 0 {name=l138 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1580 610 0 1 {name=l139 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 1580 640 0 1 {name=l140 sig_type=std_logic lab=VDD}
 T {wide-swing cascode} 1680 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -400 0 0 {name=MQ2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -400 0 0 {name=MQ2 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -370 0 1 {name=l141 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 2060 -400 0 0 {name=l142 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 2100 -430 0 1 {name=l143 sig_type=std_logic lab=VDD}
@@ -253,7 +253,7 @@ C {sg13g2_pr/cap_cmim.sym} 2080 -10 0 0 {name=CF2 model=cap_cmim w=20u l=20u m=1
 C {devices/lab_pin.sym} 2080 -40 0 0 {name=l151 sig_type=std_logic lab=pf2}
 C {devices/lab_pin.sym} 2080 20 0 0 {name=l152 sig_type=std_logic lab=VDD}
 T {about 0.6 pF} 2200 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 120 0 0 {name=MO2 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 120 0 0 {name=MO2 l=4u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 150 0 1 {name=l153 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 2060 120 0 0 {name=l154 sig_type=std_logic lab=pf2}
 C {devices/lab_pin.sym} 2100 90 0 1 {name=l155 sig_type=std_logic lab=VDD}
@@ -265,26 +265,26 @@ C {devices/lab_pin.sym} 2060 250 0 0 {name=l158 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2100 220 0 1 {name=l159 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 2100 250 0 1 {name=l160 sig_type=std_logic lab=VDD}
 T {cascode} 2200 240 0 0 0.2 0.2 {}
-T {Imin/16 subtraction} 2020 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=MJ1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Imin/16 subtraction, Imin = 6 uA} 2020 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=MJ1 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 410 0 1 {name=l161 sig_type=std_logic lab=j1}
 C {devices/lab_pin.sym} 2060 380 0 0 {name=l162 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 2100 350 0 1 {name=l163 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2100 380 0 1 {name=l164 sig_type=std_logic lab=VDD}
-T {one unit, Imin/16, also the start-up current} 2200 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 510 0 0 {name=MJ1c l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Imin/16 = 0.375 uA, also the start-up current} 2200 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 510 0 0 {name=MJ1c l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 540 0 1 {name=l165 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 2060 510 0 0 {name=l166 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2100 480 0 1 {name=l167 sig_type=std_logic lab=j1}
 C {devices/lab_pin.sym} 2100 510 0 1 {name=l168 sig_type=std_logic lab=VDD}
 T {cascode} 2200 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 640 0 0 {name=MJ2 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 640 0 0 {name=MJ2 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 670 0 1 {name=l169 sig_type=std_logic lab=j2}
 C {devices/lab_pin.sym} 2060 640 0 0 {name=l170 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 2100 610 0 1 {name=l171 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2100 640 0 1 {name=l172 sig_type=std_logic lab=VDD}
 T {the same into the M4s stack} 2200 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=MJ2c l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=MJ2c l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -370 0 1 {name=l173 sig_type=std_logic lab=KK2R}
 C {devices/lab_pin.sym} 2580 -400 0 0 {name=l174 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2620 -430 0 1 {name=l175 sig_type=std_logic lab=j2}
