@@ -1,0 +1,49 @@
+* Ideal amplifier and TIA for the gain benches
+* The current gain is VC2/VC1 with a set error at each control point, so the
+* bench's worst-of search has a known answer.
+* The test sets every knob, gain_error_p1 to gain_error_p8 in percent,
+* s1_offset_gain and x_offset_gain in volts per volt, iz_dc in amperes,
+* and failing_point, the control point with no operating point (0 for none).
+
+* control point number from the bench's vc1 and vc2
+.param point = {
++ (abs(vc1-0.01) < 1e-4 && abs(vc2-0.1) < 1e-4) ? 1 :
++ (abs(vc1-0.01) < 1e-4 && abs(vc2-0.03) < 1e-4) ? 2 :
++ (abs(vc1-0.01) < 1e-4 && abs(vc2-0.01) < 1e-4) ? 3 :
++ (abs(vc1-0.0333) < 1e-4 && abs(vc2-0.01) < 1e-4) ? 4 :
++ (abs(vc1-0.1) < 1e-4 && abs(vc2-0.03) < 1e-4) ? 5 :
++ (abs(vc1-0.1) < 1e-4 && abs(vc2-0.1) < 1e-4) ? 6 :
++ (abs(vc1-0.03) < 1e-4 && abs(vc2-0.1) < 1e-4) ? 7 :
++ (abs(vc1-0.1) < 1e-4 && abs(vc2-0.01) < 1e-4) ? 8 : 0 }
+.param gain_error = {
++ point == 1 ? gain_error_p1 : point == 2 ? gain_error_p2 :
++ point == 3 ? gain_error_p3 : point == 4 ? gain_error_p4 :
++ point == 5 ? gain_error_p5 : point == 6 ? gain_error_p6 :
++ point == 7 ? gain_error_p7 : point == 8 ? gain_error_p8 : 0 }
+.param solution_sign = {point == failing_point ? -1 : 1}
+
+.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA
+* input held at S1, current sensed
+VSENSE IN S1 0
+BS1 S1 VSS v = v(VC1,VSS) + {s1_offset_gain}*v(VC2,VSS)
+BX X VSS v = v(VC2,VSS) + {x_offset_gain}*v(VC1,VSS)
+* loop node named by the bench's nodeset
+RG G VSS 1meg
+* output current, DC rest plus the set gain
+IZ VSS Z dc {iz_dc}
+FZ VSS Z VSENSE {vc2/vc1*(1+gain_error/100)}
+* no DC solution at the failing point, c - v - v^2 = 0 with c = -1
+BFAIL VSS NF i = {solution_sign} - v(NF)*v(NF)
+RNF NF VSS 1
+* reference and TIA bias
+EVREF VREF VSS VDD VSS 0.5
+RIOTA IOTA VSS 1meg
+RIBIAS IBIAS VSS 1meg
+.ends rhimir_amp
+
+.subckt rhimir_tia VDD VSS IN REF OUT IB
+* virtual ground at REF, 50 kOhm transresistance
+VSENSE IN NI 0
+ENI NI VSS REF VSS 1
+HOUT OUT REF VSENSE -50k
+.ends rhimir_tia
