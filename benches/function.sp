@@ -36,12 +36,20 @@ if pp_before > 0
   end
 end
 * recovery, the last time S1 is more than 1 mV from the VC1 pin after the step
-let s1_error = abs(v(xdut.xamp.s1) - v(vc1))
-let recovery = -1
-meas tran recovery when s1_error=1m fall=last from=305u
-if recovery > 0
-  let recovery_us = (recovery - 305u) * 1e6
-  echo "recovery_us = $&recovery_us"
+let s1_excursion = abs(v(xdut.xamp.s1) - v(vc1))
+let s1_excursion_peak = -1
+meas tran s1_excursion_peak max s1_excursion from=305u to=600u
+if s1_excursion_peak >= 0
+  if s1_excursion_peak < 1m
+    echo "recovery_us = 0"
+  else
+    let recovery = -1
+    meas tran recovery when s1_excursion=1m fall=last from=305u
+    if recovery > 0
+      let recovery_us = (recovery - 305u) * 1e6
+      echo "recovery_us = $&recovery_us"
+    end
+  end
 end
 .endc
 .end

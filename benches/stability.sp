@@ -79,10 +79,17 @@ while k < 7
   let core_deg = 180/pi*cph(core_t)
   let core_dc_db = core_db[0]
   echo "core_loop_dc_db_p$&point = $&core_dc_db"
+  * a loop of the wrong sign starts near 180 degrees and has no margin
+  let core_dc_deg = core_deg[0]
+  let core_sign_ok = 1
+  if abs(core_dc_deg) > 45
+    let core_sign_ok = 0
+    echo "core_loop_sign_wrong_p$&point = 1"
+  end
   * crossover and margin of each loop
   let core_fc = -1
   meas ac core_fc when core_db=0 fall=1
-  if core_fc > 0
+  if core_fc > 0 and core_sign_ok > 0
     let core_ph = 0
     meas ac core_ph find core_deg at=core_fc
     let core_pm = 180 + core_ph
@@ -95,9 +102,15 @@ while k < 7
     let found = found + 1
   end
   setplot $tia_second
+  let tia_dc_deg = tia_deg[0]
+  let tia_sign_ok = 1
+  if abs(tia_dc_deg) > 45
+    let tia_sign_ok = 0
+    echo "tia_loop_sign_wrong_p$&point = 1"
+  end
   let tia_fc = -1
   meas ac tia_fc when tia_db=0 fall=1
-  if tia_fc > 0
+  if tia_fc > 0 and tia_sign_ok > 0
     let tia_ph = 0
     meas ac tia_ph find tia_deg at=tia_fc
     let tia_pm = 180 + tia_ph

@@ -30,29 +30,30 @@ while k < 2
   let last = length(time) - 1
   let out_final = v(out)[last]
   echo "out_final_v_$&point = $&out_final"
-  * The live operating point is proved by its currents. A dead main conveyor
-  * leaves OUT at VREF, and a dead PMOS diode has no source-gate voltage.
+  * The live operating point is proved by what each conveyor holds. A dead main
+  * conveyor leaves OUT at VREF and lets X drift from VC2, and a dead replica
+  * conveyor lets its drain drift from its control pin.
   let iz_ua = (v(xdut.vref)[last] - out_final) / 50e3 * 1e6
-  let vsg_conveyor = v(vdd)[last] - v(xdut.xamp.dx)[last]
-  let vsg_bias_replica = v(vdd)[last] - v(xdut.xamp.xrep.pd1)[last]
-  let vsg_cancel_replica = v(vdd)[last] - v(xdut.xamp.xrep.pd2)[last]
+  let x_offset_mv = (v(xdut.xamp.x)[last] - v(vc2)[last]) * 1e3
+  let bias_replica_offset_mv = (v(xdut.xamp.xrep.sr1)[last] - v(vc1)[last]) * 1e3
+  let cancel_replica_offset_mv = (v(xdut.xamp.xrep.sr2)[last] - v(vc2)[last]) * 1e3
   echo "iz_estimate_ua_$&point = $&iz_ua"
-  echo "vsg_conveyor_v_$&point = $&vsg_conveyor"
-  echo "vsg_bias_replica_v_$&point = $&vsg_bias_replica"
-  echo "vsg_cancel_replica_v_$&point = $&vsg_cancel_replica"
+  echo "x_offset_mv_$&point = $&x_offset_mv"
+  echo "bias_replica_offset_mv_$&point = $&bias_replica_offset_mv"
+  echo "cancel_replica_offset_mv_$&point = $&cancel_replica_offset_mv"
   let alive = 1
   if iz_ua < 1
     let alive = 0
   end
-  if vsg_conveyor < 0.25
+  if abs(x_offset_mv) > 3
     let alive = 0
   end
-  if vsg_bias_replica < 0.2
+  if abs(bias_replica_offset_mv) > 3
     let alive = 0
   end
   * the cancellation replica is cut off by design when I2 is below Imin
   if point = 1
-    if vsg_cancel_replica < 0.2
+    if abs(cancel_replica_offset_mv) > 3
       let alive = 0
     end
   end

@@ -23,7 +23,9 @@ tran 50n 200u 0 100n
 * average over one signal period after settling
 let idd = -1
 meas tran idd avg i(vdd) from=100u to=200u
-if idd < 0
+* a run cut short would average a part of the window only
+let t_end = time[length(time) - 1]
+if idd < 0 and t_end > 199.9u
   let idd_ua = -idd * 1e6
   echo "idd_ua = $&idd_ua"
 end

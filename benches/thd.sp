@@ -25,6 +25,10 @@ fourier 10k v(out)
 let thd_pct = thd11
 let amplitude_mv = fourier11[1][1] * 1e3
 echo "amplitude_mv = $&amplitude_mv"
-echo "thd_pct = $&thd_pct"
+* a run cut short, or a dead output, gives no distortion figure
+let t_end = time[length(time) - 1]
+if t_end > 299.9u and amplitude_mv > 1
+  echo "thd_pct = $&thd_pct"
+end
 .endc
 .end

@@ -97,12 +97,6 @@ def test_stability_core_loop_below_unity(run_bench):
     assert_fails(run, "tia_pm_min_deg")
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="stability.sp takes the margin as 180 degrees plus the continuous phase at "
-    "crossover and never checks that the loop starts near 0 degrees, so a loop of "
-    "inverted sign (positive feedback, a latch) reads a margin above 180 degrees",
-)
 @pytest.mark.parametrize("loop", ["core", "tia"])
 def test_stability_inverted_loop_fails(run_bench, loop):
     changes = dict(core_sign=-1) if loop == "core" else dict(tia_gm=-0.101)

@@ -69,11 +69,6 @@ def test_function_s1_never_recovers(run_bench):
     assert_fails(run, "recovery_us")
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="function.sp reports no recovery_us when S1 never leaves the 1 mV band, "
-    "so a channel that tracks the step at once loses the figure instead of reading 0 us",
-)
 def test_function_instant_recovery_reads_zero(run_bench):
     run = run_bench("function.sp", "channel_step.sp", **step(s1_tau=1e-9))
     run.report("S1 lag of 1 ns")
@@ -90,9 +85,9 @@ def test_function_dead_output(run_bench):
 # start-up from the supply ramp
 
 ALIVE = dict(tia_rt=50e3, iz_p1=5e-6, iz_p2=5e-6, tau_p1=5e-6, tau_p2=15e-6,
-             vsg_conveyor_p1=0.45, vsg_conveyor_p2=0.45,
-             vsg_bias_replica_p1=0.4, vsg_bias_replica_p2=0.4,
-             vsg_cancel_replica_p1=0.4, vsg_cancel_replica_p2=0.4)
+             offset_x_p1=0.4e-3, offset_x_p2=-0.2e-3,
+             offset_bias_replica_p1=0.3e-3, offset_bias_replica_p2=-0.5e-3,
+             offset_cancel_replica_p1=1.0e-3, offset_cancel_replica_p2=0.6e-3)
 
 
 def startup(**changes):
@@ -119,7 +114,7 @@ def settling(final, tau, ramp=10e-6, stop=150e-6, band=5e-3):
 def test_startup_settling_worst_of_runs(run_bench, case, tau1, tau2, iz1, iz2):
     run = run_bench("startup.sp", "channel_startup.sp",
                     **startup(tau_p1=tau1, tau_p2=tau2, iz_p1=iz1, iz_p2=iz2,
-                              vsg_cancel_replica_p2=0.1))
+                              offset_cancel_replica_p2=40e-3))
     run.report(case)
     assert_clean(run)
     times = []
@@ -127,12 +122,13 @@ def test_startup_settling_worst_of_runs(run_bench, case, tau1, tau2, iz1, iz2):
         final = 0.6 - 50e3 * iz
         close(run.figure(f"out_final_v_{run_number}"), final, abs_=1e-4)
         close(run.figure(f"iz_estimate_ua_{run_number}"), iz * 1e6, rel=2e-3)
-        close(run.figure(f"vsg_conveyor_v_{run_number}"), 0.45, abs_=1e-6)
-        close(run.figure(f"vsg_bias_replica_v_{run_number}"), 0.4, abs_=1e-6)
+        close(run.figure(f"x_offset_mv_{run_number}"), ALIVE[f"offset_x_p{run_number}"] * 1e3, abs_=1e-3)
+        close(run.figure(f"bias_replica_offset_mv_{run_number}"),
+              ALIVE[f"offset_bias_replica_p{run_number}"] * 1e3, abs_=1e-3)
         times.append(settling(final, tau) * 1e6)
         close(run.figure(f"settle_us_{run_number}"), times[-1], abs_=0.1)
         assert f"startup_conveyor_dead_{run_number}" not in run.figures
-    close(run.figure("vsg_cancel_replica_v_2"), 0.1, abs_=1e-6)
+    close(run.figure("cancel_replica_offset_mv_2"), 40.0, abs_=1e-3)
     close(run.figure("settle_us"), max(times), abs_=0.1)
 
 
@@ -141,9 +137,11 @@ def test_startup_settling_worst_of_runs(run_bench, case, tau1, tau2, iz1, iz2):
     [
         ("Iz 0.9 uA in run 1", dict(iz_p1=0.9e-6), 1),
         ("Iz 0.9 uA in run 2", dict(iz_p2=0.9e-6), 2),
-        ("conveyor VSG 0.24 V in run 2", dict(vsg_conveyor_p2=0.24), 2),
-        ("bias replica VSG 0.19 V in run 1", dict(vsg_bias_replica_p1=0.19), 1),
-        ("cancellation replica VSG 0.19 V in run 1", dict(vsg_cancel_replica_p1=0.19), 1),
+        ("X 3.2 mV above VC2 in run 2", dict(offset_x_p2=3.2e-3), 2),
+        ("X 3.2 mV below VC2 in run 1", dict(offset_x_p1=-3.2e-3), 1),
+        ("bias replica drain 3.2 mV low in run 1", dict(offset_bias_replica_p1=-3.2e-3), 1),
+        ("bias replica drain 3.2 mV high in run 2", dict(offset_bias_replica_p2=3.2e-3), 2),
+        ("cancellation replica drain 3.2 mV high in run 1", dict(offset_cancel_replica_p1=3.2e-3), 1),
     ],
 )
 def test_startup_dead_branch(run_bench, case, changes, dead_run):
@@ -161,10 +159,11 @@ def test_startup_dead_branch(run_bench, case, changes, dead_run):
 @pytest.mark.parametrize(
     "case, changes",
     [
-        ("thresholds just passed", dict(iz_p1=1.1e-6, iz_p2=1.1e-6, vsg_conveyor_p1=0.26,
-                                        vsg_bias_replica_p2=0.21, vsg_cancel_replica_p1=0.21)),
+        ("thresholds just passed", dict(iz_p1=1.1e-6, iz_p2=1.1e-6, offset_x_p1=-2.8e-3,
+                                        offset_bias_replica_p2=2.8e-3,
+                                        offset_cancel_replica_p1=-2.8e-3)),
         # the cancellation replica is cut off by design in the slow run
-        ("cancellation replica off in run 2", dict(vsg_cancel_replica_p2=0.0)),
+        ("cancellation replica off in run 2", dict(offset_cancel_replica_p2=0.2)),
     ],
 )
 def test_startup_live_branches(run_bench, case, changes):
