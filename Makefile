@@ -6,8 +6,9 @@ CELLS := rhimir_bias rhimir_frontend rhimir_core rhimir_replica rhimir_conveyor 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
 
-.PHONY: all netlists function test unit signoff clean
+.PHONY: all netlists function test unit signoff pending crossings low-gmin clean
 
 all: function
 
@@ -25,12 +26,24 @@ function: netlists
 	signoff sim signoff/rhimir.toml function --corner tt
 
 unit:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+signoff: netlists pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit $$?; done
 
 test: netlists unit signoff
+
+# Runs outside CI, whose results are recorded in the design review.
+crossings: netlists
+	@for bench in gain stability startup; do for corner in ss_cold_high ff_hot_low ff_slow_passives ss_fast_passives; do \
+	  signoff sim runs/crossings.toml $$bench --corner $$corner | grep '^row'; done; done
+
+low-gmin: netlists
+	signoff sim runs/low_gmin.toml startup --corner ss_cold
 
 clean:
 	rm -rf build

@@ -1,0 +1,78 @@
+# rhimir
+
+rhimir is the receiver channel for the photodiode of an industrial photoelectric sensor, in IHP SG13G2 (sg13_lv devices, rppd, rhigh and cap_cmim) on a 1.2 V supply. A resistive current mirror amplifies the photocurrent by VC2/VC1, set by two control voltages between 10 mV and 100 mV, and a transimpedance stage turns the amplified current into a voltage on a 2 pF load.
+
+The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M1 with the common-gate pair M3 and M4) holds M1's drain S1 at VC1, and a first-generation current conveyor (M27 and M28) holds M2's drain X at VC2, so the signal current is copied in the ratio of the two drain voltages. A bias replica sets G to a fixed overdrive for every VC1, a cancellation replica removes the amplified DC current of M2 down to a 6 uA floor Imin, and the conveyor's PMOS mirror delivers M27's current to the TIA.
+
+```
+                 VDD (photodiode cathode)
+                  |
+  IBIAS --> [rhimir_bias] --IG--> G        VG0 --> [rhimir_replica] --(I1 - IG)--> S1
+                  |                |                      |
+                  |                |                      +--(I2 - Imin)--> X
+  IN --[rhimir_frontend: Riso]--> S1 --M3 stack--> G      |
+                                   |               |      |
+                                   M1 ---- G ---- M2 --- X --M27--> DX --[rhimir_conveyor]--> Z
+                                   |                                                          |
+                                  VSS           VC1 (M4 stack), VC2 (M28)    [rhimir_ota + rhimir_tia_fb] --> OUT (2 pF)
+```
+
+## Results
+
+Every figure below comes from the schematic sign-off run `signoff run signoff/rhimir.toml`, the run that CI makes, with the transistor netlists of the six leaf cells and the estimated wire loads. No layout is drawn yet, so nothing here is from an extracted core. Worst means the worst of the four corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_cold (1.32 V, -40 C), with the matching resistor and capacitor corners.
+
+| row | limit | worst (schematic) | where |
+|---|---|---|---|
+| gain within VC2/VC1, ratios 0.3 to 10 | at most 20 % | 7.8 % | ff_cold |
+| bandwidth at +20 dB with 2 pF | at least 1 MHz | 1.25 MHz | ss_hot |
+| THD, 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.31 % | ff_cold |
+| TIA phase margin | at least 55 deg | 72.3 deg | ff_cold |
+| core loop phase margin | at least 45 deg | 47.6 deg | ss_hot |
+| supply current at maximum gain | at most 60 uA | 49.4 uA | tt only |
+| gain spread at ratio 10, 30 mismatch samples | sigma/mean at most 0.05 | 0.037 | tt only |
+| function, tracking across a control step | at most 20 % | 7.6 % (5.5 % at tt) | ff_cold |
+| start-up from a supply ramp | at most 50 us | 46.9 us | ss_cold |
+| model against transistors | at most 0.5 dB | not built | pending |
+| stretch: gain at ratio 0.1 | at most 20 % | 12.2 % | ff_cold |
+| stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 8.96 nA (missed) | ff_cold |
+| M27 current in every mismatch sample | at least 2.5 uA | 3.4 uA | tt only |
+| THD in every mismatch sample | at most 1 % | 0.54 % | tt only |
+
+The last two rows are the project's own. The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.
+
+## Ports
+
+| port | direction | range and meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.14 V to 1.32 V, -40 C to 85 C |
+| IBIAS | input | 2 uA drawn out of the pin to VSS by an external reference |
+| VC1, VC2 | input | 10 mV to 100 mV from a source of at most 100 Ohm |
+| IN | input | photodiode anode, 2 pF, cathode at VDD |
+| OUT | output | VREF - Rf Iz into 2 pF, near 0.3 V at rest with Iz = Imin |
+
+The channel tolerates only a small DC photocurrent at high gain, because the cancellation is open loop: at ratio 10 a DC photocurrent of 0.2 uA adds 2 uA to M27's rest current and moves OUT down by about 0.1 V.
+
+## Using the project
+
+You need the kit under PDK_ROOT, xschem, ngspice 45, Python 3 and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending, the verdict is SIGNOFF OPEN.
+
+| command | what it does |
+|---|---|
+| `make` | netlists the leaf schematics and runs the function bench at the typical corner, printing its figures |
+| `make test` | netlists, runs the measurement tests with pytest, prints signoff/pending and runs `signoff run` on each configuration in signoff/ (what CI calls) |
+| `make crossings` | the gain, stability and start-up benches at the corner crossings of runs/crossings.toml, run outside CI |
+| `make low-gmin` | the start-up bench at ss_cold with gmin = 1e-15, run outside CI |
+
+A single bench at a single corner runs with `signoff sim signoff/rhimir.toml BENCH --corner tt`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | the six leaf cells: rhimir_bias, rhimir_frontend, rhimir_core, rhimir_replica, rhimir_conveyor, rhimir_ota |
+| spice/ | the hand-written levels above them: rhimir_amp, rhimir_tia_fb, rhimir_tia, rhimir |
+| benches/ | ngspice decks, one for each figure, and their shared fixture channel.inc |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| runs/ | configurations of the runs made outside CI |
+| tests/ | tests of the benches' measurements on ideal stand-in circuits |
+| doc/ | design notes and the design review table |
