@@ -114,16 +114,16 @@ C {devices/lab_pin.sym} 500 380 0 0 {name=l58 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 540 350 0 1 {name=l59 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 540 380 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {cascode} 640 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 510 0 0 {name=R0 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=16 m=1}
+C {sg13g2_pr/rppd.sym} 520 510 0 0 {name=R0 w=0.5u l=16u model=rppd body=VSS spiceprefix=X b=16 m=1}
 C {devices/lab_pin.sym} 520 480 0 0 {name=l61 sig_type=std_logic lab=VG0}
 C {devices/lab_pin.sym} 520 540 0 0 {name=l62 sig_type=std_logic lab=vd}
-T {about 360 kOhm, the drop sets Vov0 near 0.27 V without following beta} 640 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 640 0 0 {name=MD l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 140 kOhm, the drop sets Vov0 near 0.27 V without following beta} 640 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 640 0 0 {name=MD l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 610 0 1 {name=l63 sig_type=std_logic lab=vd}
 C {devices/lab_pin.sym} 500 640 0 0 {name=l64 sig_type=std_logic lab=vd}
 C {devices/lab_pin.sym} 540 670 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 640 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {weak-inversion diode at L of M1, tracks the threshold of M1 and M2} 640 630 0 0 0.2 0.2 {}
+T {diode near its zero-temperature-coefficient current, tracks the threshold of M1 and M2 over temperature} 640 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 -400 0 0 {name=CV model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -430 0 0 {name=l67 sig_type=std_logic lab=VG0}
 C {devices/lab_pin.sym} 1040 -370 0 0 {name=l68 sig_type=std_logic lab=VSS}

@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} 20 -240 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {second series unit} 120 -280 0 0 0.2 0.2 {}
 T {Bias replica pair} -60 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M3r l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M3r l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l9 sig_type=std_logic lab=d3r}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l10 sig_type=std_logic lab=VB1R}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l11 sig_type=std_logic lab=sr1}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {equal to M3 for a matched offset} 120 -150 0 0 0.2 0.2 {}
+T {160 um2, W/L 2.5 keeps VGS, and so the drain room of M3r, above 0.12 V at ff and 85 C} 120 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -10 0 0 {name=M3rc l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l13 sig_type=std_logic lab=d3rc}
 C {devices/lab_pin.sym} -20 -10 0 0 {name=l14 sig_type=std_logic lab=K1R}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} -20 120 0 0 {name=l18 sig_type=std_logic lab=KK1R}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l19 sig_type=std_logic lab=d3rc}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {second cascode takes the drop to the PMOS diode} 120 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M4r l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M4r l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l21 sig_type=std_logic lab=VB1R}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 sig_type=std_logic lab=VB1R}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l23 sig_type=std_logic lab=VC1}
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 1580 -370 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 -400 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {series unit} 1680 -410 0 0 0.2 0.2 {}
 T {Cancel replica pair} 1500 -310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -270 0 0 {name=M3s l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -270 0 0 {name=M3s l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -300 0 1 {name=l109 sig_type=std_logic lab=d3s}
 C {devices/lab_pin.sym} 1540 -270 0 0 {name=l110 sig_type=std_logic lab=VB2R}
 C {devices/lab_pin.sym} 1580 -240 0 1 {name=l111 sig_type=std_logic lab=sr2}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 1540 -10 0 0 {name=l118 sig_type=std_logic lab=KK2R}
 C {devices/lab_pin.sym} 1580 20 0 1 {name=l119 sig_type=std_logic lab=d3sc}
 C {devices/lab_pin.sym} 1580 -10 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {second cascode} 1680 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 120 0 0 {name=M4s l=4u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 120 0 0 {name=M4s l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 90 0 1 {name=l121 sig_type=std_logic lab=VB2R}
 C {devices/lab_pin.sym} 1540 120 0 0 {name=l122 sig_type=std_logic lab=VB2R}
 C {devices/lab_pin.sym} 1580 150 0 1 {name=l123 sig_type=std_logic lab=VC2}
