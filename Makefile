@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists function test unit signoff pending crossings low-gmin clean
+.PHONY: all netlists function test unit signoff pending crossings low-gmin tia-block clean
 
 all: function
 
@@ -44,6 +44,9 @@ crossings: netlists
 
 low-gmin: netlists
 	signoff sim runs/low_gmin.toml startup --corner ss_cold
+
+tia-block: netlists
+	@for corner in tt ss_cold ss_hot ff_cold; do signoff sim runs/tia_block.toml tia_block --corner $$corner | grep '^row'; done
 
 clean:
 	rm -rf build

@@ -62,6 +62,7 @@ You need the kit under PDK_ROOT, xschem, ngspice 45, Python 3 and the `signoff` 
 | `make test` | netlists, runs the measurement tests with pytest, prints signoff/pending and runs `signoff run` on each configuration in signoff/ (what CI calls) |
 | `make crossings` | the gain, stability and start-up benches at the corner crossings of runs/crossings.toml, run outside CI |
 | `make low-gmin` | the start-up bench at ss_cold with gmin = 1e-15, run outside CI |
+| `make tia-block` | the TIA block bench (OTA and feedback network alone) at the four corners |
 
 A single bench at a single corner runs with `signoff sim signoff/rhimir.toml BENCH --corner tt`.
 
