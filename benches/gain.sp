@@ -38,6 +38,11 @@ while k < 8
   let x_offset_mv = (v(xamp.x) - v(vc2)) * 1e3
   echo "s1_offset_mv_p$&point = $&s1_offset_mv"
   echo "x_offset_mv_p$&point = $&x_offset_mv"
+  * A point counts only where both drains are held, so a false operating point gives no figure.
+  set held = 0
+  if abs(s1_offset_mv) < 5 and abs(x_offset_mv) < 5
+    set held = 1
+  end
   ac lin 1 10k 10k
   * gain at 10 kHz against the ratio at the pins' sources
   let gain_now = mag(i(vprobe))
@@ -48,7 +53,7 @@ while k < 8
     if abs(error_now) > error_max
       let error_max = abs(error_now)
     end
-    let count = count + 1
+    let count = count + $held
   else
     let error_r0p1 = abs(error_now)
   end

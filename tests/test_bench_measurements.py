@@ -66,6 +66,26 @@ def test_gain_point_without_operating_point(run_bench):
     assert_fails(run, "error_max_pct")
 
 
+@pytest.mark.parametrize(
+    "case, x_offset_gain, held",
+    [
+        ("X 5.5 mV off VC2 at VC1 = 100 mV", -0.055, False),
+        ("X 4.5 mV off VC2 at VC1 = 100 mV", -0.045, True),
+    ],
+)
+def test_gain_needs_held_drains(run_bench, case, x_offset_gain, held):
+    errors = [2, 0.5, -1, 1.5, -0.5, 1, -3, -10]
+    knobs = amplifier_knobs(errors)
+    knobs.update(x_offset_gain=x_offset_gain)
+    run = run_bench("gain.sp", "amplifier_points.sp", **knobs)
+    run.report(case)
+    assert_clean(run)
+    if held:
+        close(run.figure("error_max_pct"), 3, abs_=1e-6)
+    else:
+        assert_fails(run, "error_max_pct")
+
+
 def test_gain_dead_amplifier(run_bench):
     run = run_bench("gain.sp", "amplifier_points.sp", **amplifier_knobs([-100] * 8))
     run.report("no current gain")

@@ -48,4 +48,4 @@ Each note is a failure met while bringing the channel up, with its cause and its
 
 **Two loops injected at once.** The first stability bench injected the core and TIA probes in the same AC run, and the Tian formula then read a flat 0 dB, -180 deg TIA loop. Fix: four AC runs, one for each injection.
 
-**Measurements that passed a wrong circuit.** The tests on stand-in circuits showed that the stability bench gave a margin above 180 deg to a loop of the wrong sign, and that the function bench gave no recovery time to a channel that never left the 1 mV band. Fix: a loop whose DC phase is more than 45 deg from zero gets no margin, and a recovery inside the band reads 0 us. The supply and THD benches now also refuse a transient that stopped short.
+**Measurements that passed a wrong circuit.** The tests on stand-in circuits showed that the stability bench gave a margin above 180 deg to a loop of the wrong sign, and that the function bench gave no recovery time to a channel that never left the 1 mV band. Fix: a loop whose DC phase is more than 45 deg from zero gets no margin, and a recovery inside the band reads 0 us. The supply and THD benches now also refuse a transient that stopped short. The gain bench counts a control point only where S1 and X are held within 5 mV of their pins, so a false operating point leaves the row without a figure.
