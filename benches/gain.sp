@@ -38,9 +38,20 @@ while k < 8
   let x_offset_mv = (v(xamp.x) - v(vc2)) * 1e3
   echo "s1_offset_mv_p$&point = $&s1_offset_mv"
   echo "x_offset_mv_p$&point = $&x_offset_mv"
-  * A point counts only where both drains are held, so a false operating point gives no figure.
+  * offsets at the replica drains
+  let bias_replica_offset_mv = (v(xamp.xrep.sr1) - v(vc1)) * 1e3
+  let cancel_replica_offset_mv = (v(xamp.xrep.sr2) - v(vc2)) * 1e3
+  echo "bias_replica_offset_mv_p$&point = $&bias_replica_offset_mv"
+  echo "cancel_replica_offset_mv_p$&point = $&cancel_replica_offset_mv"
+  * A point counts only where both drains and the replica drains are held, so a
+  * false operating point or a replica out of headroom gives no figure. The
+  * cancellation replica is cut off by design where I2 is below Imin (VC2 = 10 mV).
+  let cancel_held = 1
+  if vc2_now > 0.02 and abs(cancel_replica_offset_mv) > 5
+    let cancel_held = 0
+  end
   set held = 0
-  if abs(s1_offset_mv) < 5 and abs(x_offset_mv) < 5
+  if abs(s1_offset_mv) < 5 and abs(x_offset_mv) < 5 and abs(bias_replica_offset_mv) < 5 and cancel_held > 0
     set held = 1
   end
   ac lin 1 10k 10k

@@ -21,7 +21,9 @@ COUT out 0 2p
 set num_threads=1
 op
 * M27's own current, the follower's share of M2's current
-let i27_ua = @n.xamp.xcore.xm27.nsg13_lv_nmos[ids] * 1e6
+* The drawn core's devices are renumbered, so the current is read from the
+* conveyor's diode and start-up source, which together feed DX.
+let i27_ua = (abs(@n.xamp.xconv.xmpx.nsg13_lv_pmos[ids]) + abs(@n.xamp.xconv.xmix.nsg13_lv_pmos[ids])) * 1e6
 let iz_ua = i(vprobe) * 1e6
 let s1_offset_mv = (v(xamp.s1) - v(vc1)) * 1e3
 let x_offset_mv = (v(xamp.x) - v(vc2)) * 1e3

@@ -8,11 +8,19 @@ IPD vdd in dc 0
 * amplifier with the core loop opened between D3 and G
 * The blocks and nets are those of rhimir_amp, with a probe in place of its D3 to G link.
 .subckt amp_open VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA D3 G
-Xbias VDD VSS IBIAS VG0 VREF G I4 IOTA VBPC rhimir_bias
-Xfront IN S1 VB1 VSS rhimir_frontend
-Xcore S1 G D3 VB1 I4 VC1 X VC2 DX DY VSS rhimir_core
-Xrep VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC rhimir_replica
+Xbias VDD VSS IBIAS VG0 VREF G I4 IOTA VBPC VB1 VBPF rhimir_bias
+Xfront IN S1 VB1 D4 VSS rhimir_frontend
+Xcore S1 G D3 VB1 I4 D4 VC1 X VC2 DX DY VSS rhimir_core
+Xrep VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC VBPF rhimir_replica
 Xconv VDD VSS DX DY Z IBIAS VBPC rhimir_conveyor
+* estimated wiring from the drawn core to the blocks still in schematic form
+CwG G VSS 10f
+CwS1 S1 VSS 10f
+CwX X VSS 10f
+CwVB1 VB1 VSS 5f
+CwD4 D4 VSS 5f
+CwDX DX VSS 5f
+CwDY DY VSS 5f
 .ends amp_open
 Xamp vdd 0 ibias in vc1 vc2 z vref iota d3 g amp_open
 
@@ -36,6 +44,7 @@ compose vc1_list values 0.01 0.01 0.01 0.0333 0.1 0.1 0.03
 compose vc2_list values 0.1 0.03 0.01 0.01 0.03 0.1 0.1
 let core_pm_min = 1000
 let tia_pm_min = 1000
+let core_dc_min = 1000
 let found = 0
 let k = 0
 while k < 7
@@ -79,6 +88,9 @@ while k < 7
   let core_deg = 180/pi*cph(core_t)
   let core_dc_db = core_db[0]
   echo "core_loop_dc_db_p$&point = $&core_dc_db"
+  if core_dc_db < core_dc_min
+    let core_dc_min = core_dc_db
+  end
   * a loop of the wrong sign starts near 180 degrees and has no margin
   let core_dc_deg = core_deg[0]
   let core_sign_ok = 1
@@ -127,6 +139,7 @@ end
 if found = 14
   echo "core_pm_min_deg = $&core_pm_min"
   echo "tia_pm_min_deg = $&tia_pm_min"
+  echo "core_loop_dc_min_db = $&core_dc_min"
 end
 .endc
 .end

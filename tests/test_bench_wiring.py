@@ -26,7 +26,8 @@ def test_open_loop_copy_matches_the_amplifier():
     amplifier = instances((ROOT / "spice/rhimir_amp.spice").read_text(), "rhimir_amp")
     bench = instances((ROOT / "benches/stability.sp").read_text(), "amp_open")
     print(f"\n  rhimir_amp has {len(amplifier)} instances, the stability bench's copy {len(bench)}")
-    assert len(amplifier) == 5 and len(bench) == len(amplifier)
+    assert sum(1 for words in amplifier if words[0].startswith("X")) == 5
+    assert len(bench) == len(amplifier)
     for mine, theirs in zip(amplifier, bench):
         if mine[0] == "Xcore":
             # the core's D3 port is joined to G in the amplifier and opened in the bench

@@ -14,6 +14,8 @@ C {devices/iopin.sym} -520 -310 0 0 {name=p6 lab=IG}
 C {devices/iopin.sym} -520 -280 0 0 {name=p7 lab=I4}
 C {devices/iopin.sym} -520 -250 0 0 {name=p8 lab=IOTA}
 C {devices/iopin.sym} -520 -220 0 0 {name=p9 lab=VBPC}
+C {devices/iopin.sym} -520 -190 0 0 {name=p10 lab=VBS}
+C {devices/iopin.sym} -520 -160 0 0 {name=p11 lab=VBPF}
 T {IBIAS input diode} -60 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPB l=4u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=nb}
@@ -141,3 +143,40 @@ C {sg13g2_pr/cap_cmim.sym} 1040 -10 0 0 {name=CR model=cap_cmim w=30u l=30u m=1 
 C {devices/lab_pin.sym} 1040 -40 0 0 {name=l73 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1040 20 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {about 1.3 pF, holds VREF against the OTA input} 1160 -20 0 0 0.2 0.2 {}
+T {VB1 level shift current} 980 80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 120 0 0 {name=MX1 l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 90 0 1 {name=l_MX1_t sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 120 0 0 {name=l_MX1_g sig_type=std_logic lab=VBPF}
+C {devices/lab_pin.sym} 1060 150 0 1 {name=l_MX1_u sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 1060 120 0 1 {name=l_MX1_b sig_type=std_logic lab=VDD}
+T {about 40 nA from the IG filter, added to I4 so that M4 still carries IG} 1160 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 250 0 0 {name=MX1c l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 220 0 1 {name=l_MX1c_t sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 1020 250 0 0 {name=l_MX1c_g sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1060 280 0 1 {name=l_MX1c_u sig_type=std_logic lab=I4}
+C {devices/lab_pin.sym} 1060 250 0 1 {name=l_MX1c_b sig_type=std_logic lab=VDD}
+T {cascode} 1160 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 380 0 0 {name=MX2 l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 350 0 1 {name=l_MX2_t sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 380 0 0 {name=l_MX2_g sig_type=std_logic lab=VBPF}
+C {devices/lab_pin.sym} 1060 410 0 1 {name=l_MX2_u sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1060 380 0 1 {name=l_MX2_b sig_type=std_logic lab=VDD}
+T {equal to MX1, so the sink takes what MX1 adds} 1160 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 510 0 0 {name=MX2c l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 480 0 1 {name=l_MX2c_t sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1020 510 0 0 {name=l_MX2c_g sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1060 540 0 1 {name=l_MX2c_u sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 1060 510 0 1 {name=l_MX2c_b sig_type=std_logic lab=VDD}
+T {cascode} 1160 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 640 0 0 {name=MNX1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 610 0 1 {name=l_MNX1_t sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 1020 640 0 0 {name=l_MNX1_g sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 1060 670 0 1 {name=l_MNX1_u sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 640 0 1 {name=l_MNX1_b sig_type=std_logic lab=VSS}
+T {sink mirror input} 1160 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 120 0 0 {name=MNX2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 90 0 1 {name=l_MNX2_t sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 1540 120 0 0 {name=l_MNX2_g sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 1580 150 0 1 {name=l_MNX2_u sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 120 0 1 {name=l_MNX2_b sig_type=std_logic lab=VSS}
+T {sinks the level shift current out of VB1, W/L 0.5 for a low saturation voltage at VB1 near 75 mV} 1680 110 0 0 0.2 0.2 {}

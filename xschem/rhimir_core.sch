@@ -9,7 +9,8 @@ C {devices/iopin.sym} -520 -460 0 0 {name=p1 lab=S1}
 C {devices/iopin.sym} -520 -430 0 0 {name=p2 lab=G}
 C {devices/iopin.sym} -520 -400 0 0 {name=p3 lab=D3}
 C {devices/iopin.sym} -520 -370 0 0 {name=p4 lab=VB1}
-C {devices/iopin.sym} -520 -340 0 0 {name=p5 lab=I4}
+C {devices/iopin.sym} -520 -340 0 0 {name=p5 lab=K}
+C {devices/iopin.sym} -520 -325 0 0 {name=p12 lab=D4}
 C {devices/iopin.sym} -520 -310 0 0 {name=p6 lab=VC1}
 C {devices/iopin.sym} -520 -280 0 0 {name=p7 lab=X}
 C {devices/iopin.sym} -520 -250 0 0 {name=p8 lab=VC2}
@@ -48,36 +49,24 @@ C {devices/lab_pin.sym} -20 120 0 0 {name=l18 sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l19 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {150 um2 in weak inversion, a larger M3 puts its capacitance inside the core loop at VC1 = 100 mV} 120 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M3c l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 220 0 1 {name=l21 sig_type=std_logic lab=d3c}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M3c l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 220 0 1 {name=l21 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 sig_type=std_logic lab=K}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l23 sig_type=std_logic lab=d3i}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {cascode, its gate one diode above VB1 puts M3's drain at VB1} 120 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=M3cc l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 350 0 1 {name=l25 sig_type=std_logic lab=D3}
-C {devices/lab_pin.sym} -20 380 0 0 {name=l26 sig_type=std_logic lab=I4}
-C {devices/lab_pin.sym} 20 410 0 1 {name=l27 sig_type=std_logic lab=d3c}
-C {devices/lab_pin.sym} 20 380 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {second cascode raises RG above 50 MOhm, one finger for a small CG} 120 370 0 0 0.2 0.2 {}
+T {cascode, its gate one diode above D4 puts M3's drain level with M4's, 4 um wide for a small CG and d3i with room for the I4 source} 120 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=M4 l=2.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l29 sig_type=std_logic lab=VB1}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l29 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} -20 510 0 0 {name=l30 sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 20 540 0 1 {name=l31 sig_type=std_logic lab=VC1}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {identical to M3, its drain at VGS like M3's} 120 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=M4k l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {identical to M3, its drain D4 level with M3's} 120 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=M4k l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l33 sig_type=std_logic lab=K}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l34 sig_type=std_logic lab=K}
-C {devices/lab_pin.sym} 20 670 0 1 {name=l35 sig_type=std_logic lab=VB1}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l35 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {identical to M3c, sets the cascode gate} 120 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -400 0 0 {name=M4kk l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 -430 0 1 {name=l37 sig_type=std_logic lab=I4}
-C {devices/lab_pin.sym} 500 -400 0 0 {name=l38 sig_type=std_logic lab=I4}
-C {devices/lab_pin.sym} 540 -370 0 1 {name=l39 sig_type=std_logic lab=K}
-C {devices/lab_pin.sym} 540 -400 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {identical to M3cc, sets the second cascode gate} 640 -410 0 0 0.2 0.2 {}
+T {identical to M3c, sets the cascode gate K from the I4 current} 120 630 0 0 0.2 0.2 {}
 T {Conveyor pair M27 and M28} 460 -310 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -270 0 0 {name=M27 l=6u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l41 sig_type=std_logic lab=d27i}
@@ -103,28 +92,3 @@ C {devices/lab_pin.sym} 500 120 0 0 {name=l54 sig_type=std_logic lab=DY}
 C {devices/lab_pin.sym} 540 150 0 1 {name=l55 sig_type=std_logic lab=VB2}
 C {devices/lab_pin.sym} 540 120 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {half of M27c, sets the cascode gate} 640 110 0 0 0.2 0.2 {}
-T {Wire load estimates} 460 210 0 0 0.3 0.3 {}
-C {devices/capa.sym} 520 250 0 0 {name=CwG m=1 value=20f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 520 220 0 0 {name=l57 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 520 280 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {estimate until drawn} 640 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 380 0 0 {name=CwS1 m=1 value=20f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 520 350 0 0 {name=l59 sig_type=std_logic lab=S1}
-C {devices/lab_pin.sym} 520 410 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {estimate until drawn} 640 370 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 510 0 0 {name=CwD3 m=1 value=5f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 520 480 0 0 {name=l61 sig_type=std_logic lab=D3}
-C {devices/lab_pin.sym} 520 540 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {estimate until drawn} 640 500 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 640 0 0 {name=CwX m=1 value=20f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 520 610 0 0 {name=l63 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 520 670 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {estimate until drawn} 640 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 -400 0 0 {name=CwDX m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1040 -430 0 0 {name=l65 sig_type=std_logic lab=DX}
-C {devices/lab_pin.sym} 1040 -370 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {estimate until drawn} 1160 -410 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 -270 0 0 {name=CwDY m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1040 -300 0 0 {name=l67 sig_type=std_logic lab=DY}
-C {devices/lab_pin.sym} 1040 -240 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {estimate until drawn} 1160 -280 0 0 0.2 0.2 {}

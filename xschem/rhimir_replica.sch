@@ -14,6 +14,7 @@ C {devices/iopin.sym} -520 -310 0 0 {name=p6 lab=S1}
 C {devices/iopin.sym} -520 -280 0 0 {name=p7 lab=X}
 C {devices/iopin.sym} -520 -250 0 0 {name=p8 lab=IBIAS}
 C {devices/iopin.sym} -520 -220 0 0 {name=p9 lab=VBPC}
+C {devices/iopin.sym} -520 -190 0 0 {name=p10 lab=VBPF}
 T {Quarter copy of M1} -60 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1r1 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 sig_type=std_logic lab=sr1}
@@ -35,17 +36,11 @@ C {devices/lab_pin.sym} 20 -110 0 1 {name=l11 sig_type=std_logic lab=sr1}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {160 um2, W/L 2.5 keeps VGS, and so the drain room of M3r, above 0.12 V at ff and 85 C} 120 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -10 0 0 {name=M3rc l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -40 0 1 {name=l13 sig_type=std_logic lab=d3rc}
+C {devices/lab_pin.sym} 20 -40 0 1 {name=l13 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} -20 -10 0 0 {name=l14 sig_type=std_logic lab=K1R}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l15 sig_type=std_logic lab=d3r}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {cascode, four times wider than M3c for 7 uA of I1/4 at ss_cold} 120 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M3rcc l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 90 0 1 {name=l17 sig_type=std_logic lab=pd1}
-C {devices/lab_pin.sym} -20 120 0 0 {name=l18 sig_type=std_logic lab=KK1R}
-C {devices/lab_pin.sym} 20 150 0 1 {name=l19 sig_type=std_logic lab=d3rc}
-C {devices/lab_pin.sym} 20 120 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {second cascode takes the drop to the PMOS diode} 120 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M4r l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l21 sig_type=std_logic lab=VB1R}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 sig_type=std_logic lab=VB1R}
@@ -58,12 +53,6 @@ C {devices/lab_pin.sym} -20 380 0 0 {name=l26 sig_type=std_logic lab=K1R}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l27 sig_type=std_logic lab=VB1R}
 C {devices/lab_pin.sym} 20 380 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {cascode gate diode like M4k} 120 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=M4rkk l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l29 sig_type=std_logic lab=KK1R}
-C {devices/lab_pin.sym} -20 510 0 0 {name=l30 sig_type=std_logic lab=KK1R}
-C {devices/lab_pin.sym} 20 540 0 1 {name=l31 sig_type=std_logic lab=K1R}
-C {devices/lab_pin.sym} 20 510 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {second cascode gate diode} 120 500 0 0 0.2 0.2 {}
 T {Bias replica mirror} -60 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MP1 l=4u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l33 sig_type=std_logic lab=p1}
@@ -84,15 +73,15 @@ C {devices/lab_pin.sym} 540 -300 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 -270 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {unit copy back to the M4r stack} 640 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -140 0 0 {name=MQ1c l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 -110 0 1 {name=l45 sig_type=std_logic lab=KK1R}
+C {devices/lab_pin.sym} 540 -110 0 1 {name=l45 sig_type=std_logic lab=K1R}
 C {devices/lab_pin.sym} 500 -140 0 0 {name=l46 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 540 -170 0 1 {name=l47 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 540 -140 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {cascode} 640 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 520 -10 0 0 {name=RF1 w=0.5u l=20u model=rhigh body=VDD spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rhigh.sym} 520 -10 0 0 {name=RF1 w=0.5u l=20u model=rhigh body=VDD spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 520 -40 0 0 {name=l49 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} 520 20 0 0 {name=l50 sig_type=std_logic lab=pf1}
-T {about 470 kOhm gate filter for the output copy} 640 -20 0 0 0.2 0.2 {}
+T {about 240 kOhm gate filter for the output copy, short because its settling sets the start-up time} 640 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 120 0 0 {name=CF1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 90 0 0 {name=l51 sig_type=std_logic lab=pf1}
 C {devices/lab_pin.sym} 520 150 0 0 {name=l52 sig_type=std_logic lab=VDD}
@@ -112,7 +101,7 @@ T {cascode} 640 370 0 0 0.2 0.2 {}
 T {IG/4 subtraction} 460 470 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 510 0 0 {name=MI1 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 540 0 1 {name=l61 sig_type=std_logic lab=i1}
-C {devices/lab_pin.sym} 500 510 0 0 {name=l62 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 500 510 0 0 {name=l62 sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 510 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {IG/4 into the diode node, also the start-up current} 640 500 0 0 0.2 0.2 {}
@@ -124,12 +113,12 @@ C {devices/lab_pin.sym} 540 640 0 1 {name=l68 sig_type=std_logic lab=VDD}
 T {cascode} 640 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -400 0 0 {name=MI2 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -370 0 1 {name=l69 sig_type=std_logic lab=i2}
-C {devices/lab_pin.sym} 1020 -400 0 0 {name=l70 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 1020 -400 0 0 {name=l70 sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 1060 -430 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 -400 0 1 {name=l72 sig_type=std_logic lab=VDD}
 T {the same IG/4 into the M4r stack keeps the pair balanced} 1160 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -270 0 0 {name=MI2c l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -240 0 1 {name=l73 sig_type=std_logic lab=KK1R}
+C {devices/lab_pin.sym} 1060 -240 0 1 {name=l73 sig_type=std_logic lab=K1R}
 C {devices/lab_pin.sym} 1020 -270 0 0 {name=l74 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1060 -300 0 1 {name=l75 sig_type=std_logic lab=i2}
 C {devices/lab_pin.sym} 1060 -270 0 1 {name=l76 sig_type=std_logic lab=VDD}
@@ -191,17 +180,11 @@ C {devices/lab_pin.sym} 1580 -240 0 1 {name=l111 sig_type=std_logic lab=sr2}
 C {devices/lab_pin.sym} 1580 -270 0 1 {name=l112 sig_type=std_logic lab=VSS}
 T {same pair as the bias replica} 1680 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -140 0 0 {name=M3sc l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -170 0 1 {name=l113 sig_type=std_logic lab=d3sc}
+C {devices/lab_pin.sym} 1580 -170 0 1 {name=l113 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 1540 -140 0 0 {name=l114 sig_type=std_logic lab=K2R}
 C {devices/lab_pin.sym} 1580 -110 0 1 {name=l115 sig_type=std_logic lab=d3s}
 C {devices/lab_pin.sym} 1580 -140 0 1 {name=l116 sig_type=std_logic lab=VSS}
 T {cascode} 1680 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -10 0 0 {name=M3scc l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -40 0 1 {name=l117 sig_type=std_logic lab=pd2}
-C {devices/lab_pin.sym} 1540 -10 0 0 {name=l118 sig_type=std_logic lab=KK2R}
-C {devices/lab_pin.sym} 1580 20 0 1 {name=l119 sig_type=std_logic lab=d3sc}
-C {devices/lab_pin.sym} 1580 -10 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {second cascode} 1680 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 120 0 0 {name=M4s l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 90 0 1 {name=l121 sig_type=std_logic lab=VB2R}
 C {devices/lab_pin.sym} 1540 120 0 0 {name=l122 sig_type=std_logic lab=VB2R}
@@ -214,12 +197,6 @@ C {devices/lab_pin.sym} 1540 250 0 0 {name=l126 sig_type=std_logic lab=K2R}
 C {devices/lab_pin.sym} 1580 280 0 1 {name=l127 sig_type=std_logic lab=VB2R}
 C {devices/lab_pin.sym} 1580 250 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {cascode gate diode} 1680 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 380 0 0 {name=M4skk l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 350 0 1 {name=l129 sig_type=std_logic lab=KK2R}
-C {devices/lab_pin.sym} 1540 380 0 0 {name=l130 sig_type=std_logic lab=KK2R}
-C {devices/lab_pin.sym} 1580 410 0 1 {name=l131 sig_type=std_logic lab=K2R}
-C {devices/lab_pin.sym} 1580 380 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {second cascode gate diode} 1680 370 0 0 0.2 0.2 {}
 T {Cancel replica mirror} 1500 470 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 510 0 0 {name=MP2 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 540 0 1 {name=l133 sig_type=std_logic lab=p2}
@@ -240,7 +217,7 @@ C {devices/lab_pin.sym} 2100 -430 0 1 {name=l143 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2100 -400 0 1 {name=l144 sig_type=std_logic lab=VDD}
 T {unit copy back to the M4s stack} 2200 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -270 0 0 {name=MQ2c l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -240 0 1 {name=l145 sig_type=std_logic lab=KK2R}
+C {devices/lab_pin.sym} 2100 -240 0 1 {name=l145 sig_type=std_logic lab=K2R}
 C {devices/lab_pin.sym} 2060 -270 0 0 {name=l146 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2100 -300 0 1 {name=l147 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 2100 -270 0 1 {name=l148 sig_type=std_logic lab=VDD}
@@ -285,7 +262,7 @@ C {devices/lab_pin.sym} 2100 610 0 1 {name=l171 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2100 640 0 1 {name=l172 sig_type=std_logic lab=VDD}
 T {the same into the M4s stack} 2200 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=MJ2c l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -370 0 1 {name=l173 sig_type=std_logic lab=KK2R}
+C {devices/lab_pin.sym} 2620 -370 0 1 {name=l173 sig_type=std_logic lab=K2R}
 C {devices/lab_pin.sym} 2580 -400 0 0 {name=l174 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2620 -430 0 1 {name=l175 sig_type=std_logic lab=j2}
 C {devices/lab_pin.sym} 2620 -400 0 1 {name=l176 sig_type=std_logic lab=VDD}
