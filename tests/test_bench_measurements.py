@@ -26,7 +26,8 @@ def leakage(vin):
 def amplifier_knobs(errors, failing_point=0, iz_dc=0.0):
     knobs = {f"gain_error_p{k + 1}": e for k, e in enumerate(errors)}
     knobs.update(s1_offset_gain=0.02, x_offset_gain=-0.03, iz_dc=iz_dc,
-                 failing_point=failing_point)
+                 failing_point=failing_point, bias_replica_offset=0.4e-3,
+                 cancel_replica_offset=-0.6e-3, cancel_replica_offset_low=0.8e-3)
     return knobs
 
 
@@ -36,6 +37,9 @@ def check_gain_points(run, errors):
         close(run.figure(f"error_pct_p{k}"), error, abs_=1e-6)
         close(run.figure(f"s1_offset_mv_p{k}"), 0.02 * vc2 * 1e3, abs_=1e-6)
         close(run.figure(f"x_offset_mv_p{k}"), -0.03 * vc1 * 1e3, abs_=1e-6)
+        close(run.figure(f"bias_replica_offset_mv_p{k}"), 0.4, abs_=1e-6)
+        cancel = 0.8 if vc2 < 0.02 else -0.6
+        close(run.figure(f"cancel_replica_offset_mv_p{k}"), cancel, abs_=1e-6)
 
 
 @pytest.mark.parametrize(
@@ -86,6 +90,29 @@ def test_gain_needs_held_drains(run_bench, case, x_offset_gain, held):
         assert_fails(run, "error_max_pct")
 
 
+@pytest.mark.parametrize(
+    "case, knob, value, held",
+    [
+        ("bias replica 5.5 mV above VC1", "bias_replica_offset", 5.5e-3, False),
+        ("bias replica 5.5 mV below VC1", "bias_replica_offset", -5.5e-3, False),
+        ("bias replica 4.5 mV above VC1", "bias_replica_offset", 4.5e-3, True),
+        ("cancellation replica 5.5 mV off VC2 where it must hold", "cancel_replica_offset", 5.5e-3, False),
+        ("cancellation replica 20 mV off VC2 where I2 is below Imin", "cancel_replica_offset_low", 20e-3, True),
+    ],
+)
+def test_gain_needs_held_replicas(run_bench, case, knob, value, held):
+    errors = [2, 0.5, -1, 1.5, -0.5, 1, -3, -10]
+    knobs = amplifier_knobs(errors)
+    knobs[knob] = value
+    run = run_bench("gain.sp", "amplifier_points.sp", **knobs)
+    run.report(case)
+    assert_clean(run)
+    if held:
+        close(run.figure("error_max_pct"), 3, abs_=1e-6)
+    else:
+        assert_fails(run, "error_max_pct")
+
+
 def test_gain_dead_amplifier(run_bench):
     run = run_bench("gain.sp", "amplifier_points.sp", **amplifier_knobs([-100] * 8))
     run.report("no current gain")
@@ -97,8 +124,8 @@ def test_gain10_gain_and_currents(run_bench):
     run = run_bench("gain10.sp", "amplifier_points.sp",
                     **amplifier_knobs(errors, iz_dc=3e-6))
     run.report("Iz 3 uA, gain error +1.5 %")
-    # i27_ua reads the kit transistor M27, which no ideal stand-in has
-    assert all("xm27" in line or "i27_ua" in line for line in run.errors), run.errors
+    # i27_ua reads the conveyor's kit transistors, which no ideal stand-in has
+    assert all("xconv" in line or "i27_ua" in line for line in run.errors), run.errors
     assert "i27_ua" not in run.figures
     gain = 10 * 1.015
     # IN sits at S1 = VC1 + 0.02 VC2, and its leakage is amplified too

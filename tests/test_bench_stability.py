@@ -95,6 +95,24 @@ def test_stability_core_loop_below_unity(run_bench):
     assert "core_pm_deg_p4" not in run.figures
     assert_fails(run, "core_pm_min_deg")
     assert_fails(run, "tia_pm_min_deg")
+    assert_fails(run, "core_loop_dc_min_db")
+
+
+@pytest.mark.parametrize(
+    "case, point, gain, least",
+    [
+        ("core DC gain 30 at P1, 100 elsewhere", 1, 30, 30),
+        ("core DC gain 30 at P7, 100 elsewhere", 7, 30, 30),
+        ("core DC gain 300 at P4, 100 elsewhere", 4, 300, 100),
+    ],
+)
+def test_stability_least_core_dc_gain(run_bench, case, point, gain, least):
+    knobs = loops([NORMAL_CORE] * 7, [NORMAL_TIA] * 7, weak_point=point, weak_gain=gain)
+    run = run_bench("stability.sp", "loops.sp", **knobs)
+    run.report(case)
+    assert_clean(run)
+    close(run.figure(f"core_loop_dc_db_p{point}"), 20 * math.log10(gain), abs_=0.01)
+    close(run.figure("core_loop_dc_min_db"), 20 * math.log10(least), abs_=0.01)
 
 
 @pytest.mark.parametrize("loop", ["core", "tia"])

@@ -150,19 +150,19 @@ C {devices/lab_pin.sym} 1020 120 0 0 {name=l_MX1_g sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 1060 150 0 1 {name=l_MX1_u sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1060 120 0 1 {name=l_MX1_b sig_type=std_logic lab=VDD}
 T {about 40 nA from the IG filter, added to I4 so that M4 still carries IG} 1160 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 250 0 0 {name=MX1c l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 250 0 0 {name=MX1c l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 220 0 1 {name=l_MX1c_t sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l_MX1c_g sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1060 280 0 1 {name=l_MX1c_u sig_type=std_logic lab=I4}
 C {devices/lab_pin.sym} 1060 250 0 1 {name=l_MX1c_b sig_type=std_logic lab=VDD}
-T {cascode} 1160 240 0 0 0.2 0.2 {}
+T {cascode, 8 um long so that its gate drop leaves it room below MX1 at -40 C} 1160 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 380 0 0 {name=MX2 l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 350 0 1 {name=l_MX2_t sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 380 0 0 {name=l_MX2_g sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 1060 410 0 1 {name=l_MX2_u sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1060 380 0 1 {name=l_MX2_b sig_type=std_logic lab=VDD}
 T {equal to MX1, so the sink takes what MX1 adds} 1160 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 510 0 0 {name=MX2c l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 510 0 0 {name=MX2c l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 480 0 1 {name=l_MX2c_t sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1020 510 0 0 {name=l_MX2c_g sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1060 540 0 1 {name=l_MX2c_u sig_type=std_logic lab=xn}

@@ -29,25 +29,25 @@ C {devices/lab_pin.sym} 20 -240 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {second series unit} 120 -280 0 0 0.2 0.2 {}
 T {Bias replica pair} -60 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M3r l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M3r l=11u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l9 sig_type=std_logic lab=d3r}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l10 sig_type=std_logic lab=VB1R}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l11 sig_type=std_logic lab=sr1}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {160 um2, W/L 2.5 keeps VGS, and so the drain room of M3r, above 0.12 V at ff and 85 C} 120 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -10 0 0 {name=M3rc l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {154 um2, W/L 1.3 keeps VGS, and so the drain room of M3r, up at 85 C while leaving the stack room at -40 C} 120 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -10 0 0 {name=M3rc l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l13 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} -20 -10 0 0 {name=l14 sig_type=std_logic lab=K1R}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l15 sig_type=std_logic lab=d3r}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {cascode, four times wider than M3c for 7 uA of I1/4 at ss_cold} 120 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M4r l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, wide for a low VGS so that the stack fits under the PMOS diode at 1.14 V and -40 C} 120 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M4r l=11u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l21 sig_type=std_logic lab=VB1R}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 sig_type=std_logic lab=VB1R}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l23 sig_type=std_logic lab=VC1}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {equal to M4} 120 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=M4rk l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=M4rk l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l25 sig_type=std_logic lab=K1R}
 C {devices/lab_pin.sym} -20 380 0 0 {name=l26 sig_type=std_logic lab=K1R}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l27 sig_type=std_logic lab=VB1R}
@@ -55,17 +55,11 @@ C {devices/lab_pin.sym} 20 380 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {cascode gate diode like M4k} 120 370 0 0 0.2 0.2 {}
 T {Bias replica mirror} -60 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MP1 l=4u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 670 0 1 {name=l33 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l33 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l34 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {diode, carries (I1 - IG)/4} 120 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -400 0 0 {name=MP1c l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 -370 0 1 {name=l37 sig_type=std_logic lab=pd1}
-C {devices/lab_pin.sym} 500 -400 0 0 {name=l38 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 540 -430 0 1 {name=l39 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 540 -400 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {wide-swing cascode} 640 -410 0 0 0.2 0.2 {}
+T {plain diode, carries (I1 - IG)/4; a cascoded diode left its cascode no room at low current} 120 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -270 0 0 {name=MQ1 l=4u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -240 0 1 {name=l41 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 500 -270 0 0 {name=l42 sig_type=std_logic lab=pd1}
@@ -100,17 +94,11 @@ C {devices/lab_pin.sym} 540 380 0 1 {name=l60 sig_type=std_logic lab=VDD}
 T {cascode} 640 370 0 0 0.2 0.2 {}
 T {IG/4 subtraction} 460 470 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 510 0 0 {name=MI1 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 540 0 1 {name=l61 sig_type=std_logic lab=i1}
+C {devices/lab_pin.sym} 540 540 0 1 {name=l61 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} 500 510 0 0 {name=l62 sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 510 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {IG/4 into the diode node, also the start-up current} 640 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 640 0 0 {name=MI1c l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 670 0 1 {name=l65 sig_type=std_logic lab=pd1}
-C {devices/lab_pin.sym} 500 640 0 0 {name=l66 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 540 610 0 1 {name=l67 sig_type=std_logic lab=i1}
-C {devices/lab_pin.sym} 540 640 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {cascode} 640 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -400 0 0 {name=MI2 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -370 0 1 {name=l69 sig_type=std_logic lab=i2}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l70 sig_type=std_logic lab=VBPF}

@@ -3,7 +3,9 @@
 * bench's worst-of search has a known answer.
 * The test sets every knob, gain_error_p1 to gain_error_p8 in percent,
 * s1_offset_gain and x_offset_gain in volts per volt, iz_dc in amperes,
-* and failing_point, the control point with no operating point (0 for none).
+* failing_point, the control point with no operating point (0 for none),
+* and bias_replica_offset and cancel_replica_offset in volts, the replica drains
+* against VC1 and VC2, with cancel_replica_offset_low where VC2 is 10 mV.
 
 * control point number from the bench's vc1 and vc2
 .param point = {
@@ -21,6 +23,13 @@
 + point == 5 ? gain_error_p5 : point == 6 ? gain_error_p6 :
 + point == 7 ? gain_error_p7 : point == 8 ? gain_error_p8 : 0 }
 .param solution_sign = {point == failing_point ? -1 : 1}
+.param cancel_offset_now = {vc2 < 0.02 ? cancel_replica_offset_low : cancel_replica_offset}
+
+* replica drains named as in rhimir_replica
+.subckt replica_drains VC1 VC2 VSS
+BSR1 sr1 VSS v = v(VC1,VSS) + {bias_replica_offset}
+BSR2 sr2 VSS v = v(VC2,VSS) + {cancel_offset_now}
+.ends replica_drains
 
 .subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA
 * input held at S1, current sensed
@@ -29,6 +38,8 @@ BS1 S1 VSS v = v(VC1,VSS) + {s1_offset_gain}*v(VC2,VSS)
 BX X VSS v = v(VC2,VSS) + {x_offset_gain}*v(VC1,VSS)
 * loop node named by the bench's nodeset
 RG G VSS 1meg
+* replica drains
+Xrep VC1 VC2 VSS replica_drains
 * output current, DC rest plus the set gain
 IZ VSS Z dc {iz_dc}
 FZ VSS Z VSENSE {vc2/vc1*(1+gain_error/100)}

@@ -26,21 +26,23 @@
 + point == 5 ? tia_pole2_p5 : point == 6 ? tia_pole2_p6 : tia_pole2_p7 }
 .param core_gain_now = {point == weak_point ? weak_gain : core_gain}
 
-.subckt rhimir_bias VDD VSS IBIAS VG0 VREF IG I4 IOTA VBPC
+.subckt rhimir_bias VDD VSS IBIAS VG0 VREF IG I4 IOTA VBPC VBS VBPF
 EVREF VREF VSS VDD VSS 0.5
 RVG0 VG0 VSS 1meg
 RI4 I4 VSS 1meg
 RIOTA IOTA VSS 1meg
 RVBPC VBPC VSS 1meg
+RVBPF VBPF VSS 1meg
 .ends rhimir_bias
 
-.subckt rhimir_frontend IN S1 VB1 VSS
+.subckt rhimir_frontend IN S1 VB1 D4 VSS
 RIN IN S1 1k
 RS1 S1 VSS 1meg
 RVB1 VB1 VSS 1meg
+RD4 D4 VSS 1meg
 .ends rhimir_frontend
 
-.subckt rhimir_core S1 G D3 VB1 I4 VC1 X VC2 DX DY VSS
+.subckt rhimir_core S1 G D3 VB1 K D4 VC1 X VC2 DX DY VSS
 * first stage, non-inverting
 G1 VSS N1 G VSS {core_sign*core_gain_now}
 R1 N1 VSS 1
@@ -54,7 +56,7 @@ RDX DX VSS 1meg
 RDY DY VSS 1meg
 .ends rhimir_core
 
-.subckt rhimir_replica VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC
+.subckt rhimir_replica VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC VBPF
 .ends rhimir_replica
 
 .subckt rhimir_conveyor VDD VSS DX DY Z IBIAS VBPC
