@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists function test unit signoff pending crossings low-gmin tia-block clean
+.PHONY: all netlists function test unit signoff pending crossings low-gmin tia-block headroom clean
 
 all: function
 
@@ -44,6 +44,12 @@ crossings: netlists
 
 low-gmin: netlists
 	signoff sim runs/low_gmin.toml startup --corner ss_cold
+
+# Saturation margin of each device over P1 to P7, at the locked corners and the crossings.
+headroom: netlists
+	@for corner in tt ss_cold ss_hot ff_cold ss_cold_high ff_hot_low ff_slow_passives ss_fast_passives; do \
+	  echo "corner $$corner"; signoff sim runs/headroom.toml headroom --corner $$corner --schematic | grep '^row'; \
+	  grep -h '^margin_mv_' build/signoff/headroom.sim.headroom/spec/headroom/$$corner/run.log; done
 
 tia-block: netlists
 	@for corner in tt ss_cold ss_hot ff_cold; do signoff sim runs/tia_block.toml tia_block --corner $$corner | grep '^row'; done

@@ -66,12 +66,12 @@ C {devices/lab_pin.sym} 500 -270 0 0 {name=l42 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 -270 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {unit copy back to the M4r stack} 640 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -140 0 0 {name=MQ1c l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -140 0 0 {name=MQ1c l=1u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -110 0 1 {name=l45 sig_type=std_logic lab=K1R}
 C {devices/lab_pin.sym} 500 -140 0 0 {name=l46 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 540 -170 0 1 {name=l47 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 540 -140 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {cascode} 640 -150 0 0 0.2 0.2 {}
+T {cascode, wide for a low gate drop that leaves MQ1 room at 1.14 V and -40 C} 640 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 520 -10 0 0 {name=RF1 w=0.5u l=20u model=rhigh body=VDD spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 520 -40 0 0 {name=l49 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} 520 20 0 0 {name=l50 sig_type=std_logic lab=pf1}
@@ -86,12 +86,12 @@ C {devices/lab_pin.sym} 500 250 0 0 {name=l54 sig_type=std_logic lab=pf1}
 C {devices/lab_pin.sym} 540 220 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 250 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {four times the diode, I1 - IG into S1} 640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 380 0 0 {name=MO1c l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 380 0 0 {name=MO1c l=1u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 410 0 1 {name=l57 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 500 380 0 0 {name=l58 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 540 350 0 1 {name=l59 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 540 380 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {cascode} 640 370 0 0 0.2 0.2 {}
+T {cascode, wide for a low gate drop that leaves MO1 room at 1.14 V and -40 C} 640 370 0 0 0.2 0.2 {}
 T {IG/4 subtraction} 460 470 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 510 0 0 {name=MI1 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 540 0 1 {name=l61 sig_type=std_logic lab=pd1}
