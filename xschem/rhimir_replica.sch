@@ -76,10 +76,10 @@ C {sg13g2_pr/rhigh.sym} 520 -10 0 0 {name=RF1 w=0.5u l=20u model=rhigh body=VDD 
 C {devices/lab_pin.sym} 520 -40 0 0 {name=l49 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} 520 20 0 0 {name=l50 sig_type=std_logic lab=pf1}
 T {about 240 kOhm gate filter for the output copy, short because its settling sets the start-up time} 640 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 120 0 0 {name=CF1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 120 0 0 {name=CF1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 90 0 0 {name=l51 sig_type=std_logic lab=pf1}
 C {devices/lab_pin.sym} 520 150 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {about 0.6 pF, corner near 0.5 MHz} 640 110 0 0 0.2 0.2 {}
+T {about 0.15 pF, MO1's own 3.6 pF of gate sets the corner, kept small for start-up} 640 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 250 0 0 {name=MO1 l=4u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 280 0 1 {name=l53 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 500 250 0 0 {name=l54 sig_type=std_logic lab=pf1}
