@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists function test unit signoff pending crossings low-gmin tia-block headroom clean
+.PHONY: all netlists function test unit rules signoff pending crossings low-gmin tia-block headroom clean
 
 all: function
 
@@ -32,17 +32,21 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: netlists pending
+signoff: netlists layout pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit $$?; done
 
-test: netlists unit signoff
+# LU.b and the wide-metal space on the drawn core, measured by the project's own script
+rules: layout
+	$(LAYOUT_PYTHON) scripts/kit_rules.py build/layout/rhimir_core.gds --cell rhimir_core
+
+test: netlists layout unit rules signoff
 
 # Runs outside CI, whose results are recorded in the design review.
-crossings: netlists
+crossings: netlists layout
 	@for bench in gain stability startup; do for corner in ss_cold_high ff_hot_low ff_slow_passives ss_fast_passives; do \
 	  signoff sim runs/crossings.toml $$bench --corner $$corner | grep '^row'; done; done
 
-low-gmin: netlists
+low-gmin: netlists layout
 	signoff sim runs/low_gmin.toml startup --corner ss_cold
 
 # Saturation margin of each device over P1 to P7, at the locked corners and the crossings.
@@ -56,3 +60,23 @@ tia-block: netlists
 
 clean:
 	rm -rf build
+
+# Drawn core
+# Magic runs the layout script in batch and exits 0 even after a Tcl error, so
+# the old GDS is removed first and the new one must exist.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-png
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/rhimir_core.gds build/layout/*.mag
+	@echo "layout rhimir_core"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/rhimir_core.tcl </dev/null >build/layout/rhimir_core.log 2>&1 || { cat build/layout/rhimir_core.log; exit 1; }
+	@grep '^layout:' build/layout/rhimir_core.log || true
+	@if grep -q '^Error' build/layout/rhimir_core.log; then grep -A3 '^Error' build/layout/rhimir_core.log; exit 1; fi
+	@test -s build/layout/rhimir_core.gds || { echo "magic wrote no build/layout/rhimir_core.gds"; tail -20 build/layout/rhimir_core.log; exit 1; }
+
+layout-png: layout
+	$(LAYOUT_PYTHON) scripts/layout_png.py build/layout/rhimir_core.gds doc/rhimir_core_layout.png

@@ -180,3 +180,8 @@ C {devices/lab_pin.sym} 1540 120 0 0 {name=l_MNX2_g sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1580 150 0 1 {name=l_MNX2_u sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 120 0 1 {name=l_MNX2_b sig_type=std_logic lab=VSS}
 T {sinks the level shift current out of VB1, W/L 0.5 for a low saturation voltage at VB1 near 75 mV} 1680 110 0 0 0.2 0.2 {}
+T {Core loop compensation} 1500 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 380 0 0 {name=CC model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 350 0 0 {name=l_CC_a sig_type=std_logic lab=IG}
+C {devices/lab_pin.sym} 1560 410 0 0 {name=l_CC_b sig_type=std_logic lab=VSS}
+T {about 40 fF on G, lowers the core loop crossover at VC1 = 100 mV for phase margin, costs about 15 % of bandwidth at (10, 100) mV} 1680 370 0 0 0.2 0.2 {}
