@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was drawn, and its faults DR1 to DR12 were fixed in the plan. A second reading of the plan added the cases SR1 to SR3. This table keeps each case, its severity, the fix or the reason for none, the bench or run that covers it, and that run's result now.
+The plan of the channel was reviewed before any circuit was drawn, and its faults DR1 to DR12 were fixed in the plan. A second reading of the plan added the cases SR1 to SR3. The first transistor-level channel was then reviewed as a designer would (R1 to R5), and the change that answered R1 to R4 was reviewed again with only the specification, the plan, the design notes and the change to hand, which gave the cases CR1 to CR7. The failing cases of CR1 to CR7 are from the schematic of the change as it was first reviewed. This table keeps each case, its severity, the fix or the reason for none, the bench or run that covers it, and that run's result now.
 
-Unless a row says otherwise, the result is from the schematic sign-off run ``signoff run signoff/rhimir.toml`` at the four corners tt, ss_cold, ss_hot and ff_cold. No layout is drawn yet, so no result here is from an extracted core. The crossings (ss at 1.32 V and -40 C, ff at 1.14 V and 85 C, slow passives with fast transistors and the reverse) come from ``make crossings``, and the lowered-gmin start-up from ``make low-gmin``, both run once outside CI.
+Unless a row says otherwise, the result is from the sign-off run ``signoff run signoff/rhimir.toml``, which CI makes, with the extracted rhimir_core in the channel and the other leaf cells as schematics, at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot_low (ff, 1.14 V, 85 C). The crossings (ss at 1.32 V and -40 C, ff at 1.14 V and 85 C, slow passives with fast transistors and the reverse) come from ``make crossings`` and the lowered-gmin start-up from ``make low-gmin``, both with the extracted core and run once outside CI. Saturation margins come from ``make headroom``, which runs on the schematic because it reads device parameters by their schematic names.
 
 .. list-table::
    :header-rows: 1
@@ -18,81 +18,143 @@ Unless a row says otherwise, the result is from the schematic sign-off run ``sig
      - gm2/gm1 10 % to 15 % off VC2/VC1 at P1, P5 and P7, and 0.7 % HD2, because the overdrive was 0.18 V.
      - serious
      - VG0 is a diode near its zero-temperature-coefficient current plus an rppd drop of a copy of IBIAS, which does not follow beta. beta(M1) = beta(M2) = 1.1 mA/V2.
-     - gain bench: P1 -7.8 %, P5 +6.8 %, P7 -6.2 % at worst (ff_cold). thd: 0.31 % at worst (ff_cold).
+     - gain bench: P1 -9.7 % (ss_hot), P5 +7.1 %, P7 -6.8 % (ff_cold) at the four locked corners, P1 -18.7 % at ff_hot_low. thd: 0.28 % at worst (ff_cold).
    * - DR2
      - Offsets of 0.6 mV to 15 mV at S1 and X, because the diode sides' drains sat 0.2 V from the other sides'.
      - serious
      - Identical cascodes whose gates come from diodes stacked on M4 and M28, so M3's drain sits at VB1 and M27's at VB2. The first cut's followers oscillated and were removed (design notes).
-     - gain bench diagnostics, worst over P1 to P7: S1 - VC1 0.84 mV at ss_cold (at VC1 = 100 mV), under 0.04 mV elsewhere. X - VC2 at most 0.38 mV (ss_hot).
+     - gain bench diagnostics, worst over P1 to P7: S1 - VC1 at most 0.23 mV at the four locked corners and 1.08 mV at ff_hot_low (CR1). X - VC2 at most 0.37 mV at the locked corners and 0.73 mV at ff_hot_low.
    * - DR3
      - Loop error of 7 % to 100 % at P1 to P3, because RG was a few MOhm.
      - serious
-     - Two cascodes on M3 (M3c, M3cc) and a cascoded IG source.
-     - stability bench: core loop DC gain at least 49.7 dB (ss_hot). gain bench: P3 within 3.4 %.
+     - First two cascodes on M3 (M3c, M3cc) and a cascoded IG source. Since R1 one cascode M3c, with M3 held in saturation by the level-shifted M4 diode.
+     - stability bench: core loop DC gain at least 30.2 dB at the locked corners (ss_hot) and 23.3 dB at ff_hot_low, down from 49.7 dB with two cascodes (see R1). gain bench: P3 within 3.2 % at the locked corners.
    * - DR4
      - Bandwidth 0.7 MHz to 0.97 MHz at ss_hot, because CG counted only the gates of M1 and M2.
      - serious
-     - M3cc keeps M3's drain off G, M3cc is a single 10 um finger, M1 and M2 are 1 um long, IG is 1.5 uA.
-     - bandwidth bench: 1.25 MHz at ss_hot on the schematic. Core loop crossover at P1 1.86 MHz (ss_hot). Not yet run on an extracted core (SR3).
+     - M3c keeps M3's drain off G, M3c is two 4 um fingers, M1 and M2 are 1 um long, IG is 1.5 uA. CC adds about 40 fF on G for the core loop's margin (R2).
+     - bandwidth bench: 1.15 MHz at ss_hot with the extracted core and CC. Core loop crossover at P1 1.55 MHz (ss_hot).
    * - DR5
      - Gain spread sigma 5.5 % at ratio 10, because M4 was a quarter of M3.
      - serious
      - M4 identical to M3 and run at I4 = IG. IG and I4 sources at 192 um2.
-     - gain_mismatch row: sigma/mean 0.037 over 30 samples at tt.
+     - gain_mismatch row: sigma/mean 0.0498 over 30 samples at tt with the extracted core, against 0.05 (0.037 with the schematic core's draws). The S1 offset sigma is 0.45 mV, as 150 um2 for M3 and M4 give, and the core loop's margin does not allow them larger (design notes).
    * - DR6
      - Gain 10 % low at VC2 = 10 mV, because M27 carried only 0.52 uA.
      - serious
      - The replica returns I2 - Imin, clipped at zero. Imin is 6 uA (raised for SR1).
-     - gain bench: P3 and P4 within 5.7 % (ff_cold).
+     - gain bench: P3 and P4 within 5.5 % (ff_cold).
    * - DR7
      - A drain difference of 0.75 mV at VC1 = 10 mV cuts M27 off in the THD test.
      - serious
-     - Each replica drain is held by its own conveyor pair, with stacked-diode cascodes as in the core, sized at 20u/8u for drain room at ff and 85 C. See SR1 for the mismatch budget.
-     - thd at every corner: 0.31 % at worst. gain10 mismatch run: M27 at least 3.4 uA.
+     - Each replica drain is held by its own conveyor pair with one cascode level. The bias replica's pair is 14u/11u since R1 and R3. See SR1 for the mismatch budget.
+     - thd at every corner: 0.28 % at worst. gain10 mismatch run on the extracted core: M27 at least 2.01 uA, a listed miss (SR1).
    * - DR8
      - A conveyor stays at zero current for milliseconds at ss_cold.
      - serious
      - Each conveyor gets a start-up current that never turns off and is balanced between its two sides, so it leaves no offset: 0.25 uA into DX with 0.125 uA into DY, and IG/4 or Imin/16 into both sides of each replica. This departs from the plan's injector that turns off, because a balanced injector needs no sense circuit and cannot be left on by a mistimed threshold.
-     - startup bench: 46.9 us at ss_cold with every conveyor live. Low-gmin run at ss_cold: 46.9 us, every conveyor live.
+     - startup bench: 42.0 us at ss_cold with every conveyor live. Low-gmin run at ss_cold with the extracted core: 41.8 us, every conveyor live.
    * - DR9
      - The channel saturates for 1 us to 2 us after a control step while VB1's decoupling recharges.
      - minor
      - VB1 is decoupled with 1.9 pF and recharged by I4 through the M4 diode.
-     - function bench: recovery 1.06 us to 1.21 us. tracking error 7.6 % at worst (ff_cold), 5.5 % at tt.
+     - function bench: recovery 1.15 us to 1.67 us. Tracking error 9.0 % at worst at the locked corners (ff_cold), 8.2 % at tt, 18.0 % at ff_hot_low.
    * - DR10
      - Noise near 6 nA from the replica and IG.
      - minor
-     - The IG and I4 gates and the replica output mirrors are low-pass filtered with rhigh and cap_cmim. IG is not degenerated yet.
-     - noise bench (stretch): 8.2 nA to 8.96 nA against 3 nA, missed. Listed in signoff/pending.
+     - The IG and I4 gates and the replica output mirrors are low-pass filtered with rhigh and cap_cmim. IG is not degenerated. The review of the first channel (R5) showed that the replica is not the first source: IG's source gives 24 % of the noise power, the I4 source 17 %, M3 15 % and M4 14 %, the replica's largest six devices 19 %, because IG's and M3's noise reach the input multiplied by gds1/gm3, about 5.7.
+     - noise bench (stretch): 8.59 nA to 9.50 nA against 3 nA, missed. Listed in signoff/pending.
    * - DR11
      - The OTA's second-stage pole falls to 8 MHz when Iz flows.
      - minor
      - The OTA's NMOS driver carries a fixed 4 uA plus Iz, so its current follows Iz.
-     - stability bench: TIA phase margin at least 72.3 deg (ff_cold).
+     - stability bench: TIA phase margin at least 69.1 deg (ff_hot_low).
    * - DR12
      - The supply table counted Iz twice.
      - minor
      - Recounted by simulation.
-     - supply bench: 49.4 uA at tt.
+     - supply bench: 49.7 uA at tt.
    * - SR1
      - Mismatch in the open-loop cancellation starves M27, and no row sees it.
      - serious
      - Held: the first 30-sample run gave 1.3 uA in M27. IG and I4 sources, replica mirrors and subtractions four times larger, M27 and M28 at 96 um2 and 48 um2, Imin 6 uA. Two rows of the project's own: M27's current and THD in every mismatch sample.
-     - follower_current_mismatch: at least 3.4 uA against 2.5 uA. thd_mismatch: at most 0.54 % against 1 %.
+     - On the extracted core, follower_current_mismatch reads 2.01 uA against 2.5 uA and thd_mismatch 3.67 % against 1 %, both listed misses. A replica pair four times larger met both (2.63 uA, 0.61 %) but its draws took the gain spread to 0.0501, so it was not kept.
    * - SR2
      - The start-up bench passes when a conveyor never starts, because it settles on OUT's own final value, and it runs only the easy VC2 = 100 mV.
      - serious
      - Held for the plan's bench. The bench runs (10, 100) mV and (10, 10) mV and gives no figure unless Iz exceeds 1 uA, X lies within 3 mV of VC2, the bias replica's drain within 3 mV of VC1, and (at VC2 = 100 mV) the cancellation replica's drain within 3 mV of VC2.
-     - startup bench: every conveyor live at every corner, crossing and the low-gmin run. The bench's tests plant each dead branch and see the figure disappear.
+     - startup bench: every conveyor live at every corner, crossing and the low-gmin run, with the extracted core. The bench's tests plant each dead branch and see the figure disappear.
    * - SR3
      - The gain row is judged on the schematic core, not the extracted one, and 60 fF of extracted wiring on G would take ss_hot below 1 MHz.
      - serious
-     - Not built yet. The core is not drawn. A configuration of kind analog that puts the extracted rhimir_core into the whole channel for the gain, bandwidth and both stability rows at every corner is listed in signoff/pending.
-     - none yet
+     - The core is drawn. signoff/rhimir_core.toml holds the extracted core in the channel to the gain law with DRC and LVS, and every row of signoff/rhimir.toml runs with the extracted core.
+     - ``signoff run signoff/rhimir_core.toml``: zero DRC errors, LVS match, gain law 9.66 % at worst (ss_hot). bandwidth 1.15 MHz at ss_hot.
    * - C1
      - Core loop phase margin at the crossing ff, 1.14 V, 85 C.
      - minor
-     - None yet. The margin is set by the weak-inversion M3 against the S1 offset (design notes).
-     - crossing run: 41.9 deg against 45. Listed in signoff/pending.
+     - Closed by R2: without M3cc and with CC on G the margin holds there, and ff_hot_low is a fifth corner of the sign-off.
+     - stability bench at ff_hot_low: 48.3 deg with the extracted core.
+   * - R1
+     - M3cc in triode at (100, 10) and (100, 100) mV (-63 mV of margin at tt), and M3 at 1.8 UT of VDS at ff, 1.14 V, 85 C, because three stacked devices do not fit between VC1 = 100 mV and G.
+     - serious
+     - One cascode M3c, and one cascode level in both replicas. M4's drain D4 is lifted above VB1 by about 40 nA through RS (1.1 MOhm), so M3 and M4 run about 55 mV deeper into saturation with level drains. M3c and M4k at 8u/1u, the replica pair at 14u/11u, the replica's PMOS diode without its cascode, wider output cascodes. Attempts that failed are in the design notes: M3 and M4 in moderate inversion (core loop margin down to 14 deg), a higher G (12 % of bandwidth for 15 mV), a 2 um M3c.
+     - ``make headroom`` (schematic), least over P1 to P7: every saturated device of the core keeps 50.7 mV or more at the four locked corners (M4 at ss_hot). Misses, listed in signoff/pending: the bias replica's M3r 39 mV at ss_hot, the sink MNX2 0.4 mV at ss_hot and 38 mV at tt, and at ff, 1.14 V, 85 C M3 -36 mV, M4 -46 mV, M27 42 mV, M3r 8 mV, MI1 46 mV. The CI row core_loop_dc_gain (at least 40 dB) sees the cost: 30.2 dB at ss_hot, 23.3 dB at ff_hot_low, a listed miss.
+   * - R2
+     - Core loop margin 47.6 deg at ss_hot and 41.9 deg at ff, 1.14 V, 85 C, which 17 fF on d3i or d3c would take below 45 deg.
+     - serious
+     - M3cc and its node d3c are gone, M3c is narrow, and CC (5u by 5u cap_cmim, about 40 fF) on G lowers the crossover at VC1 = 100 mV. The extracted d3i carries 9.1 fF. M3c does not share diffusion with M3, because its 4 um fingers against M3's 10 um break Gat.d (design notes).
+     - stability bench with the extracted core: at least 48.3 deg (ff_hot_low), 48.4 deg at ff_cold. ff_hot_low now runs in CI as a fifth corner. The cost is bandwidth, 1.15 MHz at ss_hot.
+   * - R3
+     - At ss_cold, (100, 100) mV, the bias replica's drain 18.7 mV below VC1 and M27 at 2.75 uA, because the replica's diode stack reached 1.084 V at 1.14 V.
+     - serious
+     - One cascode level in the replica and resized pair and cascodes (R1). The gain bench counts a point only where the bias replica's drain is within 5 mV of VC1 and, where I2 exceeds Imin (VC2 above 10 mV), the cancellation replica's drain within 5 mV of VC2.
+     - gain bench: bias replica drain within 1.66 mV of VC1 at the locked corners (ss_cold, P5) and 2.27 mV at ff_hot_low, every point counted. The bench's tests plant replica drains 5.5 mV off.
+   * - R4
+     - Start-up 46.9 us at ss_cold against 50 us, set by the IG and I4 gate filter (1.8 MOhm with 5.0 pF, of which 2.7 pF is MG1's and M41's gate).
+     - minor
+     - The replica's IG/4 copies take the filtered gate VBPF, so their settling cancels IG's in S1. The replica's output filter is then the slow node, so RF1 was halved and CF1 cut to 0.15 pF. The IG filter is unchanged, and the noise at tt moved from 8.68 nA to 9.1 nA. The design note that counted 1.9 pF is corrected.
+     - startup bench: 42.0 us at worst (ss_cold), 18.5 us to 33.8 us at the crossings, 41.8 us in the low-gmin run.
+   * - R5
+     - Noise 8.68 nA at (10, 100) mV, tt, against the 3 nA stretch row.
+     - stretch
+     - Open. DR10's row above is corrected: IG's and I4's sources, M3 and M4 give 70 % of the noise power.
+     - noise bench: 8.59 nA to 9.50 nA. Listed in signoff/pending.
+   * - CR1
+     - At ff, 1.14 V, 85 C, P1, the gain error reads -18.2 % and 7 of 30 mismatch samples exceed 20 % (gain10, seed 1), because the level shift falls to 34 mV there (rhigh is low at bcs and 85 C) and M3 and M4 leave saturation.
+     - serious
+     - None in this change. A doubled RS fixed the point (-9 %) but left M42, MX1c and M3c 120 mV to 177 mV short at ss_cold. A shift that grows with temperature, or a shorter K stack, is the way on.
+     - gain bench at ff_hot_low: 18.7 % with the extracted core, inside 20 %. The mismatch rows run at tt only, as the specification sets them.
+   * - CR2
+     - The core loop's DC gain fell 14 dB to 23 dB at every corner (33.4 dB at tt against 56.0 dB).
+     - serious
+     - None in this change, see R1. The gain law holds.
+     - core_loop_dc_gain row, a listed miss.
+   * - CR3
+     - Core loop margin 46.6 deg at ff_cold, and 44.0 deg with 10 fF more on d3i.
+     - serious
+     - CC on G (R2). The extracted d3i is part of the run.
+     - stability bench: 48.4 deg at ff_cold with the extracted core.
+   * - CR4
+     - The sink MNX2 sits in triode at low VB1 (-70 mV of margin at ff, 1.14 V, 85 C), 11 % short of MX1, 0.19 mV of S1 offset there.
+     - minor
+     - None: in weak inversion the sink needs about 4 UT whatever its size, and VB1 is one VGS4 above VC1. Listed.
+     - headroom run, listed in signoff/pending.
+   * - CR5
+     - The bias replica's drain offset rose from 1.1 mV to 2.6 mV at ff, 1.14 V, 85 C, P1.
+     - minor
+     - The replica was resized afterwards (R1, R3).
+     - gain bench: 2.27 mV at ff_hot_low.
+   * - CR6
+     - The headroom run missed its own 50 mV at every corner, and signoff/pending did not list it, while it still listed the closed crossing at 41.9 deg.
+     - minor
+     - The replica's cascoded diode is gone, and the remaining misses are listed. The crossing's row is removed.
+     - headroom run, signoff/pending.
+   * - CR7
+     - Gain spread and noise eroded slightly (sigma/mean 0.0369 to 0.0396, noise 8.68 nA to 9.02 nA on the schematic).
+     - minor
+     - Recorded. On the extracted core the gain spread reads 0.0498 (DR5).
+     - gain_mismatch and noise rows.
 
-The crossing run's other results: gain error 5.1 % to 7.5 %, TIA phase margin at least 69.1 deg, core loop phase margin at least 48.4 deg at the other three crossings, start-up 14.6 us to 33.8 us with every conveyor live.
+The other cases of that review held: the new loop of M4, RS, CS and VB1 keeps 97 deg to 134 deg of margin at six corners and both ends of VC1, control steps recover within 1.2 us to 2.1 us, start-up holds at every corner and crossing also with gmin lowered, and a DC photocurrent of 0.5 uA adds at most 0.15 mV at S1.
+
+The crossing run's results with the extracted core: gain error 7.6 % to 9.7 % at the other three crossings and 18.7 % at ff, 1.14 V, 85 C, TIA phase margin at least 69.1 deg, core loop phase margin at least 47.8 deg, start-up 18.5 us to 33.8 us with every conveyor live.

@@ -2,7 +2,7 @@
 
 rhimir is the receiver channel for the photodiode of an industrial photoelectric sensor, in IHP SG13G2 (sg13_lv devices, rppd, rhigh and cap_cmim) on a 1.2 V supply. A resistive current mirror amplifies the photocurrent by VC2/VC1, set by two control voltages between 10 mV and 100 mV, and a transimpedance stage turns the amplified current into a voltage on a 2 pF load.
 
-The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M1 with the common-gate pair M3 and M4) holds M1's drain S1 at VC1, and a first-generation current conveyor (M27 and M28) holds M2's drain X at VC2, so the signal current is copied in the ratio of the two drain voltages. A bias replica sets G to a fixed overdrive for every VC1, a cancellation replica removes the amplified DC current of M2 down to a 6 uA floor Imin, and the conveyor's PMOS mirror delivers M27's current to the TIA.
+The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M1 with the common-gate pair M3 and M4) holds M1's drain S1 at VC1, and a first-generation current conveyor (M27 and M28) holds M2's drain X at VC2, so the signal current is copied in the ratio of the two drain voltages. M3 has one cascode, M3c, and M4's drain D4 sits a level shift above its gate VB1 (about 40 nA through RS), so that M3 and M4 stay saturated with their drains level. A bias replica sets G to a fixed overdrive for every VC1, a cancellation replica removes the amplified DC current of M2 down to a 6 uA floor Imin, and the conveyor's PMOS mirror delivers M27's current to the TIA.
 
 ```
                  VDD (photodiode cathode)
@@ -19,26 +19,31 @@ The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M
 
 ## Results
 
-Every figure below comes from the schematic sign-off run `signoff run signoff/rhimir.toml`, the run that CI makes, with the transistor netlists of the six leaf cells and the estimated wire loads. No layout is drawn yet, so nothing here is from an extracted core. Worst means the worst of the four corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_cold (1.32 V, -40 C), with the matching resistor and capacitor corners.
+Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml`, the run that CI makes, with the extracted rhimir_core in the channel and the other five leaf cells as transistor schematics with estimated wire loads. Worst means the worst of the five corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot_low (ff, 1.14 V, 85 C), with the matching resistor and capacitor corners. The Python model is not built yet, so no figure comes from it.
 
-| row | limit | worst (schematic) | where |
+| row | limit | worst (extracted core) | where |
 |---|---|---|---|
-| gain within VC2/VC1, ratios 0.3 to 10 | at most 20 % | 7.8 % | ff_cold |
-| bandwidth at +20 dB with 2 pF | at least 1 MHz | 1.25 MHz | ss_hot |
-| THD, 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.31 % | ff_cold |
-| TIA phase margin | at least 55 deg | 72.3 deg | ff_cold |
-| core loop phase margin | at least 45 deg | 47.6 deg | ss_hot |
-| supply current at maximum gain | at most 60 uA | 49.4 uA | tt only |
-| gain spread at ratio 10, 30 mismatch samples | sigma/mean at most 0.05 | 0.037 | tt only |
-| function, tracking across a control step | at most 20 % | 7.6 % (5.5 % at tt) | ff_cold |
-| start-up from a supply ramp | at most 50 us | 46.9 us | ss_cold |
+| gain within VC2/VC1, ratios 0.3 to 10 | at most 20 % | 18.7 % (9.7 % at the four locked corners) | ff_hot_low |
+| bandwidth at +20 dB with 2 pF | at least 1 MHz | 1.15 MHz | ss_hot |
+| THD, 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.28 % | ff_cold |
+| TIA phase margin | at least 55 deg | 69.1 deg | ff_hot_low |
+| core loop phase margin | at least 45 deg | 48.3 deg | ff_hot_low |
+| supply current at maximum gain | at most 60 uA | 49.7 uA | tt only |
+| gain spread at ratio 10, 30 mismatch samples | sigma/mean at most 0.05 | 0.0498 | tt only |
+| function, tracking across a control step | at most 20 % | 18.0 % (8.2 % at tt) | ff_hot_low |
+| start-up from a supply ramp | at most 50 us | 42.0 us | ss_cold |
 | model against transistors | at most 0.5 dB | not built | pending |
-| stretch: gain at ratio 0.1 | at most 20 % | 12.2 % | ff_cold |
-| stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 8.96 nA (missed) | ff_cold |
-| M27 current in every mismatch sample | at least 2.5 uA | 3.4 uA | tt only |
-| THD in every mismatch sample | at most 1 % | 0.54 % | tt only |
+| stretch: gain at ratio 0.1 | at most 20 % | 12.6 % | ff_cold |
+| stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 9.50 nA (missed) | ff_cold |
+| core loop DC gain, least over P1 to P7 | at least 40 dB | 23.3 dB (missed) | ff_hot_low |
+| M27 current in every mismatch sample | at least 2.5 uA | 2.01 uA (missed) | tt only |
+| THD in every mismatch sample | at most 1 % | 3.67 % (missed) | tt only |
 
-The last two rows are the project's own. The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.
+The last three rows are the project's own. The drawn core has its own sign-off, `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, and the gain law within 9.66 % with the extracted core in the channel at the four locked corners. The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.
+
+![rhimir_core layout](doc/rhimir_core_layout.png)
+
+The drawn core is 58.7 um by 41.1 um. From the bottom, M3 and M4 share one common-centroid row of 10 um fingers between dummies, the middle band holds M1 and M2 as single-finger islands, the cascodes M3c and M4k, and the conveyor cascodes, and the top row holds M27 and M28 in their 2 to 1 ratio. A substrate tie ring runs around the cell.
 
 ## Ports
 
@@ -54,14 +59,18 @@ The channel tolerates only a small DC photocurrent at high gain, because the can
 
 ## Using the project
 
-You need the kit under PDK_ROOT, xschem, ngspice 45, Python 3 and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending, the verdict is SIGNOFF OPEN.
+You need the kit under PDK_ROOT, xschem, ngspice 45, Magic, netgen, KLayout with its Python module, Python 3 and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending, the verdict is SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf schematics and runs the function bench at the typical corner, printing its figures |
-| `make test` | netlists, runs the measurement tests with pytest, prints signoff/pending and runs `signoff run` on each configuration in signoff/ (what CI calls) |
-| `make crossings` | the gain, stability and start-up benches at the corner crossings of runs/crossings.toml, run outside CI |
-| `make low-gmin` | the start-up bench at ss_cold with gmin = 1e-15, run outside CI |
+| `make test` | netlists, draws the core, runs the measurement tests with pytest, measures LU.b and the wide-metal space on the core, prints signoff/pending and runs `signoff run` on each configuration in signoff/ (what CI calls) |
+| `make layout` | runs layout/rhimir_core.tcl in Magic and writes build/layout/rhimir_core.gds |
+| `make rules` | measures LU.b and the wide-metal space rules on the drawn core with scripts/kit_rules.py |
+| `make layout-png` | renders doc/rhimir_core_layout.png from the built GDS |
+| `make headroom` | the saturation margin of every biased device over P1 to P7, at the locked corners and the crossings, on the schematic, run outside CI |
+| `make crossings` | the gain, stability and start-up benches at the corner crossings of runs/crossings.toml, with the extracted core, run outside CI |
+| `make low-gmin` | the start-up bench at ss_cold with gmin = 1e-15 and the extracted core, run outside CI |
 | `make tia-block` | the TIA block bench (OTA and feedback network alone) at the four corners |
 
 A single bench at a single corner runs with `signoff sim signoff/rhimir.toml BENCH --corner tt`.
@@ -71,9 +80,11 @@ A single bench at a single corner runs with `signoff sim signoff/rhimir.toml BEN
 | folder | contents |
 |---|---|
 | xschem/ | the six leaf cells: rhimir_bias, rhimir_frontend, rhimir_core, rhimir_replica, rhimir_conveyor, rhimir_ota |
+| layout/ | the Magic Tcl script that draws rhimir_core |
+| scripts/ | the project's own rule measurement and the layout picture |
 | spice/ | the hand-written levels above them: rhimir_amp, rhimir_tia_fb, rhimir_tia, rhimir |
 | benches/ | ngspice decks, one for each figure, and their shared fixture channel.inc |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | runs/ | configurations of the runs made outside CI |
-| tests/ | tests of the benches' measurements on ideal stand-in circuits |
+| tests/ | tests of the benches' measurements on ideal stand-in circuits, of the rule script on small layouts, and the planted layout fault |
 | doc/ | design notes and the design review table |

@@ -26,7 +26,7 @@ Each note is a failure met while bringing the channel up, with its cause and its
 
 ## Bias and start-up
 
-**Start-up of 58 us at ss_cold.** The low-pass filter on the IG and I4 gates (2.2 MOhm of rhigh, 1.9 pF) slowed the first microseconds, and at res_wcs and -40 C its time constant grew to about 15 us (startup bench, ss_cold). Fix: the filter resistor halved to about 1.1 MOhm. The start-up now reads 46.9 us at ss_cold.
+**Start-up of 58 us at ss_cold.** The low-pass filter on the IG and I4 gates (2.2 MOhm of rhigh) slowed the first microseconds, and at res_wcs and -40 C its time constant grew to about 15 us (startup bench, ss_cold). Fix: the filter resistor halved. The start-up then read 46.9 us at ss_cold. An earlier version of this note counted only the filter's 1.9 pF MIM capacitor. The node VBPF also carries the gates of MG1 and M41, about 2.7 pF, so the filter is about 1.8 MOhm with 5.0 pF in the kit's models, and the IG copies and level shift sources added later bring it to about 5.9 pF (gate areas, not a simulation).
 
 **False operating points at ss_cold.** The .op of the gain bench converged at some control points to a state with G near 0.95 V, or failed to converge and fell back on ngspice's transient solution. A supply-ramp transient never reaches that state. Fix: the benches give .nodeset on G and the configuration sets rshunt = 1e10 (100 pA per volt, below every bias current), after which every corner converges.
 
@@ -49,3 +49,43 @@ Each note is a failure met while bringing the channel up, with its cause and its
 **Two loops injected at once.** The first stability bench injected the core and TIA probes in the same AC run, and the Tian formula then read a flat 0 dB, -180 deg TIA loop. Fix: four AC runs, one for each injection.
 
 **Measurements that passed a wrong circuit.** The tests on stand-in circuits showed that the stability bench gave a margin above 180 deg to a loop of the wrong sign, and that the function bench gave no recovery time to a channel that never left the 1 mV band. Fix: a loop whose DC phase is more than 45 deg from zero gets no margin, and a recovery inside the band reads 0 us. The supply and THD benches now also refuse a transient that stopped short. The gain bench counts a control point only where S1 and X are held within 5 mV of their pins, so a false operating point leaves the row without a figure.
+
+## Core bias after the review of the first channel
+
+These notes come from the review of the first transistor-level channel (cases R1 to R4 of the design review). Figures are from the schematic with estimated wire loads, from the headroom run (`make headroom`, least over P1 to P7) and the benches named, unless a note says extracted.
+
+**Second cascode M3cc in triode.** M3cc's gate sat three VGS above VC1 while its drain is G, which M1's overdrive fixes near 0.51 V at tt. At VC1 = 100 mV three devices with 50 mV of margin each need about 0.48 V between S1 and G, and there are 0.41 V at tt and 0.34 V at ff, 1.14 V, 85 C. Fix: the stack is M3 and one cascode M3c, and the replicas lost their second cascode level too. M3c and M4k are two 4 um fingers, narrow enough to keep G and d3i small.
+
+**M3 out of saturation at hot corners with a plain diode M4.** With M4 diode-connected, M3's VDS equals VGS4, which in weak inversion falls to 65 mV at ff, 1.14 V, 85 C and 134 mV at ss_hot, against a VDSAT of about 4 UT (0.13 V). M3 then had 1 mV of margin at ss_hot, and the core loop's DC gain at P1 at ff, 1.14 V, 85 C was 19 dB, which took the gain error there to 28.7 % (gain bench, crossing run). Moving M3 and M4 towards moderate inversion (30u/5u, 18u/8u, 12u/12u) bought 45 mV to 110 mV of margin but put their gate capacitance on S1, and the core loop's margin at VC1 = 100 mV fell to 32, 14 and -4 deg. Fix: M3 and M4 stay at 60u/2.5u, and M4's drain D4 is lifted above its gate VB1 by a level shift. About 40 nA from MX1 is added to I4 and taken out of VB1 by the sink MNX2, and it flows through RS (rhigh, about 1.1 MOhm) from D4 to VB1, so M3 and M4 both run about 55 mV deeper into saturation with their drains still level. CS (0.5 pF) across RS keeps the local loop of M4, RS and VB1's decoupling a single pole. Every saturated device of the core now keeps at least 50 mV at the four locked corners.
+
+**Level shift sink at low VB1.** VB1 sits one VGS4 above VC1, only 0.14 V at ss_hot with VC1 = 10 mV, so the sink MNX2 has no 50 mV of margin there (0.4 mV at ss_hot, -70 mV at ff, 1.14 V, 85 C). Its current is then 1 % to 9 % below MX2's, an error of 4 nA at most in M4's 1.5 uA, or 0.1 mV at S1. It stays as it is and is listed with its figure.
+
+**Core loop DC gain after the second cascode went.** The resistance at G is now set by M3 and M3c, whose intrinsic gain in the kit's models is only about 25 each at these currents, so the core loop's least DC gain fell from 49.7 dB to 30.3 dB (ss_hot, stability bench). A 2 um long M3c gained 1.6 dB and cost 10 deg of the core loop's margin at ff_cold, so it was not kept. The gain law still holds with 9.7 % at worst.
+
+**Replica's cascoded PMOS diode.** The bias replica's diode MP1 had its gate on its cascode's drain, which leaves the cascode VSG(MP1) minus VSD(MP1) of room, and at VC1 = 10 mV the diode carries only (I1 - IG)/4, about 0.3 uA, so its VSG is small and the cascode sat at -80 mV of margin (tt). Fix: MP1 is a plain diode and the IG/4 subtraction MI1 has no cascode. The replica pair went to 14u/11u and its cascodes to 80u/1u so that the stack fits under the diode at 1.14 V and -40 C, and the output cascodes MQ1c and MO1c were widened so that MQ1 and MO1 keep their room there. The replica drain stays within 2.3 mV of VC1 at every locked corner and point (gain bench).
+
+**Start-up at ss_hot after the IG copies were filtered.** The replica's IG/4 copies MI1 and MI2 now take the filtered gate VBPF, like IG and I4, so that their settling errors cancel in S1. That took ss_cold from 46.9 us to 43.9 us but ss_hot to 45.9 us, because the replica diode's node, with MO1's 3.6 pF of gate and a fraction of a microampere at VC1 = 10 mV, follows VBPF slowly. With unfiltered copies ss_hot read 29.3 us and ss_cold 48.0 us, and with one copy filtered and one not, 53 us to 69 us. Fix: the filtered copies stay, the replica's output filter resistor RF1 was halved to about 240 kOhm and its capacitor CF1 cut from 0.6 pF to 0.15 pF, since MO1's own gate sets that filter's corner. In the sign-off run with the extracted core the start-up reads 42.0 us at ss_cold, its worst corner, and the input noise at tt is 9.1 nA, against 8.68 nA before this review (startup and noise benches).
+
+**Core loop margin with the drawn core.** The first extraction took the core loop's margin at ff_cold to 44.5 deg (P5, VC1 = 100 mV). The margin is set at S1 by M3's gate capacitance and at d3i by M3's drain, and M3 cannot shrink without a larger S1 offset. Larger M3 and M4 (84u/2.5u, 60u/5u, 84u/3.5u) gave 44.7, 25 and 36 deg. Fix: CC, a 5u by 5u cap_cmim (about 40 fF) on G in rhimir_bias, which lowers the crossover at VC1 = 100 mV. The margin is now 48.3 deg at worst (ff, 1.14 V, 85 C) and the bandwidth at ss_hot fell from 1.33 MHz to 1.15 MHz (stability and bandwidth benches, extracted core).
+
+**Mismatch on the extracted core.** The extracted core draws its mismatch finger by finger, so its 30 samples differ from the schematic's. The S1 offset sigma read 0.30 mV on the schematic and reads 0.45 mV on the extracted core, which is what M3 and M4 at 150 um2 give (3.9 mV um over the square root of 150, times the square root of 2). The gain spread at ratio 10 is then 0.0498 against 0.05, M27's least current 2.01 uA against 2.5 uA, and the worst THD 3.67 % where a sample leaves M27 at 10.5 uA and OUT near ground (gain10 and thd benches, 30 samples at tt). A replica pair four times larger (28u/22u) halved the replica's part of the spread, read 2.63 uA and 0.61 %, but its new draws read a gain spread of 0.0501, so it was not kept. The follower current and THD rows stay listed as misses.
+
+## Drawn core
+
+The core is drawn by layout/rhimir_core.tcl (`make layout`) and measured by `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, 58.7 um by 41.1 um, 138 fF of extracted wiring in all. M3c and M4k do not share diffusion with M3 and M4, because their 4 um fingers against M3's 10 um would put gate poly 0.04 um from the wider active (Gat.d asks 0.07 um). They sit beside the triode row instead, where D3 ends 0.6 um from the G strap and d3i drops straight onto its bus.
+
+| net | schematic estimate (fF) | extracted, total (fF) | extracted, to VSS (fF) |
+|---|---|---|---|
+| G | 20 | 2.8 | 2.3 |
+| S1 | 20 | 17.4 | 4.5 |
+| D3 | 5 | 2.1 | 1.1 |
+| d3i | none | 9.1 | 1.0 |
+| D4 | none | 11.8 | 3.3 |
+| K | none | 4.7 | 3.1 |
+| X | 20 | 11.5 | 3.5 |
+
+The extracted figures come from `signoff extract signoff/rhimir_core.toml` and count the coupling to other nets in the total. Most of d3i's 9.1 fF couples to S1 (3.0 fF), VB1 (2.6 fF) and D4 (1.7 fF). The wiring from the core to the blocks that are still schematics stays as an estimate in rhimir_amp (10 fF on G, S1 and X, 5 fF on VB1, D4, DX and DY).
+
+**Strap resistance of M1 and M2.** The sign-off extracts capacitance only, so the straps were summed by hand from the drawn geometry and the kit's typical sheet and via resistances (Metal1 0.110 Ohm/sq, Metal2 and Metal3 0.088 Ohm/sq, 9 Ohm a Via1 or Via2 cut, 17 Ohm a contact). Each finger's drain path, with its contacts and vias, is 10.3 Ohm for M1 and 11.1 Ohm for M2, and its source path 4.9 Ohm and 4.7 Ohm. With two fingers in parallel M1 sees 7.6 Ohm and M2 7.9 Ohm, about 0.22 % of 1/gds1 (3.5 kOhm at VC1 = 10 mV), and 12.2 Ohm and 12.6 Ohm at the kit's high-resistance corner. The difference between M1 and M2 moves the current ratio by about 0.01 %. Each finger of M1 and M2 is an island of its own, so no source contact carries current of both devices, and the only shared path is 0.35 um of the substrate strip, about 0.03 Ohm.
+
+**Operating point at ss_cold.** With an earlier version of the layout the gain bench's operating point at ss_cold failed and ngspice's transient fallback settled with S1 10.7 mV and X 39.7 mV off their pins, so the bench gave no figure. The final layout converges, but the bandwidth and noise benches at ss_cold still reach their operating point only through the transient fallback, which signoff notes. Their figures (1.68 MHz, 9.3 nA) are those of a live channel. Extra nodesets on VB1 and D4 made it worse and were not kept.
