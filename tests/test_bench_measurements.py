@@ -71,28 +71,10 @@ def test_gain_point_without_operating_point(run_bench):
 
 
 @pytest.mark.parametrize(
-    "case, x_offset_gain, held",
-    [
-        ("X 5.5 mV off VC2 at VC1 = 100 mV", -0.055, False),
-        ("X 4.5 mV off VC2 at VC1 = 100 mV", -0.045, True),
-    ],
-)
-def test_gain_needs_held_drains(run_bench, case, x_offset_gain, held):
-    errors = [2, 0.5, -1, 1.5, -0.5, 1, -3, -10]
-    knobs = amplifier_knobs(errors)
-    knobs.update(x_offset_gain=x_offset_gain)
-    run = run_bench("gain.sp", "amplifier_points.sp", **knobs)
-    run.report(case)
-    assert_clean(run)
-    if held:
-        close(run.figure("error_max_pct"), 3, abs_=1e-6)
-    else:
-        assert_fails(run, "error_max_pct")
-
-
-@pytest.mark.parametrize(
     "case, knob, value, held",
     [
+        ("X 5.5 mV off VC2 at VC1 = 100 mV", "x_offset_gain", -0.055, False),
+        ("X 4.5 mV off VC2 at VC1 = 100 mV", "x_offset_gain", -0.045, True),
         ("bias replica 5.5 mV above VC1", "bias_replica_offset", 5.5e-3, False),
         ("bias replica 5.5 mV below VC1", "bias_replica_offset", -5.5e-3, False),
         ("bias replica 4.5 mV above VC1", "bias_replica_offset", 4.5e-3, True),
@@ -100,7 +82,7 @@ def test_gain_needs_held_drains(run_bench, case, x_offset_gain, held):
         ("cancellation replica 20 mV off VC2 where I2 is below Imin", "cancel_replica_offset_low", 20e-3, True),
     ],
 )
-def test_gain_needs_held_replicas(run_bench, case, knob, value, held):
+def test_gain_needs_held_drains(run_bench, case, knob, value, held):
     errors = [2, 0.5, -1, 1.5, -0.5, 1, -3, -10]
     knobs = amplifier_knobs(errors)
     knobs[knob] = value

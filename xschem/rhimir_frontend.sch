@@ -19,7 +19,7 @@ T {VB1 decoupling} -60 -310 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -270 0 0 {name=CB model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -300 0 0 {name=l3 sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 0 -240 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {about 1.9 pF, AC ground for M3's gate, recharged by I4 in about 0.1 us} 120 -280 0 0 0.2 0.2 {}
+T {about 1.9 pF, AC ground for M3's gate, recharged from D4 through RS and CS} 120 -280 0 0 0.2 0.2 {}
 T {VB1 level shift} -60 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 -110 0 0 {name=RS w=0.5u l=25u model=rhigh body=VSS spiceprefix=X b=14 m=1}
 C {devices/lab_pin.sym} 0 -140 0 0 {name=l_RS_a sig_type=std_logic lab=D4}
