@@ -1,0 +1,197 @@
+"""Model fits and measurements on signals whose answers are known in closed form."""
+
+import json
+
+import numpy as np
+import pytest
+
+from model import blocks, gain, loop, noise, response, spice, triode
+
+FREQUENCIES = np.logspace(2, 9, 141)
+
+
+def test_triode_fit_recovers_known_compression():
+    print("triode: gm fit on a known law")
+    known = {"beta": 1.1e-3, "vk": 0.62, "m": 1.45}
+    vds = np.array([0.005, 0.01, 0.02, 0.03, 0.05, 0.07, 0.1, 0.12])
+    fitted = triode.fit_transconductance(vds, triode.transconductance(known, vds))
+    for key in known:
+        assert fitted[key] == pytest.approx(known[key], rel=1e-3)
+
+
+def test_gain_ratio_is_the_drain_voltage_ratio_in_both_orders():
+    print("triode: gain law with a known ratio")
+    flat = {"beta": 1e-3, "vk": 1e6, "m": 2.0}
+    assert triode.gain_ratio(flat, flat, 0.01, 0.1) == pytest.approx(10.0, rel=1e-6)
+    assert triode.gain_ratio(flat, flat, 0.1, 0.01) == pytest.approx(0.1, rel=1e-6)
+    # a second device of twice the width doubles the ratio
+    double = dict(flat, beta=2e-3)
+    assert triode.gain_ratio(flat, double, 0.01, 0.1) == pytest.approx(20.0, rel=1e-6)
+    # compression lowers the larger drain voltage's gm
+    squeezed = {"beta": 1e-3, "vk": 0.5, "m": 1.5}
+    assert triode.gain_ratio(squeezed, squeezed, 0.01, 0.1) < 10.0
+
+
+def test_dc_current_fit_recovers_overdrive_and_slope_factor():
+    print("triode: DC current with its VDS/2 compression")
+    beta, overdrive, n = 1.05e-3, 0.21, 1.18
+    vds = np.array([0.005, 0.01, 0.02, 0.03, 0.05, 0.07])
+    current = beta * (overdrive - n * vds / 2) * vds
+    fitted = triode.fit_dc_current(vds, current, beta)
+    assert fitted["overdrive"] == pytest.approx(overdrive, rel=1e-6)
+    assert fitted["n"] == pytest.approx(n, rel=1e-6)
+    with pytest.raises(ValueError):
+        triode.fit_dc_current(vds, beta * (overdrive + n * vds / 2) * vds, beta)
+
+
+def test_gm_from_a_swept_table():
+    print("triode: gm read off a table of swept currents")
+    gates = np.linspace(0.3, 0.8, 101)
+    drains = np.array([0.01, 0.05, 0.1])
+    beta, threshold = 1e-3, 0.3
+    currents = np.array([beta * (gates - threshold - vd / 2) * vd for vd in drains])
+    gm, current = triode.at_gate(gates, drains, currents, 0.55)
+    assert gm == pytest.approx(beta * drains, rel=1e-9)
+    assert current == pytest.approx(beta * (0.25 - drains / 2) * drains, rel=1e-9)
+    with pytest.raises(ValueError):
+        triode.at_gate(gates, drains, currents, 0.9)
+
+
+def test_two_pole_fit_recovers_f0_and_q():
+    print("response: known natural frequency and Q")
+    for f0, q in [(3.3e6, 0.62), (12e6, 1.4), (0.8e6, 0.35)]:
+        h = response.low_pass(FREQUENCIES, f0, q, 0.97)
+        gain_fit, f0_fit, q_fit, _ = response.fit_band(FREQUENCIES, h)
+        assert f0_fit == pytest.approx(f0, rel=0.01)
+        assert q_fit == pytest.approx(q, rel=0.01)
+        assert gain_fit == pytest.approx(0.97, rel=1e-6)
+
+
+def test_bandwidth_and_peaking_formulas():
+    print("response: bandwidth and peaking in closed form")
+    assert response.bandwidth(1e6, 1 / np.sqrt(2)) == pytest.approx(1e6, rel=1e-9)
+    assert response.peaking_db(1.0) == pytest.approx(1.2494, abs=1e-3)
+    assert response.peaking_db(0.5) == 0.0
+    # the sampled -3 dB point of a single pole at 1 MHz
+    h = 1 / (1 + 1j * FREQUENCIES / 1e6)
+    assert response.minus_3db(FREQUENCIES, h) == pytest.approx(1e6, rel=0.01)
+    with pytest.raises(ValueError):
+        response.minus_3db(FREQUENCIES[:20], h[:20])
+
+
+def test_loop_fit_gives_loop_error_and_poles():
+    print("loop: share with a known loop gain")
+    s0, f0, q = 0.95, 6e6, 0.4
+    measured = response.low_pass(FREQUENCIES, f0, q, s0)
+    fitted = loop.fit_share(FREQUENCIES, measured)
+    assert fitted["t0"] == pytest.approx(19.0, rel=1e-6)
+    assert loop.loop_error(fitted) == pytest.approx(0.05, rel=1e-6)
+    assert fitted["f0"] == pytest.approx(f0, rel=0.01)
+    assert fitted["q"] == pytest.approx(q, rel=0.01)
+    w0 = 2 * np.pi * fitted["f0"]
+    assert fitted["ps"] * fitted["pg"] * (1 + fitted["t0"]) == pytest.approx(w0**2, rel=1e-6)
+    assert fitted["ps"] > fitted["pg"]
+    with pytest.raises(ValueError):
+        loop.fit_share(FREQUENCIES, measured * 1.1 / s0)
+
+
+def test_noise_integral_of_white_and_flicker_densities():
+    print("noise: densities with known integrals")
+    f = np.logspace(2, 7, 101)
+    white = np.full_like(f, 2e-12)
+    assert noise.integrated(f, white) == pytest.approx(2e-12 * np.sqrt(1e6 - 1e3), rel=1e-6)
+    flicker = 3e-10 / np.sqrt(f)
+    assert noise.integrated(f, flicker) == pytest.approx(3e-10 * np.sqrt(np.log(1000.0)), rel=1e-6)
+    with pytest.raises(ValueError):
+        noise.integrated(f[f > 2e3], white[f > 2e3])
+    with pytest.raises(ValueError):
+        noise.integrated(f, -white)
+
+
+def test_snr_counts_shot_noise_and_falls_with_noise():
+    print("noise: signal-to-noise ratio")
+    amplitude = 1e-6
+    shot = np.sqrt(2 * noise.ELEMENTARY_CHARGE * amplitude * (1e6 - 1e3))
+    assert noise.snr_db(amplitude, 0.0) == pytest.approx(20 * np.log10(amplitude / np.sqrt(2) / shot), rel=1e-9)
+    assert noise.snr_db(amplitude, 1e-8) < noise.snr_db(amplitude, 1e-9)
+    with pytest.raises(ValueError):
+        noise.snr_db(-1e-6, 1e-9)
+
+
+def test_gain_error_sign_and_worst_in_both_orders():
+    print("gain: error in dB and the worst point")
+    assert gain.error_db(1.1, 1.0) == pytest.approx(0.8279, abs=1e-4)
+    assert gain.error_db(1.0, 1.1) == pytest.approx(-0.8279, abs=1e-4)
+    assert gain.worst_error_db([0.1, -0.3, 0.2]) == -0.3
+    assert gain.worst_error_db([0.2, -0.3, 0.1][::-1]) == -0.3
+    assert gain.worst_error_db([-0.1, 0.3]) == 0.3
+    assert gain.worst_error_db([0.3, -0.1]) == 0.3
+    with pytest.raises(ValueError):
+        gain.error_db(0.0, 1.0)
+
+
+def test_predicted_gain_holds_each_error_term():
+    print("gain: the gain law with its error terms")
+    flat = {"beta": 1e-3, "vk": 1e6, "m": 2.0}
+    point = {"vc1": 0.01, "vc2": 0.1, "s1_offset": 0.0, "x_offset": 0.0, "m1": flat, "m2": flat,
+             "loop": {"s0": 1.0, "f0": 1e9, "q": 0.5}, "conveyor_share": 1.0, "mirror_gain": 1.0}
+    assert gain.predict(point)["gain"] == pytest.approx(10.0, rel=1e-4)
+    # an S1 offset of 1 mV at VC1 = 10 mV takes 9 %
+    assert gain.predict(dict(point, s1_offset=0.001))["gain"] == pytest.approx(10.0 / 1.1, rel=1e-4)
+    assert gain.predict(dict(point, x_offset=0.01))["gain"] == pytest.approx(11.0, rel=1e-4)
+    assert gain.predict(dict(point, loop={"s0": 0.5, "f0": 1e9, "q": 0.5}))["gain"] == pytest.approx(5.0, rel=1e-4)
+    assert gain.predict(dict(point, conveyor_share=0.9))["gain"] == pytest.approx(9.0, rel=1e-4)
+
+
+def test_log_values_and_series():
+    print("spice: printed values")
+    found = spice.values("loop_gate_1 = 0.51\nnoise\nloop_gate_2 = 5.2E-01\n")
+    assert list(spice.series(found, "loop_gate", 2)) == [0.51, 0.52]
+    with pytest.raises(spice.SimulationError):
+        spice.series(found, "loop_gate", 3)
+    with pytest.raises(spice.SimulationError):
+        spice.values("loop_gate_1 = 0.5.1\n")
+
+
+def test_wrdata_blocks(tmp_path):
+    print("spice: wrdata blocks, good and garbled")
+    good = tmp_path / "good.dat"
+    good.write_text(" frequency a b\n 1.0 2.0 3.0\n 2.0 4.0 5.0\n frequency a b\n 1.0 6.0 7.0\n")
+    first, second = spice.read_blocks(good, 3)
+    assert first.shape == (2, 3) and second[0, 1] == 6.0
+    with pytest.raises(spice.SimulationError):
+        spice.read_blocks(tmp_path / "missing.dat", 3)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" frequency a b\n 1.0 2.0 x3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_blocks(garbled, 3)
+    narrow = tmp_path / "narrow.dat"
+    narrow.write_text(" frequency a b\n 1.0 2.0\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_blocks(narrow, 3)
+    empty = tmp_path / "empty.dat"
+    empty.write_text(" frequency a b\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_blocks(empty, 3)
+
+
+def test_parameter_file_must_be_whole(tmp_path):
+    print("blocks: parameter files")
+    with pytest.raises(FileNotFoundError):
+        blocks.load(tmp_path / "parameters.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text("{\"triode\": ")
+    with pytest.raises(ValueError):
+        blocks.load(broken)
+    partial = tmp_path / "partial.json"
+    partial.write_text(json.dumps({"triode": {}, "loop": []}))
+    with pytest.raises(ValueError):
+        blocks.load(partial)
+
+
+def test_deck_fields_must_all_be_filled(tmp_path):
+    print("spice: deck templates")
+    with pytest.raises(KeyError):
+        spice.fill("core_loop.sp", tmp_path, header="h.spice", cells="c.spice")
+    deck = spice.fill("core_loop.sp", tmp_path, header="h.spice", cells="c.spice", vc1_list="0.01 0.1")
+    assert "@" not in deck.read_text()
