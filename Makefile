@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists function test unit rules signoff pending crossings low-gmin tia-block headroom clean
+.PHONY: all netlists function test unit rules signoff pending crossings low-gmin tia-block headroom model-grid model-snr clean
 
 all: function
 
@@ -57,6 +57,27 @@ headroom: netlists
 
 tia-block: netlists
 	@for corner in tt ss_cold ss_hot ff_cold; do signoff sim runs/tia_block.toml tia_block --corner $$corner | grep '^row'; done
+
+# Model records outside CI, at every corner: the fine control grid and the SNR
+# over the photocurrent range. Each corner's model bench run gives the block
+# parameters (and the header and cells) that the record reads.
+MODEL_PYTHON ?= build/venv/bin/python
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low
+MODEL_RUN := build/signoff/rhimir.sim.model/spec/model
+
+$(MODEL_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/python -m pip install -q --disable-pip-version-check pytest "klayout>=0.30" numpy scipy matplotlib
+
+model-grid: netlists layout $(MODEL_PYTHON)
+	@for corner in $(MODEL_CORNERS); do echo "corner $$corner"; \
+	  signoff sim signoff/rhimir.toml model --corner $$corner | grep '^row' && \
+	  $(MODEL_PYTHON) -m model.grid $(MODEL_RUN)/$$corner/parameters.json build/model/grid_$$corner.csv | grep '^grid_' || exit 1; done
+
+model-snr: netlists layout $(MODEL_PYTHON)
+	@for corner in $(MODEL_CORNERS); do echo "corner $$corner"; \
+	  signoff sim signoff/rhimir.toml model --corner $$corner | grep '^row' && \
+	  $(MODEL_PYTHON) -m model.snr $(MODEL_RUN)/$$corner build/model/snr_$$corner.csv || exit 1; done
 
 clean:
 	rm -rf build
