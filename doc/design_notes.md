@@ -89,3 +89,15 @@ The extracted figures come from `signoff extract signoff/rhimir_core.toml` and c
 **Strap resistance of M1 and M2.** The sign-off extracts capacitance only, so the straps were summed by hand from the drawn geometry and the kit's typical sheet and via resistances (Metal1 0.110 Ohm/sq, Metal2 and Metal3 0.088 Ohm/sq, 9 Ohm a Via1 or Via2 cut, 17 Ohm a contact). Each finger's drain path, with its contacts and vias, is 10.3 Ohm for M1 and 11.1 Ohm for M2, and its source path 4.9 Ohm and 4.7 Ohm. With two fingers in parallel M1 sees 7.6 Ohm and M2 7.9 Ohm, about 0.22 % of 1/gds1 (3.5 kOhm at VC1 = 10 mV), and 12.2 Ohm and 12.6 Ohm at the kit's high-resistance corner. The difference between M1 and M2 moves the current ratio by about 0.01 %. Each finger of M1 and M2 is an island of its own, so no source contact carries current of both devices, and the only shared path is 0.35 um of the substrate strip, about 0.03 Ohm.
 
 **Operating point at ss_cold.** With an earlier version of the layout the gain bench's operating point at ss_cold failed and ngspice's transient fallback settled with S1 10.7 mV and X 39.7 mV off their pins, so the bench gave no figure. The final layout converges, but the bandwidth and noise benches at ss_cold still reach their operating point only through the transient fallback, which signoff notes. Their figures (1.68 MHz, 9.3 nA) are those of a live channel. Extra nodesets on VB1 and D4 made it worse and were not kept.
+
+## Model
+
+The Python model (model/) takes its parameters from three block runs under benches/model and is compared with the whole channel's gain at five ratios by the model bench. Figures in these notes are from the model bench at tt with the extracted core unless a note names another corner.
+
+**Compact triode law that missed the compression.** The first triode law was a charge-based long-channel fit (beta, VT0, n and a mobility term) over the whole gate sweep. It matched the currents within 2 % but put gm(100 mV)/gm(10 mV) 3 % to 4 % above the kit's model near G's operating point (0.45 V to 0.55 V), about 0.3 dB. Fix: gm is read off the triode run at the operating gate voltage and fitted as beta VDS (1 - (VDS/VK)^m), which holds the kit's gm within 0.15 % from 5 mV to 120 mV.
+
+**Loop gain that did not give the loop's share.** The core loop's gain from a Tian probe between D3 and G read 47.9 at VC1 = 10 mV, so T/(1+T) promised 98.0 % of the input current to M1's gate drive. The channel gave the model 1.6 % less gain at VC2 = 10 mV and 1.6 % more at (10, 100) mV. Fix: the core loop run drives a test current into S1 with the loop closed, and the share is gm1 times the gate's response, with S0, f0 and Q fitted to it.
+
+**Offsets taken from the pins.** The share and the gm fit were then right, and the model still read 0.14 dB low wherever VC2 = 10 mV. The offsets were taken from the pins behind the control sources' 100 Ohm, which carry M4's and M28's currents, so each drain sat 0.15 mV higher than the model held, 1.5 % at 10 mV. Fix: the block runs take each offset from its source's voltage. The model then agrees within 0.004 dB at tt and 0.003 dB at ff, 1.14 V, 85 C (model bench).
+
+**Bandwidth from the core loop and TIA alone.** The model's first bandwidth at (10, 100) mV, from the core loop's share and the TIA's transimpedance, read 2.6 MHz against 1.52 MHz from the bandwidth bench (tt). The conveyor's PMOS mirror has its own pole near 2.5 MHz at M27's 6 uA. Fix: the conveyor's transfer from X to the TIA is a third two-pole section, and each section is fitted only over the band where it stays above a quarter of its low-frequency value. The model then reads 1.59 MHz (model bench, tt). Its bandwidth is an estimate and is not compared in a row.
