@@ -24,7 +24,7 @@ AMPLITUDES = [1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6, 3e-6, 1e-5]
 def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: python -m model.snr RUN_FOLDER OUTPUT.csv")
-    folder = Path(argv[1])
+    folder = Path(argv[1]).resolve()
     for name in ("header.spice", "cells.spice"):
         if not (folder / name).is_file():
             raise SystemExit(f"model: {folder / name} is missing; run the model bench at this corner first")

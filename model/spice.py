@@ -1,4 +1,5 @@
 """ngspice runs of the model's block decks, and the readers of their output."""
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -31,9 +32,21 @@ def fill(template, folder, **fields):
     return deck
 
 
+def _start_up_file(folder):
+    """Outside signoff, a .spiceinit in the run folder loads the kit's compiled device models."""
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return
+    models = sorted(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not models:
+        raise SimulationError("no compiled device models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in models]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
 def run(deck):
     """Runs one deck in batch mode in its own folder and returns the log's text."""
     deck = Path(deck)
+    _start_up_file(deck.parent)
     print(f"model: running {deck.name}", flush=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     log = done.stdout + done.stderr
