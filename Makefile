@@ -61,20 +61,16 @@ tia-block: netlists
 # Model records outside CI, at every corner: the fine control grid and the SNR
 # over the photocurrent range. Each corner's model bench run gives the block
 # parameters (and the header and cells) that the record reads.
-MODEL_PYTHON ?= build/venv/bin/python
+MODEL_PYTHON := build/venv/bin/python
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low
 MODEL_RUN := build/signoff/rhimir.sim.model/spec/model
 
-$(MODEL_PYTHON):
-	python3 -m venv build/venv
-	build/venv/bin/python -m pip install -q --disable-pip-version-check pytest "klayout>=0.30" numpy scipy matplotlib
-
-model-grid: netlists layout $(MODEL_PYTHON)
+model-grid: netlists layout venv
 	@for corner in $(MODEL_CORNERS); do echo "corner $$corner"; \
 	  signoff sim signoff/rhimir.toml model --corner $$corner | grep '^row' && \
 	  $(MODEL_PYTHON) -m model.grid $(MODEL_RUN)/$$corner/parameters.json build/model/grid_$$corner.csv | grep '^grid_' || exit 1; done
 
-model-snr: netlists layout $(MODEL_PYTHON)
+model-snr: netlists layout venv
 	@for corner in $(MODEL_CORNERS); do echo "corner $$corner"; \
 	  signoff sim signoff/rhimir.toml model --corner $$corner | grep '^row' && \
 	  $(MODEL_PYTHON) -m model.snr $(MODEL_RUN)/$$corner build/model/snr_$$corner.csv || exit 1; done
@@ -101,3 +97,43 @@ layout:
 
 layout-png: layout
 	$(LAYOUT_PYTHON) scripts/layout_png.py build/layout/rhimir_core.gds doc/rhimir_core_layout.png
+
+# Datasheet runs outside CI, at every corner of runs/datasheet.toml with the extracted core
+# Each make runs its benches in one signoff sim on two cores, into its own out folder.
+DATASHEET := runs/datasheet.toml
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low
+DATASHEET_BENCHES := input_range dc_tolerance control_pins no_bias
+PLOT_BENCHES := gain response noise_density
+VENV_PYTHON := build/venv/bin/python
+
+# figure lines of a run, from the deck's log and the post script's
+FIGURE_LINE := '^[a-z][a-z0-9_]* = [-+0-9.eE]+$$'
+
+.PHONY: venv characterise plots
+
+venv: $(VENV_PYTHON)
+
+$(VENV_PYTHON):
+	python3 -m venv build/venv
+	$(VENV_PYTHON) -m pip install --quiet numpy scipy matplotlib pytest "klayout>=0.30"
+
+characterise: netlists layout
+	@echo "signoff sim $(DATASHEET) $(DATASHEET_BENCHES), log in build/datasheet-characterise.log"
+	@status=0; signoff sim $(DATASHEET) $(DATASHEET_BENCHES) -j 2 --samples 0 \
+	  --out build/datasheet/characterise >build/datasheet-characterise.log 2>&1 || status=$$?; \
+	for bench in $(DATASHEET_BENCHES); do for corner in $(DATASHEET_CORNERS); do \
+	  echo "bench $$bench, corner $$corner, extracted core"; \
+	  folder=build/datasheet/characterise/spec/$$bench/$$corner; \
+	  test -s $$folder/run.log || { echo "  no run log"; status=1; continue; }; \
+	  grep -hE $(FIGURE_LINE) $$folder/run.log $$(ls $$folder/post.log 2>/dev/null) | sed 's/^/  /'; \
+	  done; done; \
+	test $$status = 0 || echo "signoff sim failed with status $$status, see build/datasheet-characterise.log"; \
+	exit $$status
+
+plots: netlists layout venv
+	@echo "signoff sim $(DATASHEET) $(PLOT_BENCHES), log in build/datasheet-plots.log"
+	@signoff sim $(DATASHEET) $(PLOT_BENCHES) -j 2 --samples 0 \
+	  --out build/datasheet/plots >build/datasheet-plots.log 2>&1 || { tail -5 build/datasheet-plots.log; exit 1; }
+	$(VENV_PYTHON) scripts/plot_gain.py
+	$(VENV_PYTHON) scripts/plot_response.py
+	$(VENV_PYTHON) scripts/plot_noise.py
