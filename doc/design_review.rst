@@ -60,10 +60,10 @@ Unless a row says otherwise, the result is from the sign-off run ``signoff run s
      - VB1 is decoupled with 1.9 pF and recharged by I4 through the M4 diode.
      - function bench: recovery 1.15 us to 1.67 us. Tracking error 9.0 % at worst at the locked corners (ff_cold), 8.2 % at tt, 18.0 % at ff_hot_low.
    * - DR10
-     - Noise near 6 nA from the replica and IG.
+     - Noise near 6 nA from the replica and IG. Measured on the extracted core the noise is 9.13 nA at tt, and the replica is not its first source.
      - minor
-     - The IG and I4 gates and the replica output mirrors are low-pass filtered with rhigh and cap_cmim. IG is not degenerated. The review of the first channel (R5) showed that the replica is not the first source: IG's source gives 24 % of the noise power, the I4 source 17 %, M3 15 % and M4 14 %, the replica's largest six devices 19 %, because IG's and M3's noise reach the input multiplied by gds1/gm3, about 5.7.
-     - noise bench (stretch): 8.59 nA to 9.50 nA against 3 nA, missed. Listed in signoff/pending.
+     - The IG and I4 gates and the replica output mirrors are low-pass filtered with rhigh and cap_cmim. IG is not degenerated. Per device at tt with the extracted core, IG's source MG1 gives 21.8 % of the noise power, the I4 source M41 14.7 %, M3 13.2 %, M4 12.4 %, the replica's five largest devices 22 % and M1 5.3 %, because IG's, I4's and M3's noise reach the input multiplied by gds1/gm3, about 5.7. Three attempts are recorded in the design notes (input noise): IG and I4 at 1.75 uA (9.15 nA worst, not kept for its start-up and mismatch costs), degenerated IG and I4 sources (7.71 nA at tt, but the gain bench finds no operating point at ss_cold), and that with a slower replica filter (7.65 nA at tt, same failure). M1, M3 and M4 alone give about 4.4 nA even with IG at the smallest I1, so 3 nA is out of reach in this channel.
+     - noise bench (stretch): 8.59 nA to 9.50 nA against 3 nA, missed and out of reach after three recorded attempts. Listed in signoff/pending.
    * - DR11
      - The OTA's second-stage pole falls to 8 MHz when Iz flows.
      - minor
@@ -117,7 +117,7 @@ Unless a row says otherwise, the result is from the sign-off run ``signoff run s
    * - R5
      - Noise 8.68 nA at (10, 100) mV, tt, against the 3 nA stretch row.
      - stretch
-     - Open. DR10's row above is corrected: IG's and I4's sources, M3 and M4 give 70 % of the noise power.
+     - Out of reach after three recorded attempts (design notes, input noise). DR10's row above is corrected: IG's and I4's sources, M3 and M4 give 62 % of the noise power on the extracted core.
      - noise bench: 8.59 nA to 9.50 nA. Listed in signoff/pending.
    * - CR1
      - At ff, 1.14 V, 85 C, P1, the gain error reads -18.2 % and 7 of 30 mismatch samples exceed 20 % (gain10, seed 1), because the level shift falls to 34 mV there (rhigh is low at bcs and 85 C) and M3 and M4 leave saturation.

@@ -19,7 +19,7 @@ The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml`, the run that CI makes, with the extracted rhimir_core in the channel and the other five leaf cells as transistor schematics with estimated wire loads. Worst means the worst of the five corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot_low (ff, 1.14 V, 85 C), with the matching resistor and capacitor corners. The Python model is not built yet, so no figure comes from it.
+Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml`, the run that CI makes, with the extracted rhimir_core in the channel and the other five leaf cells as transistor schematics with estimated wire loads. Worst means the worst of the five corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot_low (ff, 1.14 V, 85 C), with the matching resistor and capacitor corners. The model row compares the Python model with the same transistors. The full table, with each corner, the characterisation runs, the model's records and the changes from the original design, is in the datasheet, doc/datasheet.md.
 
 | row | limit | worst (extracted core) | where |
 |---|---|---|---|
@@ -32,7 +32,7 @@ Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml`
 | gain spread at ratio 10, 30 mismatch samples | sigma/mean at most 0.05 | 0.0498 | tt only |
 | function, tracking across a control step | at most 20 % | 18.0 % (8.2 % at tt) | ff_hot_low |
 | start-up from a supply ramp | at most 50 us | 42.0 us | ss_cold |
-| model against transistors | at most 0.5 dB | not built | pending |
+| model against transistors, gain at five ratios | at most 0.5 dB | 0.0117 dB | ff_cold |
 | stretch: gain at ratio 0.1 | at most 20 % | 12.6 % | ff_cold |
 | stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 9.50 nA (missed) | ff_cold |
 | core loop DC gain, least over P1 to P7 | at least 40 dB | 23.3 dB (missed) | ff_hot_low |
@@ -55,11 +55,11 @@ The drawn core is 58.7 um by 41.1 um. From the bottom, M3 and M4 share one commo
 | IN | input | photodiode anode, 2 pF, cathode at VDD |
 | OUT | output | VREF - Rf Iz into 2 pF, near 0.3 V at rest with Iz = Imin |
 
-The channel tolerates only a small DC photocurrent at high gain, because the cancellation is open loop: at ratio 10 a DC photocurrent of 0.2 uA adds 2 uA to M27's rest current and moves OUT down by about 0.1 V.
+The channel tolerates only a small DC photocurrent at high gain, because the cancellation is open loop: at ratio 10, 0.33 uA to 0.91 uA of DC photocurrent over the corners moves the gain by 1 dB (datasheet, limits of use).
 
 ## Using the project
 
-You need the kit under PDK_ROOT, xschem, ngspice 45, Magic, netgen, KLayout with its Python module, Python 3 and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending, the verdict is SIGNOFF OPEN.
+You need the kit under PDK_ROOT, xschem, ngspice 45, Magic, netgen, KLayout with its Python module, Python 3 with numpy, scipy and matplotlib (CI makes them in build/venv, which the model bench uses), and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending, the verdict is SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
@@ -72,6 +72,10 @@ You need the kit under PDK_ROOT, xschem, ngspice 45, Magic, netgen, KLayout with
 | `make crossings` | the gain, stability and start-up benches at the corner crossings of runs/crossings.toml, with the extracted core, run outside CI |
 | `make low-gmin` | the start-up bench at ss_cold with gmin = 1e-15 and the extracted core, run outside CI |
 | `make tia-block` | the TIA block bench (OTA and feedback network alone) at the four corners |
+| `make characterise` | the input range, DC photocurrent, control pin and no-bias benches of runs/datasheet.toml at the five corners with the extracted core, run outside CI |
+| `make plots` | the gain, response and noise density runs of runs/datasheet.toml and the datasheet's three plots |
+| `make model-grid` | the model bench at each corner, then the model's gain error and bandwidth over VC1 and VC2 in 1 mV steps, written to build/model/grid_CORNER.csv, run outside CI |
+| `make model-snr` | the model bench at each corner, then the channel's .noise at five gains and the model's SNR over the photocurrent range, written to build/model/snr_CORNER.csv, run outside CI |
 
 A single bench at a single corner runs with `signoff sim signoff/rhimir.toml BENCH --corner tt`.
 
@@ -86,5 +90,6 @@ A single bench at a single corner runs with `signoff sim signoff/rhimir.toml BEN
 | benches/ | ngspice decks, one for each figure, and their shared fixture channel.inc |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | runs/ | configurations of the runs made outside CI |
-| tests/ | tests of the benches' measurements on ideal stand-in circuits, of the rule script on small layouts, and the planted layout fault |
-| doc/ | design notes and the design review table |
+| model/ | the Python model: triode gain law, core loop, gain and response, noise, block runs, the model bench, the grid and the SNR |
+| tests/ | tests of the benches' measurements on ideal stand-in circuits, of the model's fits and readers on known signals, of the rule script on small layouts, and the planted faults |
+| doc/ | the datasheet, design notes, the design review table and the plots |

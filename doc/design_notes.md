@@ -70,6 +70,8 @@ These notes come from the review of the first transistor-level channel (cases R1
 
 **Mismatch on the extracted core.** The extracted core draws its mismatch finger by finger, so its 30 samples differ from the schematic's. The S1 offset sigma read 0.30 mV on the schematic and reads 0.45 mV on the extracted core, which is what M3 and M4 at 150 um2 give (3.9 mV um over the square root of 150, times the square root of 2). The gain spread at ratio 10 is then 0.0498 against 0.05, M27's least current 2.01 uA against 2.5 uA, and the worst THD 3.67 % where a sample leaves M27 at 10.5 uA and OUT near ground (gain10 and thd benches, 30 samples at tt). A replica pair four times larger (28u/22u) halved the replica's part of the spread, read 2.63 uA and 0.61 %, but its new draws read a gain spread of 0.0501, so it was not kept. The follower current and THD rows stay listed as misses.
 
+**Rows left out of reach after three attempts.** Two of the project's rows stay unmet, each after the attempts recorded above with their figures. The core loop's DC gain (at least 40 dB) had a second cascode M3cc (49.7 dB, but M3cc in triode at VC1 = 100 mV, -63 mV of margin at tt), a 2 um M3c (1.6 dB more, 10 deg less margin at ff_cold), and M3 and M4 in moderate inversion or longer (margins of 32, 14 and -4 deg at VC1 = 100 mV, and 25 deg at 60u/5u). Its best figure is 30.2 dB at ss_hot among the locked corners and 23.3 dB at ff_hot_low (stability bench, extracted core). The saturation margin of 50 mV (headroom run) had M3 and M4 in moderate inversion (margin bought, core loop margin lost), a higher G (12 % of bandwidth for 15 mV), the level shift, which fixed the core at the four locked corners, and a doubled RS, which fixed ff, 1.14 V, 85 C but left M42, MX1c and M3c 120 mV to 177 mV short at ss_cold. Its best figures are M3r 39 mV and MNX2 0.4 mV at ss_hot, and M3 -36 mV at ff, 1.14 V, 85 C (`make headroom`, schematic). With one cascode and 1.14 V, the stack between VC1 = 100 mV and G does not hold both margins, and the gain law, which these rows protect, holds with 18.7 % at worst.
+
 ## Drawn core
 
 The core is drawn by layout/rhimir_core.tcl (`make layout`) and measured by `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, 58.7 um by 41.1 um, 138 fF of extracted wiring in all. M3c and M4k do not share diffusion with M3 and M4, because their 4 um fingers against M3's 10 um would put gate poly 0.04 um from the wider active (Gat.d asks 0.07 um). They sit beside the triode row instead, where D3 ends 0.6 um from the G strap and d3i drops straight onto its bus.
@@ -101,3 +103,49 @@ The Python model (model/) takes its parameters from three block runs under bench
 **Offsets taken from the pins.** The share and the gm fit were then right, and the model still read 0.14 dB low wherever VC2 = 10 mV. The offsets were taken from the pins behind the control sources' 100 Ohm, which carry M4's and M28's currents, so each drain sat 0.15 mV higher than the model held, 1.5 % at 10 mV. Fix: the block runs take each offset from its source's voltage. The model then agrees within 0.004 dB at tt and 0.003 dB at ff, 1.14 V, 85 C (model bench).
 
 **Bandwidth from the core loop and TIA alone.** The model's first bandwidth at (10, 100) mV, from the core loop's share and the TIA's transimpedance, read 2.6 MHz against 1.52 MHz from the bandwidth bench (tt). The conveyor's PMOS mirror has its own pole near 2.5 MHz at M27's 6 uA. Fix: the conveyor's transfer from X to the TIA is a third two-pole section, and each section is fitted only over the band where it stays above a quarter of its low-frequency value. The model then reads 1.59 MHz (model bench, tt). Its bandwidth is an estimate and is not compared in a row.
+
+## Input noise (R5)
+
+The stretch row for input noise asks for at most 3 nA from 1 kHz to 1 MHz at (10, 100) mV. The committed channel reads 8.59 nA to 9.50 nA (noise bench, extracted core, 9.13 nA at tt, worst at ff_cold). A copy of the noise deck that integrates each device's own part, input-referred, gives the split below at tt with the extracted core. Its own integral reads 9.09 nA against the bench's 9.13 nA, because it sums the 61 points of the sweep by the trapezoid rule. The core's fingers are summed by device.
+
+| device | cell | committed (nA) | share | with IG at 1.75 uA (nA) | share |
+|---|---|---|---|---|---|
+| MG1, IG source | rhimir_bias | 4.24 | 21.8 % | 4.09 | 22.3 % |
+| M41, I4 source | rhimir_bias | 3.49 | 14.7 % | 3.32 | 14.6 % |
+| M3 | rhimir_core | 3.31 | 13.2 % | 3.12 | 12.9 % |
+| M4 | rhimir_core | 3.21 | 12.4 % | 3.04 | 12.3 % |
+| MP1, replica diode | rhimir_replica | 2.26 | 6.2 % | 1.96 | 5.1 % |
+| M1 | rhimir_core | 2.10 | 5.3 % | 2.11 | 5.9 % |
+| MI1, IG/4 copy | rhimir_replica | 2.02 | 4.9 % | 2.09 | 5.8 % |
+| MQ1, replica unit copy | rhimir_replica | 1.78 | 3.8 % | 1.54 | 3.2 % |
+| M3r | rhimir_replica | 1.75 | 3.7 % | 1.69 | 3.8 % |
+| M4r | rhimir_replica | 1.75 | 3.7 % | 1.68 | 3.8 % |
+| total | | 9.09 | | 8.67 | |
+
+The input density falls from 33 pA/rtHz at 1 kHz to a floor of 7.5 pA/rtHz, and the band above 100 kHz holds 69 % of the power. That floor is the channel noise of MG1, M41, M3 and M4, which moves S1 and reaches the input multiplied by about gds1/gm3. The replica's part passes RF1 below about 50 kHz and is small at 1 MHz.
+
+Each attempt below was run with `signoff sim` on the noise bench at the five corners and on every binding row's bench, with the extracted core and the other cells as schematics. THD ran without mismatch samples at each corner. The committed figures are those of the sign-off run, and the channel keeps the committed design.
+
+| row (limit) | committed | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|---|
+| input noise at tt (stretch, 3 nA) | 9.13 nA | 8.70 nA | 7.71 nA | 7.65 nA |
+| input noise, worst corner | 9.50 nA (ff_cold) | 9.15 nA (ff_cold) | 8.43 nA (ss_cold) | no figure at ss_cold, else 8.02 nA (ff_cold) |
+| gain law (20 %) | 18.7 % (ff_hot_low) | 16.7 % (ff_hot_low) | no figure at ss_cold, else 15.3 % | no figure at ss_cold, else 15.9 % |
+| bandwidth (1 MHz) | 1.15 MHz (ss_hot) | 1.21 MHz (ss_hot) | 1.22 MHz (ss_hot) | no figure at ss_cold, else 1.20 MHz |
+| THD (1 %) | 0.28 % (ff_cold) | 0.27 % (ff_cold) | 0.28 % (ff_cold) | 0.28 % (ff_cold) |
+| TIA phase margin (55 deg) | 69.1 deg | 69.1 deg | 69.1 deg | 69.1 deg |
+| core loop phase margin (45 deg) | 48.3 deg (ff_hot_low) | 48.4 deg (ff_cold) | 48.4 deg (ff_cold) | 48.4 deg (ff_cold) |
+| supply at tt (60 uA) | 49.7 uA | 50.4 uA | 50.1 uA | 50.1 uA |
+| gain spread, 30 samples at tt (0.05) | 0.0498 | 0.0465 | 0.0498 | 0.0496 |
+| function (20 %) | 18.0 % (ff_hot_low) | 16.1 % (ff_hot_low) | 14.7 % (ff_hot_low) | 15.2 % (ff_hot_low) |
+| start-up (50 us) | 42.0 us (ss_cold) | 48.6 us (ss_hot) | 40.5 us (ss_hot) | 40.9 us (ss_hot) |
+| least M27 current, 30 samples at tt (2.5 uA) | 2.01 uA | 2.51 uA | 2.74 uA | 2.58 uA |
+| worst THD, 30 samples at tt (1 %) | 3.67 % | 11.8 % | not run | not run |
+
+**Attempt 1, IG and I4 raised to 1.75 uA (not kept).** The parts of M3, M4 and the two sources fall as 1/IG in power, because gm3 grows with IG while their noise current grows as its square root. IG must stay below the smallest I1 at VC1 = 10 mV, about 2.2 uA at ss_hot, or the replica's return is cut off. Fix: MG1 and M41 are seven 0.25 uA units (28u/8u) instead of six, and MI1 and MI2 are 7u/8u, so that they stay a quarter of IG. The noise reads 8.70 nA at tt and 8.11 nA to 9.15 nA over the corners, and every binding row holds. Of the channel's own mismatch rows, M27's least current now meets 2.5 uA by 7 nA, while the worst THD sample (sample 5 in both runs) rose from 3.67 % to 11.8 %, a listed miss that grows. The start-up at ss_hot rose to 48.6 us from at most 42.0 us, at the corner where the replica diode carries only (I1 - IG)/4, 0.12 uA. A 2.0 uA IG left the replica's return at 0.27 uA at ss_hot (scratch .op of the noise deck) and was not run further. In the headroom run (schematic), M3c falls to 48.3 mV at ff_cold, below the project's 50 mV, where it had more than 50 mV before, and MI1 falls from 45.9 mV to 37.0 mV at ff, 1.14 V, 85 C. M3 and M4 there gain 6 mV, and the sink MNX2 gains 5 mV to 6 mV at tt, ss_hot and ff, 1.14 V, 85 C. The crossing run with the extracted core holds, with gain errors of 7.6 % to 16.7 %, core loop margins of at least 48.4 deg, TIA margins of at least 69.1 deg and start-up in 18.2 us to 40.0 us, and the low-gmin start-up at ss_cold reads 43.9 us with every conveyor live. The change was not kept: for 4 % less noise on a row that stays three times over its limit, it brought the start-up at ss_hot to within 1.4 us of 50 us, took the worst THD sample from 3.67 % to 11.8 %, and left M3c below 50 mV at ff_cold, a locked corner.
+
+**Attempt 2, degenerated IG and I4 sources.** A source degenerated by a drop V is quieter than a weak-inversion one by about V/(2 UT), and MG1 had about 70 mV of saturation margin at tt. Change: MG1 and M41 at 40u/4u with 1u by 110u of rppd (about 29 kOhm, 50 mV) in their sources, MI1 and MI2 at 10u/4u with four times that resistance, and the cascodes MG2 and M42 1 um long, so that MG1 keeps about 60 mV of saturation margin at tt, ss_cold, ss_hot and ff_hot_low. IG reads 1.50 uA to 1.86 uA at tt, ss_cold, ss_hot and ff_hot_low (scratch .op of the noise deck). The noise fell to 7.71 nA at tt and 7.02 nA to 8.43 nA over the corners, and the start-up to 40.5 us at ss_hot. The gate area on VBPF fell from 560 um2 to 400 um2, which is the likely cause but was not measured. The resistor is now as loud as the transistor (2.18 nA each at tt). The gain bench at ss_cold gave no figure: at P1 its operating point settled with S1 10.1 mV and X 40.0 mV below their pins. A row without a figure fails, so the change was not kept. The new resistors also shift every mismatch draw after rhimir_bias (one added resistor moved a sample's S1 offset from 0.95 mV to 0.82 mV in a scratch run), so the gain spreads of attempts 2 and 3 come from other draws.
+
+**Attempt 3, attempt 2 with IG near 1.6 uA and a slower replica filter.** A scratch gain run at ss_cold with 36 um sources (ten fingers) converged at P1, and RF1 three times longer (about 720 kOhm) cuts the replica's part below 100 kHz (7.69 nA to 7.39 nA at tt in a scratch run with a four times longer RF1). The noise reads 7.65 nA at tt and 7.14 nA to 8.02 nA at four corners. With nine fingers, as built for the attempt, the gain bench at ss_cold again settled at the same false point, and the noise and bandwidth benches fell back on ngspice's transient operating point with the IG source at 67 nA (scratch .op) and no gain (474042 nA, no bandwidth figure). The start-up bench at ss_cold finds the channel live at 39.7 us, so this is a DC solution that the supply ramp does not reach, as in the note on false operating points above, but the gain and bandwidth rows give no figure there. The change was not kept.
+
+**The row is out of reach in this channel.** With IG at 1.75 uA, M1, M3 and M4 alone give 4.8 nA at tt. The parts of M3 and M4 fall only as 1/IG, and IG cannot pass the smallest I1, so with IG at 2.2 uA and silent sources and replica, these three devices still give about 4.4 nA. The bound is gds1/gm3, which cannot fall below about n UT/VC1, 3.4 at VC1 = 10 mV, even with IG equal to I1. The channel as built reads 9.50 nA at the worst corner. The best attempt with every binding row met read 9.15 nA there (attempt 1, not kept), and 7.65 nA at tt from attempt 3, which leaves the gain and bandwidth rows without a figure at ss_cold.
