@@ -6,11 +6,11 @@ set triode_l 1.0
 set common_gate_w 10.0     ;# M3 and M4 finger
 set common_gate_l 2.5
 set m3_fingers 6
-set m4_fingers 6
+set m4_fingers 18
 set cascode_w 4.0          ;# M3c and M4k finger
 set cascode_l 1.0
 set m3c_fingers 2
-set m4k_fingers 2
+set m4k_fingers 6
 set conveyor_w 4.0         ;# M27 and M28 finger
 set conveyor_l 6.0
 set m27_fingers 4
@@ -25,10 +25,12 @@ set m28k_fingers 2
 # with drain, gate and source on VSS. The M1 and M2, M3 and M4, and conveyor
 # orders are symmetric about their centres, so each device's centroid is its
 # row's centre. M1 and M2 fingers stand alone, so that no source contact
-# carries current of both. M3c and M4k stand side by side.
+# carries current of both. M3 sits together at the centre of its row, between
+# the halves of M4, which keeps the S1 and d3i buses short. M3c and M4k stand
+# side by side.
 set triode_order "D A B B A D"
-set common_gate_order "D B AA BB AA BB AA B D"
-set cascode_order "D CC KK D"
+set common_gate_order "D BB BB BB BB B A AA AA A B BB BB BB BB D"
+set cascode_order "D CC KKKKKK D"
 set conveyor_order "D A B AA B A D"
 set conveyor_cascode_order "D A B AA B A D"
 

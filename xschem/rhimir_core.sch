@@ -55,18 +55,18 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l22 sig_type=std_logic lab=K}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l23 sig_type=std_logic lab=d3i}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {cascode, its gate one diode above D4 puts M3's drain level with M4's, two 4 um fingers, small on G and d3i, wide enough to leave the I4 source room at -40 C} 120 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=M4 l=2.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=M4 l=2.5u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l29 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} -20 510 0 0 {name=l30 sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 20 540 0 1 {name=l31 sig_type=std_logic lab=VC1}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {identical to M3, its drain D4 level with M3's} 120 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=M4k l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three times M3 at three times its current, so the pair keeps one VGS with a smaller S1 offset, its drain D4 level with M3's. M4 is outside the core loop, so its size costs little margin.} 120 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=M4k l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l33 sig_type=std_logic lab=K}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l34 sig_type=std_logic lab=K}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l35 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {identical to M3c, sets the cascode gate K from the I4 current} 120 630 0 0 0.2 0.2 {}
+T {three times M3c, sets the cascode gate K from the I4 current} 120 630 0 0 0.2 0.2 {}
 T {Conveyor pair M27 and M28} 460 -310 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -270 0 0 {name=M27 l=6u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l41 sig_type=std_logic lab=d27i}

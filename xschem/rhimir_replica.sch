@@ -29,19 +29,19 @@ C {devices/lab_pin.sym} 20 -240 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {second series unit} 120 -280 0 0 0.2 0.2 {}
 T {Bias replica pair} -60 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M3r l=11u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M3r l=22u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l9 sig_type=std_logic lab=d3r}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l10 sig_type=std_logic lab=VB1R}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l11 sig_type=std_logic lab=sr1}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {154 um2, W/L 1.3 keeps VGS, and so the drain room of M3r, up at 85 C while leaving the stack room at -40 C} 120 -150 0 0 0.2 0.2 {}
+T {308 um2 against the mismatch of the open-loop cancellation, W/L 0.64 raises VGS, and so the drain room of M3r, at 85 C while leaving the stack room at -40 C} 120 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -10 0 0 {name=M3rc l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l13 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} -20 -10 0 0 {name=l14 sig_type=std_logic lab=K1R}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l15 sig_type=std_logic lab=d3r}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {cascode, wide for a low VGS so that the stack fits under the PMOS diode at 1.14 V and -40 C} 120 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M4r l=11u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M4r l=22u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l21 sig_type=std_logic lab=VB1R}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 sig_type=std_logic lab=VB1R}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l23 sig_type=std_logic lab=VC1}

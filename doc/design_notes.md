@@ -66,27 +66,49 @@ These notes come from the review of the first transistor-level channel (cases R1
 
 **Start-up at ss_hot after the IG copies were filtered.** The replica's IG/4 copies MI1 and MI2 now take the filtered gate VBPF, like IG and I4, so that their settling errors cancel in S1. That took ss_cold from 46.9 us to 43.9 us but ss_hot to 45.9 us, because the replica diode's node, with MO1's 3.6 pF of gate and a fraction of a microampere at VC1 = 10 mV, follows VBPF slowly. With unfiltered copies ss_hot read 29.3 us and ss_cold 48.0 us, and with one copy filtered and one not, 53 us to 69 us. Fix: the filtered copies stay, the replica's output filter resistor RF1 was halved to about 240 kOhm and its capacitor CF1 cut from 0.6 pF to 0.15 pF, since MO1's own gate sets that filter's corner. In the sign-off run with the extracted core the start-up reads 42.0 us at ss_cold, its worst corner, and the input noise at tt is 9.1 nA, against 8.68 nA before this review (startup and noise benches).
 
-**Core loop margin with the drawn core.** The first extraction took the core loop's margin at ff_cold to 44.5 deg (P5, VC1 = 100 mV). The margin is set at S1 by M3's gate capacitance and at d3i by M3's drain, and M3 cannot shrink without a larger S1 offset. Larger M3 and M4 (84u/2.5u, 60u/5u, 84u/3.5u) gave 44.7, 25 and 36 deg. Fix: CC, a 5u by 5u cap_cmim (about 40 fF) on G in rhimir_bias, which lowers the crossover at VC1 = 100 mV. The margin is now 48.3 deg at worst (ff, 1.14 V, 85 C) and the bandwidth at ss_hot fell from 1.33 MHz to 1.15 MHz (stability and bandwidth benches, extracted core).
+**Core loop margin with the drawn core.** The first extraction took the core loop's margin at ff_cold to 44.5 deg (P5, VC1 = 100 mV). The margin is set at S1 by M3's gate capacitance and at d3i by M3's drain, and M3 cannot shrink without a larger S1 offset. Larger M3 and M4 (84u/2.5u, 60u/5u, 84u/3.5u) gave 44.7, 25 and 36 deg. Fix: CC, a 5u by 5u cap_cmim (about 40 fF) on G in rhimir_bias, which lowers the crossover at VC1 = 100 mV. The margin was then 48.3 deg at worst (ff, 1.14 V, 85 C) and the bandwidth at ss_hot fell from 1.33 MHz to 1.15 MHz (stability and bandwidth benches, extracted core).
 
-**Mismatch on the extracted core.** The extracted core draws its mismatch finger by finger, so its 30 samples differ from the schematic's. The S1 offset sigma read 0.30 mV on the schematic and reads 0.45 mV on the extracted core, which is what M3 and M4 at 150 um2 give (3.9 mV um over the square root of 150, times the square root of 2). The gain spread at ratio 10 is then 0.0498 against 0.05, M27's least current 2.01 uA against 2.5 uA, and the worst THD 3.67 % where a sample leaves M27 at 10.5 uA and OUT near ground (gain10 and thd benches, 30 samples at tt). A replica pair four times larger (28u/22u) halved the replica's part of the spread, read 2.63 uA and 0.61 %, but its new draws read a gain spread of 0.0501, so it was not kept. The follower current and THD rows stay listed as misses.
+**Mismatch on the extracted core.** The extracted core draws its mismatch finger by finger, so its 30 samples differ from the schematic's. The S1 offset sigma read 0.30 mV on the schematic and reads 0.45 mV on the extracted core, which is what M3 and M4 at 150 um2 give (3.9 mV um over the square root of 150, times the square root of 2). The gain spread at ratio 10 is then 0.0498 against 0.05, M27's least current 2.01 uA against 2.5 uA, and the worst THD 3.67 % where a sample leaves M27 at 10.5 uA and OUT near ground (gain10 and thd benches, 30 samples at tt). A replica pair four times larger (28u/22u) halved the replica's part of the spread, read 2.63 uA and 0.61 %, but its new draws read a gain spread of 0.0501, so it was not kept. The three attempts below followed.
+
+**Mismatch attempt with M4 twice M3.** Cause: at ratio 10 the gain moves 0.80 per mV of S1 offset, and the difference between the S1 offset and the bias replica's drain offset moves M27 by 2.36 uA per mV (fits over the 30 samples of the gain10 bench at tt, extracted core), so the S1 offset sets both the gain spread and most of M27's spread. M3 sits in the core loop and cannot grow, while M4 sits outside it. Change: M4 and M4k twice M3 and M3c (12 and 4 fingers), the I4 source twice the IG source (3 uA), CF cut to about 0.55 pF for the added gate, and the replica pair at 28u/22u. The S1 offset sigma fell to 0.32 mV, and both rows were met: gain spread 0.0364, M27 at least 3.12 uA, THD at most 0.38 % (gain10 and thd benches, 30 samples at tt, extracted core). Two binding rows then gave no figure. At ff, 1.14 V, 85 C the bias replica's drain sat 3.61 mV above VC1 and the start-up bench read its conveyor as dead. At ss_cold the gain bench's .op at P1 failed gmin and source stepping, and ngspice's transient fallback left G at 1.14 V. The other rows held at the corners that were run: gain law 18.9 % (ff_hot_low), core loop margin 47.5 deg, bandwidth 1.17 MHz (ss_hot), supply 51.1 uA, function 18.5 %, start-up 46.6 us at ss_cold. THD and the model were not run at the corners. The P1 failure at ss_cold stays with the replica back at 14u/11u and with CF back at 1.9 pF, and the schematic core converges there (10.4 %), so the extracted 12-finger M4 appears to tip ngspice's homotopy. A .nodeset on the replica's diode node found an operating point there whose gain was zero, and was not kept. The attempt was not kept.
+
+**Mismatch attempt with M3 and M4 at 84u/2.5u.** Change: both devices at 210 um2 for a 0.38 mV S1 offset sigma, with the currents unchanged. The core loop margin held (48.3 deg at ff_hot_low) and ss_cold converged (gain law 9.3 %), but the wider pair's VGS is about 13 mV lower, M3 loses that much drain room at ff, 1.14 V, 85 C, and the gain law there read 27.1 %. M4k at one 4 um finger, to lift M3's drain, took it to 39.3 %, because M3c then runs out of room below G (gain and stability benches, extracted core). The mismatch run was not made. Not kept.
+
+**Bias replica drain and pair size.** The replica drain offset at ff, 1.14 V, 85 C follows the pair's drain room (start-up bench, VC1 = 10 mV, with the M4 change of the attempt above): 2.25 mV at 14u/11u, 2.89 mV at 20u/15.5u, 3.61 mV at 28u/22u, 2.42 mV at 20u/22u, 2.00 mV at 20u/31u, 1.58 mV at 14u/22u and 1.17 mV at 14u/44u. A lower W/L raises VGS and with it M3r's drain room. The 14u/44u pair took the start-up at ss_cold to 48.1 us and was not kept. With the committed core, a 14u/22u pair alone read a gain spread of 0.04999 and M27 at least 1.96 uA (gain10 bench, 30 samples at tt), so the replica alone cannot carry both rows. Hand runs of those 30 sample decks, with the mismatch of chosen devices switched off, put the replica drain's offset sigma of 0.45 mV about equally on the pair and on its PMOS copies (MP1, MQ1, MI1, MI2).
+
+**M4 three times M3.** Change: M4 and M4k three times M3 and M3c (18 and 6 fingers, M3's fingers together at the row's centre), the I4 source M41 and its cascode M42 three times the IG source, so that M4 carries 4.5 uA at M3's current density, and the bias replica pair at 14u/22u. CF stays at 1.9 pF. The drawn core is now 88.9 um by 41.1 um, with zero DRC errors and an LVS match. On the extracted core at tt over 30 samples the S1 offset sigma reads 0.25 mV, the gain spread 0.0298, M27's current 3.94 uA to 8.36 uA, and the worst THD 0.37 % (gain10 and thd benches). The .op at ss_cold converges at every control point. The binding rows at the five corners, from the gain, bandwidth, thd, stability, function, startup and model benches at each corner and the supply bench at tt, one bench and corner at a time, extracted core:
+
+| row | limit | figure | corner |
+|---|---|---|---|
+| gain law | at most 20 % | 19.9 % (11.8 % at the four locked corners) | ff_hot_low |
+| bandwidth | at least 1 MHz | 1.18 MHz | ss_hot |
+| THD | at most 1 % | 0.28 % | ff_cold |
+| TIA phase margin | at least 55 deg | 69.0 deg | ff_hot_low |
+| core loop phase margin | at least 45 deg | 47.4 deg | ff_cold |
+| supply current | at most 60 uA | 52.4 uA | tt |
+| function | at most 20 % | 19.0 % | ff_hot_low |
+| start-up | at most 50 us | 44.2 us | ss_hot |
+| model against transistors | at most 0.5 dB | 0.012 dB | ff_cold |
+
+The gain law at ff, 1.14 V, 85 C moved from 18.7 % to 19.9 % at P1, so that row now has the least margin of the channel. M27's rest current there is 6.2 uA, against 7.1 uA with the 14u/11u pair (start-up bench), which raises the conveyor's loss at P1. No run isolated that cause. The core loop margin fell by 0.9 deg. With M3's fingers together S1 now carries 8.9 fF against 17.4 fF, while d3i carries 10.5 fF against 9.1 fF and D4 24.9 fF against 11.8 fF (Drawn core below). The supply current grows by the added 3 uA of I4. Both mismatch rows of the project, follower_current_mismatch and thd_mismatch, are met with this change.
 
 **Rows left out of reach after three attempts.** Two of the project's rows stay unmet, each after the attempts recorded above with their figures. The core loop's DC gain (at least 40 dB) had a second cascode M3cc (49.7 dB, but M3cc in triode at VC1 = 100 mV, -63 mV of margin at tt), a 2 um M3c (1.6 dB more, 10 deg less margin at ff_cold), and M3 and M4 in moderate inversion or longer (margins of 32, 14 and -4 deg at VC1 = 100 mV, and 25 deg at 60u/5u). Its best figure is 30.2 dB at ss_hot among the locked corners and 23.3 dB at ff_hot_low (stability bench, extracted core). The saturation margin of 50 mV (headroom run) had M3 and M4 in moderate inversion (margin bought, core loop margin lost), a higher G (12 % of bandwidth for 15 mV), the level shift, which fixed the core at the four locked corners, and a doubled RS, which fixed ff, 1.14 V, 85 C but left M42, MX1c and M3c 120 mV to 177 mV short at ss_cold. Its best figures are M3r 39 mV and MNX2 0.4 mV at ss_hot, and M3 -36 mV at ff, 1.14 V, 85 C (`make headroom`, schematic). With one cascode and 1.14 V, the stack between VC1 = 100 mV and G does not hold both margins, and the gain law, which these rows protect, holds with 18.7 % at worst.
 
 ## Drawn core
 
-The core is drawn by layout/rhimir_core.tcl (`make layout`) and measured by `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, 58.7 um by 41.1 um, 138 fF of extracted wiring in all. M3c and M4k do not share diffusion with M3 and M4, because their 4 um fingers against M3's 10 um would put gate poly 0.04 um from the wider active (Gat.d asks 0.07 um). They sit beside the triode row instead, where D3 ends 0.6 um from the G strap and d3i drops straight onto its bus.
+The core is drawn by layout/rhimir_core.tcl (`make layout`) and measured by `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, 88.9 um by 41.1 um, 192 fF of extracted wiring in all. M3c and M4k do not share diffusion with M3 and M4, because their 4 um fingers against M3's 10 um would put gate poly 0.04 um from the wider active (Gat.d asks 0.07 um). They sit beside the triode row instead, where D3 ends 0.6 um from the G strap and d3i drops straight onto its bus.
 
 | net | schematic estimate (fF) | extracted, total (fF) | extracted, to VSS (fF) |
 |---|---|---|---|
-| G | 20 | 2.8 | 2.3 |
-| S1 | 20 | 17.4 | 4.5 |
-| D3 | 5 | 2.1 | 1.1 |
-| d3i | none | 9.1 | 1.0 |
-| D4 | none | 11.8 | 3.3 |
-| K | none | 4.7 | 3.1 |
-| X | 20 | 11.5 | 3.5 |
+| G | 20 | 2.8 | 2.2 |
+| S1 | 20 | 8.9 | 3.2 |
+| D3 | 5 | 2.2 | 1.1 |
+| d3i | none | 10.5 | 1.4 |
+| D4 | none | 24.9 | 4.2 |
+| K | none | 8.4 | 5.6 |
+| X | 20 | 11.4 | 3.6 |
 
-The extracted figures come from `signoff extract signoff/rhimir_core.toml` and count the coupling to other nets in the total. Most of d3i's 9.1 fF couples to S1 (3.0 fF), VB1 (2.6 fF) and D4 (1.7 fF). The wiring from the core to the blocks that are still schematics stays as an estimate in rhimir_amp (10 fF on G, S1 and X, 5 fF on VB1, D4, DX and DY).
+The extracted figures come from `signoff extract signoff/rhimir_core.toml` and count the coupling to other nets in the total. Most of d3i's 10.5 fF couples to VB1 (2.7 fF), S1 (2.2 fF), VC1 (2.1 fF) and D4 (1.5 fF). The wiring from the core to the blocks that are still schematics stays as an estimate in rhimir_amp (10 fF on G, S1 and X, 5 fF on VB1, D4, DX and DY).
 
 **Strap resistance of M1 and M2.** The sign-off extracts capacitance only, so the straps were summed by hand from the drawn geometry and the kit's typical sheet and via resistances (Metal1 0.110 Ohm/sq, Metal2 and Metal3 0.088 Ohm/sq, 9 Ohm a Via1 or Via2 cut, 17 Ohm a contact). Each finger's drain path, with its contacts and vias, is 10.3 Ohm for M1 and 11.1 Ohm for M2, and its source path 4.9 Ohm and 4.7 Ohm. With two fingers in parallel M1 sees 7.6 Ohm and M2 7.9 Ohm, about 0.22 % of 1/gds1 (3.5 kOhm at VC1 = 10 mV), and 12.2 Ohm and 12.6 Ohm at the kit's high-resistance corner. The difference between M1 and M2 moves the current ratio by about 0.01 %. Each finger of M1 and M2 is an island of its own, so no source contact carries current of both devices, and the only shared path is 0.35 um of the substrate strip, about 0.03 Ohm.
 
