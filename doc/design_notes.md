@@ -92,6 +92,8 @@ These notes come from the review of the first transistor-level channel (cases R1
 
 The gain law at ff, 1.14 V, 85 C moved from 18.7 % to 19.9 % at P1, so that row now has the least margin of the channel. M27's rest current there is 6.2 uA, against 7.1 uA with the 14u/11u pair (start-up bench), which raises the conveyor's loss at P1. No run isolated that cause. The core loop margin fell by 0.9 deg. With M3's fingers together S1 now carries 8.9 fF against 17.4 fF, while d3i carries 10.5 fF against 9.1 fF and D4 24.9 fF against 11.8 fF (Drawn core below). The supply current grows by the added 3 uA of I4. Both mismatch rows of the project, follower_current_mismatch and thd_mismatch, are met with this change.
 
+**Replica cascodes at ss_cold after the replica pair grew.** The headroom run after M4 went to three times M3 (schematic, `make headroom`) finds the bias replica's cascodes short at ss_cold, where the 14u/22u pair's larger VGS takes their room under the 1.14 V supply: MI2c 3.9 mV, MQ1c 7.2 mV and M3rc 17.1 mV of saturation margin. M3r at ss_hot rose from 39 mV to above 50 mV, and at ff, 1.14 V, 85 C from 8 mV to 25 mV. The gain bench still holds every replica drain within 5 mV at ss_cold and the gain law there reads within the limit (sign-off run), so the change was kept and the new misses are listed with the headroom item.
+
 **Rows left out of reach after three attempts.** Two of the project's rows stay unmet, each after the attempts recorded above with their figures. The core loop's DC gain (at least 40 dB) had a second cascode M3cc (49.7 dB, but M3cc in triode at VC1 = 100 mV, -63 mV of margin at tt), a 2 um M3c (1.6 dB more, 10 deg less margin at ff_cold), and M3 and M4 in moderate inversion or longer (margins of 32, 14 and -4 deg at VC1 = 100 mV, and 25 deg at 60u/5u). Its best figure is 30.2 dB at ss_hot among the locked corners and 23.3 dB at ff_hot_low (stability bench, extracted core). The saturation margin of 50 mV (headroom run) had M3 and M4 in moderate inversion (margin bought, core loop margin lost), a higher G (12 % of bandwidth for 15 mV), the level shift, which fixed the core at the four locked corners, and a doubled RS, which fixed ff, 1.14 V, 85 C but left M42, MX1c and M3c 120 mV to 177 mV short at ss_cold. Its best figures are M3r 39 mV and MNX2 0.4 mV at ss_hot, and M3 -36 mV at ff, 1.14 V, 85 C (`make headroom`, schematic). With one cascode and 1.14 V, the stack between VC1 = 100 mV and G does not hold both margins, and the gain law, which these rows protect, holds with 18.7 % at worst.
 
 ## Drawn core
