@@ -18,7 +18,7 @@ Unless a row says otherwise, the result is from the sign-off run ``signoff run s
      - gm2/gm1 10 % to 15 % off VC2/VC1 at P1, P5 and P7, and 0.7 % HD2, because the overdrive was 0.18 V.
      - serious
      - VG0 is a diode near its zero-temperature-coefficient current plus an rppd drop of a copy of IBIAS, which does not follow beta. beta(M1) = beta(M2) = 1.1 mA/V2.
-     - gain bench: P1 -9.7 % (ss_hot), P5 +7.1 %, P7 -6.8 % (ff_cold) at the four locked corners, P1 -18.7 % at ff_hot_low. thd: 0.28 % at worst (ff_cold).
+     - gain bench: P1 -11.8 % (ss_hot), P5 +6.9 %, P7 -7.7 % (ff_cold) at the four locked corners, P1 -19.9 % at ff_hot_low. thd: 0.28 % at worst (ff_cold).
    * - DR2
      - Offsets of 0.6 mV to 15 mV at S1 and X, because the diode sides' drains sat 0.2 V from the other sides'.
      - serious
@@ -28,17 +28,17 @@ Unless a row says otherwise, the result is from the sign-off run ``signoff run s
      - Loop error of 7 % to 100 % at P1 to P3, because RG was a few MOhm.
      - serious
      - First two cascodes on M3 (M3c, M3cc) and a cascoded IG source. Since R1 one cascode M3c, with M3 held in saturation by the level-shifted M4 diode.
-     - stability bench: core loop DC gain at least 30.2 dB at the locked corners (ss_hot) and 23.3 dB at ff_hot_low, down from 49.7 dB with two cascodes (see R1). gain bench: P3 within 3.2 % at the locked corners.
+     - stability bench: core loop DC gain at least 30.5 dB at the locked corners (ss_hot) and 23.4 dB at ff_hot_low, down from 49.7 dB with two cascodes (see R1). gain bench: P3 within 3.2 % at the locked corners.
    * - DR4
      - Bandwidth 0.7 MHz to 0.97 MHz at ss_hot, because CG counted only the gates of M1 and M2.
      - serious
      - M3c keeps M3's drain off G, M3c is two 4 um fingers, M1 and M2 are 1 um long, IG is 1.5 uA. CC adds about 40 fF on G for the core loop's margin (R2).
-     - bandwidth bench: 1.15 MHz at ss_hot with the extracted core and CC. Core loop crossover at P1 1.55 MHz (ss_hot).
+     - bandwidth bench: 1.18 MHz at ss_hot with the extracted core and CC. Core loop crossover at P1 1.55 MHz (ss_hot), measured before M4 went to three times M3.
    * - DR5
      - Gain spread sigma 5.5 % at ratio 10, because M4 was a quarter of M3.
      - serious
-     - M4 identical to M3 and run at I4 = IG. IG and I4 sources at 192 um2.
-     - gain_mismatch row: sigma/mean 0.0498 over 30 samples at tt with the extracted core, against 0.05 (0.037 with the schematic core's draws). The S1 offset sigma is 0.45 mV, as 150 um2 for M3 and M4 give, and the core loop's margin does not allow them larger (design notes).
+     - M4 at M3's current density and I4 in proportion. With M4 identical to M3 (I4 = IG) the S1 offset sigma was 0.45 mV on the extracted core and the spread 0.0498. M4 is now three times M3 at I4 = 3 IG = 4.5 uA: M4 sits outside the core loop and can grow where M3 cannot (design notes, M4 three times M3). This change departs from the plan's fix and was checked by the sign-off run, not by a separate review. Its costs: 3 uA more supply current, and M4's current across the VC1 source's 100 Ohm, 0.45 mV at S1.
+     - gain_mismatch row: sigma/mean 0.0298 over 30 samples at tt with the extracted core, against 0.05. S1 offset sigma 0.25 mV.
    * - DR6
      - Gain 10 % low at VC2 = 10 mV, because M27 carried only 0.52 uA.
      - serious
@@ -48,22 +48,22 @@ Unless a row says otherwise, the result is from the sign-off run ``signoff run s
      - A drain difference of 0.75 mV at VC1 = 10 mV cuts M27 off in the THD test.
      - serious
      - Each replica drain is held by its own conveyor pair with one cascode level. The bias replica's pair is 14u/11u since R1 and R3. See SR1 for the mismatch budget.
-     - thd at every corner: 0.28 % at worst. gain10 mismatch run on the extracted core: M27 at least 2.01 uA, a listed miss (SR1).
+     - thd at every corner: 0.28 % at worst. gain10 mismatch run on the extracted core: M27 at least 3.94 uA (SR1).
    * - DR8
      - A conveyor stays at zero current for milliseconds at ss_cold.
      - serious
      - Each conveyor gets a start-up current that never turns off and is balanced between its two sides, so it leaves no offset: 0.25 uA into DX with 0.125 uA into DY, and IG/4 or Imin/16 into both sides of each replica. This departs from the plan's injector that turns off, because a balanced injector needs no sense circuit and cannot be left on by a mistimed threshold.
-     - startup bench: 42.0 us at ss_cold with every conveyor live. Low-gmin run at ss_cold with the extracted core: 41.8 us, every conveyor live.
+     - startup bench: 44.2 us at worst (ss_hot), 31.6 us at ss_cold, every conveyor live. Low-gmin run at ss_cold with the extracted core, before the M4 change: 41.8 us, every conveyor live.
    * - DR9
      - The channel saturates for 1 us to 2 us after a control step while VB1's decoupling recharges.
      - minor
      - VB1 is decoupled with 1.9 pF and recharged by I4 through the M4 diode.
      - function bench: recovery 1.15 us to 1.67 us. Tracking error 9.0 % at worst at the locked corners (ff_cold), 8.2 % at tt, 18.0 % at ff_hot_low.
    * - DR10
-     - Noise near 6 nA from the replica and IG. Measured on the extracted core the noise is 9.13 nA at tt, and the replica is not its first source.
+     - Noise near 6 nA from the replica and IG. Measured on the extracted core the noise was 9.13 nA at tt, and the replica is not its first source.
      - minor
      - The IG and I4 gates and the replica output mirrors are low-pass filtered with rhigh and cap_cmim. IG is not degenerated. Per device at tt with the extracted core, IG's source MG1 gives 21.8 % of the noise power, the I4 source M41 14.7 %, M3 13.2 %, M4 12.4 %, the replica's five largest devices 22 % and M1 5.3 %, because IG's, I4's and M3's noise reach the input multiplied by gds1/gm3, about 5.7. Three attempts are recorded in the design notes (input noise): IG and I4 at 1.75 uA (9.15 nA worst, not kept for its start-up and mismatch costs), degenerated IG and I4 sources (7.71 nA at tt, but the gain bench finds no operating point at ss_cold), and that with a slower replica filter (7.65 nA at tt, same failure). M1, M3 and M4 alone give about 4.4 nA even with IG at the smallest I1, so 3 nA is out of reach in this channel.
-     - noise bench (stretch): 8.59 nA to 9.50 nA against 3 nA, missed and out of reach after three recorded attempts. Listed in signoff/pending.
+     - noise bench (stretch): 7.61 nA to 8.58 nA against 3 nA since M4 went to three times M3 (8.59 nA to 9.50 nA before), missed and out of reach after three recorded attempts. Listed in signoff/pending.
    * - DR11
      - The OTA's second-stage pole falls to 8 MHz when Iz flows.
      - minor
@@ -73,12 +73,12 @@ Unless a row says otherwise, the result is from the sign-off run ``signoff run s
      - The supply table counted Iz twice.
      - minor
      - Recounted by simulation.
-     - supply bench: 49.7 uA at tt.
+     - supply bench: 52.4 uA at tt.
    * - SR1
      - Mismatch in the open-loop cancellation starves M27, and no row sees it.
      - serious
      - Held: the first 30-sample run gave 1.3 uA in M27. IG and I4 sources, replica mirrors and subtractions four times larger, M27 and M28 at 96 um2 and 48 um2, Imin 6 uA. Two rows of the project's own: M27's current and THD in every mismatch sample.
-     - On the extracted core, follower_current_mismatch reads 2.01 uA against 2.5 uA and thd_mismatch 3.67 % against 1 %, both listed misses. A replica pair four times larger met both (2.63 uA, 0.61 %) but its draws took the gain spread to 0.0501, so it was not kept.
+     - On the extracted core with M4 three times M3, follower_current_mismatch reads 3.94 uA against 2.5 uA and thd_mismatch 0.37 % against 1 %, both met. Before that change they read 2.01 uA and 3.67 %; the attempts are in the design notes.
    * - SR2
      - The start-up bench passes when a conveyor never starts, because it settles on OUT's own final value, and it runs only the easy VC2 = 100 mV.
      - serious
@@ -88,12 +88,12 @@ Unless a row says otherwise, the result is from the sign-off run ``signoff run s
      - The gain row is judged on the schematic core, not the extracted one, and 60 fF of extracted wiring on G would take ss_hot below 1 MHz.
      - serious
      - The core is drawn. signoff/rhimir_core.toml holds the extracted core in the channel to the gain law with DRC and LVS, and every row of signoff/rhimir.toml runs with the extracted core.
-     - ``signoff run signoff/rhimir_core.toml``: zero DRC errors, LVS match, gain law 9.66 % at worst (ss_hot). bandwidth 1.15 MHz at ss_hot.
+     - ``signoff run signoff/rhimir_core.toml``: zero DRC errors, LVS match, gain law 11.8 % at worst (ss_hot). bandwidth 1.18 MHz at ss_hot (sign-off run of rhimir).
    * - C1
      - Core loop phase margin at the crossing ff, 1.14 V, 85 C.
      - minor
      - Closed by R2: without M3cc and with CC on G the margin holds there, and ff_hot_low is a fifth corner of the sign-off.
-     - stability bench at ff_hot_low: 48.3 deg with the extracted core.
+     - stability bench: 47.4 deg at ff_hot_low and ff_cold with the extracted core.
    * - R1
      - M3cc in triode at (100, 10) and (100, 100) mV (-63 mV of margin at tt), and M3 at 1.8 UT of VDS at ff, 1.14 V, 85 C, because three stacked devices do not fit between VC1 = 100 mV and G.
      - serious
@@ -103,7 +103,7 @@ Unless a row says otherwise, the result is from the sign-off run ``signoff run s
      - Core loop margin 47.6 deg at ss_hot and 41.9 deg at ff, 1.14 V, 85 C, which 17 fF on d3i or d3c would take below 45 deg.
      - serious
      - M3cc and its node d3c are gone, M3c is narrow, and CC (5u by 5u cap_cmim, about 40 fF) on G lowers the crossover at VC1 = 100 mV. The extracted d3i carries 9.1 fF. M3c does not share diffusion with M3, because its 4 um fingers against M3's 10 um break Gat.d (design notes).
-     - stability bench with the extracted core: at least 48.3 deg (ff_hot_low), 48.4 deg at ff_cold. ff_hot_low now runs in CI as a fifth corner. The cost is bandwidth, 1.15 MHz at ss_hot.
+     - stability bench with the extracted core: at least 47.4 deg (ff_cold, and ff_hot_low). ff_hot_low now runs in CI as a fifth corner. The cost is bandwidth, 1.18 MHz at ss_hot.
    * - R3
      - At ss_cold, (100, 100) mV, the bias replica's drain 18.7 mV below VC1 and M27 at 2.75 uA, because the replica's diode stack reached 1.084 V at 1.14 V.
      - serious
@@ -113,17 +113,17 @@ Unless a row says otherwise, the result is from the sign-off run ``signoff run s
      - Start-up 46.9 us at ss_cold against 50 us, set by the IG and I4 gate filter (1.8 MOhm with 5.0 pF, of which 2.7 pF is MG1's and M41's gate).
      - minor
      - The replica's IG/4 copies take the filtered gate VBPF, so their settling cancels IG's in S1. The replica's output filter is then the slow node, so RF1 was halved and CF1 cut to 0.15 pF. The IG filter is unchanged, and the noise at tt moved from 8.68 nA to 9.1 nA. The design note that counted 1.9 pF is corrected.
-     - startup bench: 42.0 us at worst (ss_cold), 18.5 us to 33.8 us at the crossings, 41.8 us in the low-gmin run.
+     - startup bench: 44.2 us at worst (ss_hot) and 31.6 us at ss_cold. Before the M4 change: 18.5 us to 33.8 us at the crossings, 41.8 us in the low-gmin run.
    * - R5
      - Noise 8.68 nA at (10, 100) mV, tt, against the 3 nA stretch row.
      - stretch
      - Out of reach after three recorded attempts (design notes, input noise). DR10's row above is corrected: IG's and I4's sources, M3 and M4 give 62 % of the noise power on the extracted core.
-     - noise bench: 8.59 nA to 9.50 nA. Listed in signoff/pending.
+     - noise bench: 7.61 nA to 8.58 nA. Listed in signoff/pending.
    * - CR1
      - At ff, 1.14 V, 85 C, P1, the gain error reads -18.2 % and 7 of 30 mismatch samples exceed 20 % (gain10, seed 1), because the level shift falls to 34 mV there (rhigh is low at bcs and 85 C) and M3 and M4 leave saturation.
      - serious
      - None in this change. A doubled RS fixed the point (-9 %) but left M42, MX1c and M3c 120 mV to 177 mV short at ss_cold. A shift that grows with temperature, or a shorter K stack, is the way on.
-     - gain bench at ff_hot_low: 18.7 % with the extracted core, inside 20 %. The mismatch rows run at tt only, as the specification sets them.
+     - gain bench at ff_hot_low: 19.9 % with the extracted core, inside 20 % by 0.12 %, after M4 went to three times M3 (18.7 % before). The mismatch rows run at tt only, as the specification sets them.
    * - CR2
      - The core loop's DC gain fell 14 dB to 23 dB at every corner (33.4 dB at tt against 56.0 dB).
      - serious
@@ -152,9 +152,9 @@ Unless a row says otherwise, the result is from the sign-off run ``signoff run s
    * - CR7
      - Gain spread and noise eroded slightly (sigma/mean 0.0369 to 0.0396, noise 8.68 nA to 9.02 nA on the schematic).
      - minor
-     - Recorded. On the extracted core the gain spread reads 0.0498 (DR5).
+     - Recorded. On the extracted core the gain spread reads 0.0298 (DR5).
      - gain_mismatch and noise rows.
 
 The other cases of that review held: the new loop of M4, RS, CS and VB1 keeps 97 deg to 134 deg of margin at six corners and both ends of VC1, control steps recover within 1.2 us to 2.1 us, start-up holds at every corner and crossing also with gmin lowered, and a DC photocurrent of 0.5 uA adds at most 0.15 mV at S1.
 
-The crossing run's results with the extracted core: gain error 7.6 % to 9.7 % at the other three crossings and 18.7 % at ff, 1.14 V, 85 C, TIA phase margin at least 69.1 deg, core loop phase margin at least 47.8 deg, start-up 18.5 us to 33.8 us with every conveyor live.
+The crossing run's results with the extracted core, made before M4 went to three times M3 and not made again since: gain error 7.6 % to 9.7 % at the other three crossings and 18.7 % at ff, 1.14 V, 85 C, TIA phase margin at least 69.1 deg, core loop phase margin at least 47.8 deg, start-up 18.5 us to 33.8 us with every conveyor live.

@@ -23,23 +23,23 @@ Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml`
 
 | row | limit | worst (extracted core) | where |
 |---|---|---|---|
-| gain within VC2/VC1, ratios 0.3 to 10 | at most 20 % | 18.7 % (9.7 % at the four locked corners) | ff_hot_low |
-| bandwidth at +20 dB with 2 pF | at least 1 MHz | 1.15 MHz | ss_hot |
+| gain within VC2/VC1, ratios 0.3 to 10 | at most 20 % | 19.9 % (11.8 % at the four locked corners) | ff_hot_low |
+| bandwidth at +20 dB with 2 pF | at least 1 MHz | 1.18 MHz | ss_hot |
 | THD, 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.28 % | ff_cold |
-| TIA phase margin | at least 55 deg | 69.1 deg | ff_hot_low |
-| core loop phase margin | at least 45 deg | 48.3 deg | ff_hot_low |
-| supply current at maximum gain | at most 60 uA | 49.7 uA | tt only |
-| gain spread at ratio 10, 30 mismatch samples | sigma/mean at most 0.05 | 0.0498 | tt only |
-| function, tracking across a control step | at most 20 % | 18.0 % (8.2 % at tt) | ff_hot_low |
-| start-up from a supply ramp | at most 50 us | 42.0 us | ss_cold |
-| model against transistors, gain at five ratios | at most 0.5 dB | 0.0117 dB | ff_cold |
-| stretch: gain at ratio 0.1 | at most 20 % | 12.6 % | ff_cold |
-| stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 9.50 nA (missed) | ff_cold |
-| core loop DC gain, least over P1 to P7 | at least 40 dB | 23.3 dB (missed) | ff_hot_low |
-| M27 current in every mismatch sample | at least 2.5 uA | 2.01 uA (missed) | tt only |
-| THD in every mismatch sample | at most 1 % | 3.67 % (missed) | tt only |
+| TIA phase margin | at least 55 deg | 69.0 deg | ff_hot_low |
+| core loop phase margin | at least 45 deg | 47.4 deg | ff_cold |
+| supply current at maximum gain | at most 60 uA | 52.4 uA | tt only |
+| gain spread at ratio 10, 30 mismatch samples | sigma/mean at most 0.05 | 0.0298 | tt only |
+| function, tracking across a control step | at most 20 % | 19.0 % (10.3 % at tt) | ff_hot_low |
+| start-up from a supply ramp | at most 50 us | 44.2 us | ss_hot |
+| model against transistors, gain at five ratios | at most 0.5 dB | 0.012 dB | ff_cold |
+| stretch: gain at ratio 0.1 | at most 20 % | 12.3 % | ff_cold |
+| stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 8.58 nA (missed, out of reach) | ff_cold |
+| core loop DC gain, least over P1 to P7 | at least 40 dB | 23.4 dB (missed, out of reach) | ff_hot_low |
+| M27 current in every mismatch sample | at least 2.5 uA | 3.94 uA | tt only |
+| THD in every mismatch sample | at most 1 % | 0.37 % | tt only |
 
-The last three rows are the project's own. The drawn core has its own sign-off, `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, and the gain law within 9.66 % with the extracted core in the channel at the four locked corners. The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.
+The last three rows are the project's own. The drawn core has its own sign-off, `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, and the gain law within 11.8 % with the extracted core in the channel at the four locked corners. Both configurations carry planted faults, patches in tests/faults that a copy of the project is built with: a Via1 left out of the core's layout (caught by LVS), the conveyor's output mirror doubled (caught by the gain law, and the gain that the model prints doubles with it) and the OTA's Miller capacitor at a quarter of its area (caught by the TIA phase margin). The sign-off run catches all three. The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.
 
 ![rhimir_core layout](doc/rhimir_core_layout.png)
 
@@ -55,7 +55,7 @@ The drawn core is 88.9 um by 41.1 um. From the bottom, M3 and M4 share one row o
 | IN | input | photodiode anode, 2 pF, cathode at VDD |
 | OUT | output | VREF - Rf Iz into 2 pF, near 0.3 V at rest with Iz = Imin |
 
-The channel tolerates only a small DC photocurrent at high gain, because the cancellation is open loop: at ratio 10, 0.33 uA to 0.91 uA of DC photocurrent over the corners moves the gain by 1 dB (datasheet, limits of use).
+The channel tolerates only a small DC photocurrent at high gain, because the cancellation is open loop: at ratio 10, 0.35 uA to 0.91 uA of DC photocurrent over the corners moves the gain by 1 dB (datasheet, limits of use).
 
 ## Using the project
 

@@ -94,7 +94,7 @@ The gain law at ff, 1.14 V, 85 C moved from 18.7 % to 19.9 % at P1, so that row 
 
 **Replica cascodes at ss_cold after the replica pair grew.** The headroom run after M4 went to three times M3 (schematic, `make headroom`) finds the bias replica's cascodes short at ss_cold, where the 14u/22u pair's larger VGS takes their room under the 1.14 V supply: MI2c 3.9 mV, MQ1c 7.2 mV and M3rc 17.1 mV of saturation margin. M3r at ss_hot rose from 39 mV to above 50 mV, and at ff, 1.14 V, 85 C from 8 mV to 25 mV. The gain bench still holds every replica drain within 5 mV at ss_cold and the gain law there reads within the limit (sign-off run), so the change was kept and the new misses are listed with the headroom item.
 
-**Rows left out of reach after three attempts.** Two of the project's rows stay unmet, each after the attempts recorded above with their figures. The core loop's DC gain (at least 40 dB) had a second cascode M3cc (49.7 dB, but M3cc in triode at VC1 = 100 mV, -63 mV of margin at tt), a 2 um M3c (1.6 dB more, 10 deg less margin at ff_cold), and M3 and M4 in moderate inversion or longer (margins of 32, 14 and -4 deg at VC1 = 100 mV, and 25 deg at 60u/5u). Its best figure is 30.2 dB at ss_hot among the locked corners and 23.3 dB at ff_hot_low (stability bench, extracted core). The saturation margin of 50 mV (headroom run) had M3 and M4 in moderate inversion (margin bought, core loop margin lost), a higher G (12 % of bandwidth for 15 mV), the level shift, which fixed the core at the four locked corners, and a doubled RS, which fixed ff, 1.14 V, 85 C but left M42, MX1c and M3c 120 mV to 177 mV short at ss_cold. Its best figures are M3r 39 mV and MNX2 0.4 mV at ss_hot, and M3 -36 mV at ff, 1.14 V, 85 C (`make headroom`, schematic). With one cascode and 1.14 V, the stack between VC1 = 100 mV and G does not hold both margins, and the gain law, which these rows protect, holds with 18.7 % at worst.
+**Rows left out of reach after three attempts.** Two of the project's rows stay unmet, each after the attempts recorded above with their figures. The core loop's DC gain (at least 40 dB) had a second cascode M3cc (49.7 dB, but M3cc in triode at VC1 = 100 mV, -63 mV of margin at tt), a 2 um M3c (1.6 dB more, 10 deg less margin at ff_cold), and M3 and M4 in moderate inversion or longer (margins of 32, 14 and -4 deg at VC1 = 100 mV, and 25 deg at 60u/5u). Its figure is 30.5 dB at ss_hot, the worst of the locked corners, and 23.4 dB at ff_hot_low (stability bench, extracted core, sign-off run with M4 three times M3). The saturation margin of 50 mV (headroom run) had M3 and M4 in moderate inversion (margin bought, core loop margin lost), a higher G (12 % of bandwidth for 15 mV), the level shift, which fixed the core at the four locked corners, and a doubled RS, which fixed ff, 1.14 V, 85 C but left M42, MX1c and M3c 120 mV to 177 mV short at ss_cold. Its best figures are M3r 39 mV and MNX2 0.4 mV at ss_hot, and M3 -36 mV at ff, 1.14 V, 85 C (`make headroom`, schematic). With one cascode and 1.14 V, the stack between VC1 = 100 mV and G does not hold both margins, and the gain law, which these rows protect, holds with 19.9 % at worst.
 
 ## Drawn core
 
@@ -172,4 +172,4 @@ Each attempt below was run with `signoff sim` on the noise bench at the five cor
 
 **Attempt 3, attempt 2 with IG near 1.6 uA and a slower replica filter.** A scratch gain run at ss_cold with 36 um sources (ten fingers) converged at P1, and RF1 three times longer (about 720 kOhm) cuts the replica's part below 100 kHz (7.69 nA to 7.39 nA at tt in a scratch run with a four times longer RF1). The noise reads 7.65 nA at tt and 7.14 nA to 8.02 nA at four corners. With nine fingers, as built for the attempt, the gain bench at ss_cold again settled at the same false point, and the noise and bandwidth benches fell back on ngspice's transient operating point with the IG source at 67 nA (scratch .op) and no gain (474042 nA, no bandwidth figure). The start-up bench at ss_cold finds the channel live at 39.7 us, so this is a DC solution that the supply ramp does not reach, as in the note on false operating points above, but the gain and bandwidth rows give no figure there. The change was not kept.
 
-**The row is out of reach in this channel.** With IG at 1.75 uA, M1, M3 and M4 alone give 4.8 nA at tt. The parts of M3 and M4 fall only as 1/IG, and IG cannot pass the smallest I1, so with IG at 2.2 uA and silent sources and replica, these three devices still give about 4.4 nA. The bound is gds1/gm3, which cannot fall below about n UT/VC1, 3.4 at VC1 = 10 mV, even with IG equal to I1. The channel as built reads 9.50 nA at the worst corner. The best attempt with every binding row met read 9.15 nA there (attempt 1, not kept), and 7.65 nA at tt from attempt 3, which leaves the gain and bandwidth rows without a figure at ss_cold.
+**The row is out of reach in this channel.** After M4 went to three times M3 (notes on mismatch above), the sign-off run reads 7.61 nA to 8.58 nA (8.14 nA at tt). No run split that change by device. With IG at 1.75 uA, M1, M3 and M4 alone give 4.8 nA at tt. The parts of M3 and M4 fall only as 1/IG, and IG cannot pass the smallest I1, so with IG at 2.2 uA and silent sources and replica, these three devices still give about 4.4 nA. The bound is gds1/gm3, which cannot fall below about n UT/VC1, 3.4 at VC1 = 10 mV, even with IG equal to I1. The channel as built reads 9.50 nA at the worst corner. The best attempt with every binding row met read 9.15 nA there (attempt 1, not kept), and 7.65 nA at tt from attempt 3, which leaves the gain and bandwidth rows without a figure at ss_cold.
