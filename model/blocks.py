@@ -48,9 +48,7 @@ def measure(folder, header, netlist, temp_c):
         raise spice.SimulationError("the core loop run swept other VC1 values than asked")
     gate = spice.series(found, "loop_gate", count)
     s1_offset = spice.series(found, "loop_s1_offset", count)
-    loop_blocks = spice.read_blocks(folder / "core_loop.dat", 5)
-    if len(loop_blocks) != count:
-        raise spice.SimulationError(f"core_loop.dat holds {len(loop_blocks)} sweeps, not {count}")
+    loop_blocks = spice.sweeps(folder / "core_loop.dat", 5, count)
     loops = []
     for index, block in enumerate(loop_blocks):
         f, gate_per_amp = block[:, 0], block[:, 1] + 1j * block[:, 2]
@@ -72,9 +70,7 @@ def measure(folder, header, netlist, temp_c):
     count = len(CONVEYOR)
     x_offset = spice.series(found, "conveyor_x_offset", count)
     i27 = spice.series(found, "conveyor_i27", count)
-    conveyor_blocks = spice.read_blocks(folder / "conveyor.dat", 9)
-    if len(conveyor_blocks) != count:
-        raise spice.SimulationError(f"conveyor.dat holds {len(conveyor_blocks)} sweeps, not {count}")
+    conveyor_blocks = spice.sweeps(folder / "conveyor.dat", 9, count)
     conveyors = []
     for index, block in enumerate(conveyor_blocks):
         f = block[:, 0]

@@ -34,9 +34,7 @@ def main(argv):
                       vc1_list=" ".join(map(str, vc1s)), vc2_list=" ".join(map(str, vc2s)))
     found = spice.values(spice.run(deck))
     totals = spice.series(found, "noise_total_na", len(POINTS))
-    densities = spice.read_blocks(folder / "noise_density.dat", 3)
-    if len(densities) != len(POINTS):
-        raise spice.SimulationError(f"noise_density.dat holds {len(densities)} sweeps, not {len(POINTS)}")
+    densities = spice.sweeps(folder / "noise_density.dat", 3, len(POINTS))
     rows = []
     for (vc1, vc2), total, block in zip(POINTS, totals, densities):
         ratio = vc2 / vc1

@@ -108,6 +108,14 @@ def read_blocks(path, columns):
     return [np.array(rows) for rows in blocks]
 
 
+def sweeps(path, columns, count):
+    """read_blocks, and the number of sweeps must be count."""
+    blocks = read_blocks(path, columns)
+    if len(blocks) != count:
+        raise SimulationError(f"{Path(path).name} holds {len(blocks)} sweeps, not {count}")
+    return blocks
+
+
 def _is_number(text):
     try:
         float(text)

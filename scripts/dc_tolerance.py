@@ -1,11 +1,9 @@
 """DC photocurrent tolerance from the sweep table"""
 
 import math
-import os
 import sys
-from pathlib import Path
 
-from sweep import (RATIOS, SweepError, by_ratio, crossing_step, first_crossing, read_table,
+from sweep import (SweepError, post, crossing_step, first_crossing,
                    value_at)
 
 COLUMNS = ["ratio", "step", "idc_a", "transimpedance_ohm", "current_gain", "s1_offset_mv",
@@ -45,24 +43,7 @@ def tolerance(group):
 
 
 def main(arguments):
-    if arguments:
-        table = Path(arguments[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        table = Path(os.environ["SIGNOFF_DIR"]) / "dc_tolerance.txt"
-    else:
-        print("dc_tolerance: give the table, or run as the bench's post script", file=sys.stderr)
-        return 2
-    try:
-        groups = by_ratio(read_table(table, COLUMNS))
-        print(f"dc_tolerance: {sum(len(g) for g in groups.values())} steps read from {table}")
-        results = {RATIOS[ratio]: tolerance(group) for ratio, group in groups.items()}
-    except SweepError as error:
-        print(f"dc_tolerance: {error}", file=sys.stderr)
-        return 1
-    for name, figures in results.items():
-        for figure, value in figures.items():
-            print(f"{figure}_{name} = {value:.6g}")
-    return 0
+    return post("dc_tolerance", COLUMNS, tolerance, arguments)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Sweep tables of the datasheet benches"""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 # gains of the datasheet at the control points P1 to P4, and their figure names
@@ -94,3 +96,25 @@ def value_at(levels, values, level, logarithmic=True):
                 fraction = (level - x0) / (x1 - x0)
             return values[index - 1] + fraction * (values[index] - values[index - 1])
     raise SweepError(f"level {level:g} lies outside the sweep")
+
+
+def post(name, columns, measure, arguments):
+    """Runs a sweep post script: reads NAME.txt from the run folder, or the table given, and prints each ratio's figures."""
+    if arguments:
+        table = Path(arguments[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        table = Path(os.environ["SIGNOFF_DIR"]) / f"{name}.txt"
+    else:
+        print(f"{name}: give the table, or run as the bench's post script", file=sys.stderr)
+        return 2
+    try:
+        groups = by_ratio(read_table(table, columns))
+        print(f"{name}: {sum(len(g) for g in groups.values())} steps read from {table}")
+        results = {RATIOS[ratio]: measure(group) for ratio, group in groups.items()}
+    except SweepError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for ratio_name, figures in results.items():
+        for figure, value in figures.items():
+            print(f"{figure}_{ratio_name} = {value:.6g}")
+    return 0

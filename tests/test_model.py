@@ -195,3 +195,12 @@ def test_deck_fields_must_all_be_filled(tmp_path):
         spice.fill("core_loop.sp", tmp_path, header="h.spice", cells="c.spice")
     deck = spice.fill("core_loop.sp", tmp_path, header="h.spice", cells="c.spice", vc1_list="0.01 0.1")
     assert "@" not in deck.read_text()
+
+
+def test_sweep_count_must_match(tmp_path):
+    print("spice: the number of sweeps")
+    table = tmp_path / "two.dat"
+    table.write_text(" f a\n 1.0 2.0\n f a\n 1.0 3.0\n")
+    assert len(spice.sweeps(table, 2, 2)) == 2
+    with pytest.raises(spice.SimulationError):
+        spice.sweeps(table, 2, 3)
