@@ -1,5 +1,6 @@
 """Run readers for the datasheet plots"""
 
+import argparse
 import math
 import re
 import tomllib
@@ -92,3 +93,25 @@ def save(figure, path, script, source):
     print(f"{script}: wrote {path.relative_to(PROJECT)} ({size_kb:.0f} kB)")
     if size_kb >= 100:
         raise RunError(f"{path}: {size_kb:.0f} kB, over 100 kB")
+
+
+def plot_options(arguments, description, output):
+    """The run configuration, the signoff sim out folder and the PNG, with their defaults."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--config", default="runs/datasheet.toml")
+    parser.add_argument("--run", default="build/datasheet/plots", help="out folder of the signoff sim")
+    parser.add_argument("--output", default=output)
+    return parser.parse_args(arguments)
+
+
+def corner_curves(options, bench, required, count, script):
+    """The wrdata columns of BENCH.txt at every corner; a run whose log lacks the required figure is void."""
+    curves = {}
+    for corner in corners(options.config):
+        folder = run_folder(options.run, bench, corner)
+        if required not in figures(folder):
+            raise RunError(f"{bench} at {corner}: no {required}, so the run is void")
+        scale, values = wrdata_columns(folder / f"{bench}.txt", count)
+        curves[corner] = (scale, values)
+        print(f"{script}: {corner}, {len(scale)} points")
+    return curves

@@ -4,12 +4,11 @@ Generates doc/rhimir_gain.png from the gain bench's figures gain_p1 to gain_p8
 at every corner of a run of runs/datasheet.toml (default build/datasheet/plots). Do not edit the PNG.
 """
 
-import argparse
 import re
 import sys
 from pathlib import Path
 
-from plot_common import PROJECT, SIZE_INCHES, RunError, corners, figures, run_folder, save
+from plot_common import PROJECT, SIZE_INCHES, RunError, corners, figures, plot_options, run_folder, save
 
 
 def control_points():
@@ -27,11 +26,7 @@ def control_points():
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--config", default="runs/datasheet.toml")
-    parser.add_argument("--run", default="build/datasheet/plots", help="out folder of the signoff sim")
-    parser.add_argument("--output", default="doc/rhimir_gain.png")
-    options = parser.parse_args(arguments)
+    options = plot_options(arguments, __doc__.splitlines()[0], "doc/rhimir_gain.png")
 
     import matplotlib
     matplotlib.use("Agg")

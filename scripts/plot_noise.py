@@ -5,19 +5,13 @@ noise_density bench writes at every corner of a run of runs/datasheet.toml (defa
 Do not edit the PNG.
 """
 
-import argparse
 import sys
 
-from plot_common import (PROJECT, SIZE_INCHES, RunError, corners, figures, run_folder, save,
-                         wrdata_columns)
+from plot_common import PROJECT, SIZE_INCHES, RunError, corner_curves, plot_options, save
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--config", default="runs/datasheet.toml")
-    parser.add_argument("--run", default="build/datasheet/plots", help="out folder of the signoff sim")
-    parser.add_argument("--output", default="doc/rhimir_noise.png")
-    options = parser.parse_args(arguments)
+    options = plot_options(arguments, __doc__.splitlines()[0], "doc/rhimir_noise.png")
 
     import matplotlib
     matplotlib.use("Agg")
@@ -26,16 +20,12 @@ def main(arguments):
 
     try:
         curves = {}
-        for corner in corners(options.config):
-            folder = run_folder(options.run, "noise_density", corner)
-            if "in_rms_na" not in figures(folder):
-                raise RunError(f"noise_density at {corner}: no in_rms_na, so the run is void")
-            path = folder / "noise_density.txt"
-            frequency, (input_density, _) = wrdata_columns(path, 2)
+        # a run that printed no total is void, whatever it wrote
+        for corner, (frequency, (input_density, _)) in corner_curves(options, "noise_density", "in_rms_na", 2,
+                                                                     "plot_noise").items():
             if min(input_density) <= 0:
-                raise RunError(f"{path}: a noise density that is not positive")
+                raise RunError(f"noise_density at {corner}: a noise density that is not positive")
             curves[corner] = (frequency, [value * 1e12 for value in input_density])
-            print(f"plot_noise: {corner}, {len(frequency)} points")
     except RunError as error:
         print(f"plot_noise: {error}", file=sys.stderr)
         return 1

@@ -4,35 +4,23 @@ Generates doc/rhimir_response.png from the response.txt files that the response
 bench writes at every corner of a run of runs/datasheet.toml (default build/datasheet/plots). Do not edit the PNG.
 """
 
-import argparse
 import sys
 
-from plot_common import (PROJECT, SIZE_INCHES, RunError, corners, figures, run_folder, save,
-                         wrdata_columns)
+from plot_common import PROJECT, SIZE_INCHES, RunError, corner_curves, plot_options, save
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--config", default="runs/datasheet.toml")
-    parser.add_argument("--run", default="build/datasheet/plots", help="out folder of the signoff sim")
-    parser.add_argument("--output", default="doc/rhimir_response.png")
-    options = parser.parse_args(arguments)
+    options = plot_options(arguments, __doc__.splitlines()[0], "doc/rhimir_response.png")
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     try:
-        curves = {}
-        for corner in corners(options.config):
-            folder = run_folder(options.run, "response", corner)
-            # a run that found no -3 dB point is void, whatever it wrote
-            if "f3db_mhz" not in figures(folder):
-                raise RunError(f"response at {corner}: no f3db_mhz, so the run is void")
-            path = folder / "response.txt"
-            frequency, (magnitude_db, phase_deg) = wrdata_columns(path, 2)
-            curves[corner] = (frequency, magnitude_db, phase_deg)
-            print(f"plot_response: {corner}, {len(frequency)} points")
+        # a run that found no -3 dB point is void, whatever it wrote
+        curves = {corner: (frequency, magnitude_db, phase_deg)
+                  for corner, (frequency, (magnitude_db, phase_deg))
+                  in corner_curves(options, "response", "f3db_mhz", 2, "plot_response").items()}
     except RunError as error:
         print(f"plot_response: {error}", file=sys.stderr)
         return 1

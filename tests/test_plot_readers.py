@@ -63,3 +63,19 @@ def test_corners_of_the_datasheet_run():
 def test_corners_of_a_missing_configuration():
     with pytest.raises(RunError):
         corners("runs/missing.toml")
+
+
+def test_corner_curves_read_every_corner_and_refuse_a_void_run(tmp_path):
+    from plot_common import corner_curves, plot_options
+    options = plot_options(["--run", str(tmp_path)], "test", "doc/unused.png")
+    for corner in corners(options.config):
+        folder = tmp_path / "spec" / "response" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("f3db_mhz = 1.5\n")
+        (folder / "response.txt").write_text(" 1e3 110 1e3 180\n 1e6 107 1e6 170\n")
+    curves = corner_curves(options, "response", "f3db_mhz", 2, "test")
+    assert list(curves) == corners(options.config)
+    assert curves["tt"] == ([1e3, 1e6], [[110.0, 107.0], [180.0, 170.0]])
+    (tmp_path / "spec" / "response" / "ss_hot" / "run.log").write_text("no figure\n")
+    with pytest.raises(RunError):
+        corner_curves(options, "response", "f3db_mhz", 2, "test")
