@@ -61,19 +61,20 @@ tia-block: netlists
 # Model records outside CI, at every corner: the fine control grid and the SNR
 # over the photocurrent range. Each corner's model bench run gives the block
 # parameters (and the header and cells) that the record reads.
-MODEL_PYTHON := build/venv/bin/python
-MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low
+# the sign-off's corners, which the model and datasheet records share
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low
+VENV_PYTHON := build/venv/bin/python
 MODEL_RUN := build/signoff/rhimir.sim.model/spec/model
 
 model-grid: netlists layout venv
-	@for corner in $(MODEL_CORNERS); do echo "corner $$corner"; \
+	@for corner in $(CORNERS); do echo "corner $$corner"; \
 	  signoff sim signoff/rhimir.toml model --corner $$corner | grep '^row' && \
-	  $(MODEL_PYTHON) -m model.grid $(MODEL_RUN)/$$corner/parameters.json build/model/grid_$$corner.csv | grep '^grid_' || exit 1; done
+	  $(VENV_PYTHON) -m model.grid $(MODEL_RUN)/$$corner/parameters.json build/model/grid_$$corner.csv | grep '^grid_' || exit 1; done
 
 model-snr: netlists layout venv
-	@for corner in $(MODEL_CORNERS); do echo "corner $$corner"; \
+	@for corner in $(CORNERS); do echo "corner $$corner"; \
 	  signoff sim signoff/rhimir.toml model --corner $$corner | grep '^row' && \
-	  $(MODEL_PYTHON) -m model.snr $(MODEL_RUN)/$$corner build/model/snr_$$corner.csv || exit 1; done
+	  $(VENV_PYTHON) -m model.snr $(MODEL_RUN)/$$corner build/model/snr_$$corner.csv || exit 1; done
 
 clean:
 	rm -rf build
@@ -101,10 +102,8 @@ layout-png: layout
 # Datasheet runs outside CI, at every corner of runs/datasheet.toml with the extracted core
 # Each make runs its benches in one signoff sim on two cores, into its own out folder.
 DATASHEET := runs/datasheet.toml
-DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_low
 DATASHEET_BENCHES := input_range dc_tolerance control_pins no_bias
 PLOT_BENCHES := gain response noise_density
-VENV_PYTHON := build/venv/bin/python
 
 # figure lines of a run, from the deck's log and the post script's
 FIGURE_LINE := '^[a-z][a-z0-9_]* = [-+0-9.eE]+$$'
@@ -121,7 +120,7 @@ characterise: netlists layout
 	@echo "signoff sim $(DATASHEET) $(DATASHEET_BENCHES), log in build/datasheet-characterise.log"
 	@status=0; signoff sim $(DATASHEET) $(DATASHEET_BENCHES) -j 2 --samples 0 \
 	  --out build/datasheet/characterise >build/datasheet-characterise.log 2>&1 || status=$$?; \
-	for bench in $(DATASHEET_BENCHES); do for corner in $(DATASHEET_CORNERS); do \
+	for bench in $(DATASHEET_BENCHES); do for corner in $(CORNERS); do \
 	  echo "bench $$bench, corner $$corner, extracted core"; \
 	  folder=build/datasheet/characterise/spec/$$bench/$$corner; \
 	  test -s $$folder/run.log || { echo "  no run log"; status=1; continue; }; \

@@ -25,7 +25,7 @@ def transistor_gains(folder, header, netlist):
     vc1s, vc2s = zip(*blocks.COMPARISON)
     print("model: whole channel on transistors", flush=True)
     deck = spice.fill("channel_gain.sp", folder, header=header, cells=netlist,
-                      vc1_list=" ".join(map(str, vc1s)), vc2_list=" ".join(map(str, vc2s)))
+                      vc1_list=spice.listed(vc1s), vc2_list=spice.listed(vc2s))
     found = spice.values(spice.run(deck))
     return spice.series(found, "channel_gain", len(blocks.COMPARISON))
 

@@ -12,17 +12,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, response, spice, triode
+from . import gain, loop, response, spice, triode
 
 # control points, (VC1, VC2) in V
 COMPARISON = [(0.01, 0.1), (0.01, 0.03), (0.01, 0.01), (0.0333, 0.01), (0.1, 0.01)]
 LOOP_VC1 = [0.01, 0.015, 0.02, 0.0333, 0.05, 0.07, 0.1]
 GRID_VC2 = [0.015, 0.02, 0.05, 0.07]
 CONVEYOR = COMPARISON + [(0.01, vc2) for vc2 in GRID_VC2]
-
-
-def _listed(values):
-    return " ".join(f"{value:g}" for value in values)
 
 
 def _at(f, h, frequency):
@@ -41,7 +37,7 @@ def measure(folder, header, netlist, temp_c):
     _, _, m2_currents = triode.sweep_table(table, "m2")
 
     print("model: core loop", flush=True)
-    found = spice.values(spice.run(spice.fill("core_loop.sp", folder, vc1_list=_listed(LOOP_VC1), **common)))
+    found = spice.values(spice.run(spice.fill("core_loop.sp", folder, vc1_list=spice.listed(LOOP_VC1), **common)))
     count = len(LOOP_VC1)
     loop_vc1 = spice.series(found, "loop_vc1", count)
     if not np.allclose(loop_vc1, LOOP_VC1):
@@ -62,11 +58,11 @@ def measure(folder, header, netlist, temp_c):
         gm1_now = float(triode.transconductance(m1, vds1))
         fitted = loop.fit_share(f, gm1_now * gate_per_amp)
         loops.append({"vc1": LOOP_VC1[index], "gate": vg, "s1_offset": float(s1_offset[index]), "gm1": gm1_now,
-                      "loop": fitted, "m1": m1, "m2": m2, "measured_share_10k": abs(gm1_now * _at(f, gate_per_amp, 1e4))})
+                      "loop": fitted, "m1": m1, "m2": m2, "measured_share_10k": abs(gm1_now * _at(f, gate_per_amp, gain.SIGNAL_HZ))})
 
     print("model: conveyor and TIA", flush=True)
     vc1s, vc2s = zip(*CONVEYOR)
-    found = spice.values(spice.run(spice.fill("conveyor.sp", folder, vc1_list=_listed(vc1s), vc2_list=_listed(vc2s), **common)))
+    found = spice.values(spice.run(spice.fill("conveyor.sp", folder, vc1_list=spice.listed(vc1s), vc2_list=spice.listed(vc2s), **common)))
     count = len(CONVEYOR)
     x_offset = spice.series(found, "conveyor_x_offset", count)
     i27 = spice.series(found, "conveyor_i27", count)
@@ -78,11 +74,11 @@ def measure(folder, header, netlist, temp_c):
         follower = -(block[:, 3] + 1j * block[:, 4])
         to_tia = block[:, 5] + 1j * block[:, 6]
         tia = block[:, 7] + 1j * block[:, 8]
-        share_10k, z_10k = _at(f, follower, 1e4), _at(f, to_tia, 1e4)
+        share_10k, z_10k = _at(f, follower, gain.SIGNAL_HZ), _at(f, to_tia, gain.SIGNAL_HZ)
         tia_gain, tia_f0, tia_q, _ = response.fit_band(f, tia)
         _, conveyor_f0, conveyor_q, _ = response.fit_band(f, to_tia)
         conveyors.append({"vc1": vc1s[index], "vc2": vc2s[index], "x_offset": float(x_offset[index]), "i27": float(i27[index]),
-                          "zx_ohm": abs(_at(f, zx, 1e4)), "rx_ohm": float((_at(f, zx, 1e4) / share_10k).real),
+                          "zx_ohm": abs(_at(f, zx, gain.SIGNAL_HZ)), "rx_ohm": float((_at(f, zx, gain.SIGNAL_HZ) / share_10k).real),
                           "conveyor_share": abs(share_10k), "mirror_gain": abs(z_10k / share_10k),
                           "conveyor_f0": conveyor_f0, "conveyor_q": conveyor_q,
                           "tia_ohm": abs(tia_gain), "tia_f0": tia_f0, "tia_q": tia_q})

@@ -31,7 +31,7 @@ def main(argv):
     (folder / "noise_density.dat").unlink(missing_ok=True)
     vc1s, vc2s = zip(*POINTS)
     deck = spice.fill("noise_density.sp", folder, header=folder / "header.spice", cells=folder / "cells.spice",
-                      vc1_list=" ".join(map(str, vc1s)), vc2_list=" ".join(map(str, vc2s)))
+                      vc1_list=spice.listed(vc1s), vc2_list=spice.listed(vc2s))
     found = spice.values(spice.run(deck))
     totals = spice.series(found, "noise_total_na", len(POINTS))
     densities = spice.sweeps(folder / "noise_density.dat", 3, len(POINTS))

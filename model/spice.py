@@ -43,6 +43,11 @@ def _start_up_file(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def listed(values):
+    """A deck's list field: the values separated by spaces."""
+    return " ".join(f"{value:g}" for value in values)
+
+
 def run(deck):
     """Runs one deck in batch mode in its own folder and returns the log's text."""
     deck = Path(deck)
