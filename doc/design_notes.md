@@ -50,6 +50,8 @@ Each note is a failure met while bringing the channel up, with its cause and its
 
 **Measurements that passed a wrong circuit.** The tests on stand-in circuits showed that the stability bench gave a margin above 180 deg to a loop of the wrong sign, and that the function bench gave no recovery time to a channel that never left the 1 mV band. Fix: a loop whose DC phase is more than 45 deg from zero gets no margin, and a recovery inside the band reads 0 us. The supply and THD benches now also refuse a transient that stopped short. The gain bench counts a control point only where S1 and X are held within 5 mV of their pins, so a false operating point leaves the row without a figure.
 
+**False operating points in the characterisation decks.** At ss_cold, Newton's method with gmin stepping landed now and then on the false state with S1 10.6 mV and X 39.7 mV off their pins as the DC photocurrent was stepped, and one AC point then read 0.0004 Ohm (dc_tolerance and response decks of runs/datasheet.toml). Fix: the datasheet decks take every operating point from a 100 us transient (optran), set again after each reset, which drops it. Where both methods converged they agree within 4 ppm.
+
 ## Core bias after the review of the first channel
 
 These notes come from the review of the first transistor-level channel (cases R1 to R4 of the design review). Figures are from the schematic with estimated wire loads, from the headroom run (`make headroom`, least over P1 to P7) and the benches named, unless a note says extracted.
@@ -125,6 +127,8 @@ The Python model (model/) takes its parameters from three block runs under bench
 **Loop gain that did not give the loop's share.** The core loop's gain from a Tian probe between D3 and G read 47.9 at VC1 = 10 mV, so T/(1+T) promised 98.0 % of the input current to M1's gate drive. The channel gave the model 1.6 % less gain at VC2 = 10 mV and 1.6 % more at (10, 100) mV. Fix: the core loop run drives a test current into S1 with the loop closed, and the share is gm1 times the gate's response, with S0, f0 and Q fitted to it.
 
 **Offsets taken from the pins.** The share and the gm fit were then right, and the model still read 0.14 dB low wherever VC2 = 10 mV. The offsets were taken from the pins behind the control sources' 100 Ohm, which carry M4's and M28's currents, so each drain sat 0.15 mV higher than the model held, 1.5 % at 10 mV. Fix: the block runs take each offset from its source's voltage. The model then agrees within 0.004 dB at tt and 0.003 dB at ff, 1.14 V, 85 C (model bench).
+
+**Model records outside signoff without the device models.** The first `make model-snr` ran its .noise deck outside signoff, where no start-up file loads the kit's compiled PSP models, and ngspice stopped on an unknown model; a relative run folder also broke the deck's includes. Fix: the model's runner writes a .spiceinit with the kit's OSDI models into the run folder when signoff has not set one, and resolves the folder first.
 
 **Bandwidth from the core loop and TIA alone.** The model's first bandwidth at (10, 100) mV, from the core loop's share and the TIA's transimpedance, read 2.6 MHz against 1.52 MHz from the bandwidth bench (tt). The conveyor's PMOS mirror has its own pole near 2.5 MHz at M27's 6 uA. Fix: the conveyor's transfer from X to the TIA is a third two-pole section, and each section is fitted only over the band where it stays above a quarter of its low-frequency value. The model then reads 1.59 MHz (model bench, tt). Its bandwidth is an estimate and is not compared in a row.
 
