@@ -20,9 +20,9 @@ set num_threads=1
 * saturated devices of the core, the bias replica and the IG, I4 and level shift sources,
 * and the diode-connected devices, whose VDS equals their VGS and which are printed only;
 * the labels follow both lists in order
-set devices = ( n.xamp.xcore.xm3.nsg13_lv_nmos n.xamp.xcore.xm3c.nsg13_lv_nmos n.xamp.xcore.xm4.nsg13_lv_nmos n.xamp.xcore.xm27.nsg13_lv_nmos n.xamp.xcore.xm27c.nsg13_lv_nmos n.xamp.xrep.xm3r.nsg13_lv_nmos n.xamp.xrep.xm3rc.nsg13_lv_nmos n.xamp.xrep.xmp1.nsg13_lv_pmos n.xamp.xrep.xmq1.nsg13_lv_pmos n.xamp.xrep.xmq1c.nsg13_lv_pmos n.xamp.xrep.xmo1.nsg13_lv_pmos n.xamp.xrep.xmo1c.nsg13_lv_pmos n.xamp.xrep.xmi1.nsg13_lv_pmos n.xamp.xrep.xmi2.nsg13_lv_pmos n.xamp.xrep.xmi2c.nsg13_lv_pmos n.xamp.xbias.xmg1.nsg13_lv_pmos n.xamp.xbias.xmg2.nsg13_lv_pmos n.xamp.xbias.xm41.nsg13_lv_pmos n.xamp.xbias.xm42.nsg13_lv_pmos n.xamp.xbias.xmx1.nsg13_lv_pmos n.xamp.xbias.xmx1c.nsg13_lv_pmos n.xamp.xbias.xmx2.nsg13_lv_pmos n.xamp.xbias.xmx2c.nsg13_lv_pmos n.xamp.xbias.xmnx2.nsg13_lv_nmos )
-set diodes = ( n.xamp.xcore.xm4k.nsg13_lv_nmos n.xamp.xcore.xm28.nsg13_lv_nmos n.xamp.xcore.xm28k.nsg13_lv_nmos n.xamp.xrep.xm4r.nsg13_lv_nmos n.xamp.xrep.xm4rk.nsg13_lv_nmos )
-set labels = ( core_m3 core_m3c core_m4 core_m27 core_m27c replica_m3r replica_m3rc replica_mp1 replica_mq1 replica_mq1c replica_mo1 replica_mo1c replica_mi1 replica_mi2 replica_mi2c bias_mg1 bias_mg2 bias_m41 bias_m42 bias_mx1 bias_mx1c bias_mx2 bias_mx2c bias_mnx2 diode_core_m4k diode_core_m28 diode_core_m28k diode_replica_m4r diode_replica_m4rk )
+set devices = ( n.xamp.xcore.xm3.nsg13_lv_nmos n.xamp.xcore.xm3c.nsg13_lv_nmos n.xamp.xcore.xm4.nsg13_lv_nmos n.xamp.xcore.xm27.nsg13_lv_nmos n.xamp.xcore.xm27c.nsg13_lv_nmos n.xamp.xrep.xm3r.nsg13_lv_nmos n.xamp.xrep.xm3rc.nsg13_lv_nmos n.xamp.xrep.xmp1.nsg13_lv_pmos n.xamp.xrep.xmq1.nsg13_lv_pmos n.xamp.xrep.xmq1c.nsg13_lv_pmos n.xamp.xrep.xmo1.nsg13_lv_pmos n.xamp.xrep.xmo1c.nsg13_lv_pmos n.xamp.xrep.xmi1.nsg13_lv_pmos n.xamp.xrep.xmi2.nsg13_lv_pmos n.xamp.xrep.xmi2c.nsg13_lv_pmos n.xamp.xbias.xmg1.nsg13_lv_pmos n.xamp.xbias.xmg2.nsg13_lv_pmos n.xamp.xbias.xm41.nsg13_lv_pmos n.xamp.xbias.xm42.nsg13_lv_pmos n.xamp.xbias.xmx1.nsg13_lv_pmos n.xamp.xbias.xmx1c.nsg13_lv_pmos n.xamp.xbias.xmx2.nsg13_lv_pmos n.xamp.xbias.xmx2c.nsg13_lv_pmos n.xamp.xbias.xmnx2.nsg13_lv_nmos n.xamp.xcore.xm4k.nsg13_lv_nmos n.xamp.xbias.xmb.nsg13_lv_nmos )
+set diodes = ( n.xamp.xcore.xm28.nsg13_lv_nmos n.xamp.xcore.xm28k.nsg13_lv_nmos n.xamp.xrep.xm4r.nsg13_lv_nmos n.xamp.xrep.xm4rk.nsg13_lv_nmos )
+set labels = ( core_m3 core_m3c core_m4 core_m27 core_m27c replica_m3r replica_m3rc replica_mp1 replica_mq1 replica_mq1c replica_mo1 replica_mo1c replica_mi1 replica_mi2 replica_mi2c bias_mg1 bias_mg2 bias_m41 bias_m42 bias_mx1 bias_mx1c bias_mx2 bias_mx2c bias_mnx2 core_m4k bias_mb diode_core_m28 diode_core_m28k diode_replica_m4r diode_replica_m4rk )
 * device counts from the lists
 let saturated = 0
 foreach device $devices

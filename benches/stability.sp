@@ -9,8 +9,8 @@ IPD vdd in dc 0
 * The blocks and nets are those of rhimir_amp, with a probe in place of its D3 to G link.
 .subckt amp_open VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA D3 G
 Xbias VDD VSS IBIAS VG0 VREF G I4 IOTA VBPC VB1 VBPF rhimir_bias
-Xfront IN S1 VB1 D4 VSS rhimir_frontend
-Xcore S1 G D3 VB1 I4 D4 VC1 X VC2 DX DY VSS rhimir_core
+Xfront IN S1 VB1 I4 VSS rhimir_frontend
+Xcore S1 G D3 VB1 VG0 D4 VC1 X VC2 DX DY VSS I4 rhimir_core
 Xrep VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC VBPF rhimir_replica
 Xconv VDD VSS DX DY Z IBIAS VBPC rhimir_conveyor
 * estimated wiring from the drawn core to the blocks still in schematic form

@@ -146,10 +146,10 @@ T {about 1.3 pF, holds VREF against the OTA input} 1160 -20 0 0 0.2 0.2 {}
 T {VB1 level shift current} 980 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 120 0 0 {name=MX1 l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 90 0 1 {name=l_MX1_t sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 120 0 0 {name=l_MX1_g sig_type=std_logic lab=VBPF}
+C {devices/lab_pin.sym} 1020 120 0 0 {name=l_MX1_g sig_type=std_logic lab=ptp}
 C {devices/lab_pin.sym} 1060 150 0 1 {name=l_MX1_u sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1060 120 0 1 {name=l_MX1_b sig_type=std_logic lab=VDD}
-T {about 40 nA from the IG filter, added to I4 so that M4 still carries three times IG} 1160 110 0 0 0.2 0.2 {}
+T {copy of the level shift current, added to I4 so that M4 still carries three times IG} 1160 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 250 0 0 {name=MX1c l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 220 0 1 {name=l_MX1c_t sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l_MX1c_g sig_type=std_logic lab=VBPC}
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 1060 250 0 1 {name=l_MX1c_b sig_type=std_logic lab=VDD}
 T {cascode, 8 um long so that its gate drop leaves it room below MX1 at -40 C} 1160 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 380 0 0 {name=MX2 l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 350 0 1 {name=l_MX2_t sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 380 0 0 {name=l_MX2_g sig_type=std_logic lab=VBPF}
+C {devices/lab_pin.sym} 1020 380 0 0 {name=l_MX2_g sig_type=std_logic lab=ptp}
 C {devices/lab_pin.sym} 1060 410 0 1 {name=l_MX2_u sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1060 380 0 1 {name=l_MX2_b sig_type=std_logic lab=VDD}
 T {equal to MX1, so the sink takes what MX1 adds} 1160 370 0 0 0.2 0.2 {}
@@ -180,6 +180,23 @@ C {devices/lab_pin.sym} 1540 120 0 0 {name=l_MNX2_g sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1580 150 0 1 {name=l_MNX2_u sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 120 0 1 {name=l_MNX2_b sig_type=std_logic lab=VSS}
 T {sinks the level shift current out of VB1, W/L 0.5 for a low saturation voltage at VB1 near 75 mV} 1680 110 0 0 0.2 0.2 {}
+T {Level shift current} 1500 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 500 0 0 {name=MB l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 470 0 1 {name=l_MB_t sig_type=std_logic lab=ptp}
+C {devices/lab_pin.sym} 1540 500 0 0 {name=l_MB_g sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1580 530 0 1 {name=l_MB_u sig_type=std_logic lab=ps}
+C {devices/lab_pin.sym} 1580 500 0 1 {name=l_MB_b sig_type=std_logic lab=VSS}
+T {ten times the NMOS unit at its gate voltage, the difference of the two VGS across RP sets a current that rises with temperature} 1680 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1560 630 0 0 {name=RP w=0.5u l=25u model=rhigh body=VSS spiceprefix=X b=30 m=1}
+C {devices/lab_pin.sym} 1560 600 0 0 {name=l_RP_a sig_type=std_logic lab=ps}
+C {devices/lab_pin.sym} 1560 660 0 0 {name=l_RP_b sig_type=std_logic lab=VSS}
+T {about 2.6 MOhm, of the type of RS, so the shift does not follow the resistor corner} 1680 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 760 0 0 {name=MS l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 730 0 1 {name=l_MS_t sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1540 760 0 0 {name=l_MS_g sig_type=std_logic lab=ptp}
+C {devices/lab_pin.sym} 1580 790 0 1 {name=l_MS_u sig_type=std_logic lab=ptp}
+C {devices/lab_pin.sym} 1580 760 0 1 {name=l_MS_b sig_type=std_logic lab=VDD}
+T {diode for the level shift copies MX1 and MX2} 1680 750 0 0 0.2 0.2 {}
 T {Core loop compensation} 1500 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 380 0 0 {name=CC model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 350 0 0 {name=l_CC_a sig_type=std_logic lab=IG}

@@ -26,18 +26,18 @@ C {devices/lab_pin.sym} 20 -300 0 1 {name=l7 sig_type=std_logic lab=px}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {wide-swing cascode from the shared VBPC} 120 -280 0 0 0.2 0.2 {}
 T {Half copy to M28} -60 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=MPY l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=MPY l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l9 sig_type=std_logic lab=py}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l10 sig_type=std_logic lab=DX}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {half scale, feeds Y} 120 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -10 0 0 {name=MPYC l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {full copy to M28, equal to MPX} 120 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -10 0 0 {name=MPYC l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l13 sig_type=std_logic lab=DY}
 C {devices/lab_pin.sym} -20 -10 0 0 {name=l14 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l15 sig_type=std_logic lab=py}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {half cascode} 120 -20 0 0 0.2 0.2 {}
+T {cascode equal to MPXC} 120 -20 0 0 0.2 0.2 {}
 T {Output copy Z} -60 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MPZ l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l17 sig_type=std_logic lab=pz}
@@ -64,13 +64,13 @@ C {devices/lab_pin.sym} -20 510 0 0 {name=l30 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l31 sig_type=std_logic lab=ix}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {cascode} 120 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MIY l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MIY l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l33 sig_type=std_logic lab=iy}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l34 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {0.125 uA into DY balances the half copy, no offset at X} 120 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -400 0 0 {name=MIYc l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.25 uA into DY balances the injector on DX, no offset at X} 120 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -400 0 0 {name=MIYc l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -370 0 1 {name=l37 sig_type=std_logic lab=DY}
 C {devices/lab_pin.sym} 500 -400 0 0 {name=l38 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 540 -430 0 1 {name=l39 sig_type=std_logic lab=iy}

@@ -35,14 +35,14 @@ RVBPC VBPC VSS 1meg
 RVBPF VBPF VSS 1meg
 .ends rhimir_bias
 
-.subckt rhimir_frontend IN S1 VB1 D4 VSS
+.subckt rhimir_frontend IN S1 VB1 N4 VSS
 RIN IN S1 1k
 RS1 S1 VSS 1meg
 RVB1 VB1 VSS 1meg
-RD4 D4 VSS 1meg
+RN4 N4 VSS 1meg
 .ends rhimir_frontend
 
-.subckt rhimir_core S1 G D3 VB1 K D4 VC1 X VC2 DX DY VSS
+.subckt rhimir_core S1 G D3 VB1 K D4 VC1 X VC2 DX DY VSS N4
 * first stage, non-inverting
 G1 VSS N1 G VSS {core_sign*core_gain_now}
 R1 N1 VSS 1
@@ -54,6 +54,7 @@ C2 D3 VSS {1/(twopi*core_pole2)}
 RX X VSS 1meg
 RDX DX VSS 1meg
 RDY DY VSS 1meg
+RD4 D4 VSS 1meg
 .ends rhimir_core
 
 .subckt rhimir_replica VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC VBPF
