@@ -23,6 +23,9 @@ set num_threads=1
 compose vc1_list values 0.01 0.01 0.01 0.0333 0.1 0.1 0.03 0.1
 compose vc2_list values 0.1 0.03 0.01 0.01 0.03 0.1 0.1 0.01
 let error_max = 0
+let s1_offset_max = 0
+let x_offset_max = 0
+let vc1_pin_max = 0
 let count = 0
 let k = 0
 while k < 8
@@ -38,6 +41,23 @@ while k < 8
   let x_offset_mv = (v(xamp.x) - v(vc2)) * 1e3
   echo "s1_offset_mv_p$&point = $&s1_offset_mv"
   echo "x_offset_mv_p$&point = $&x_offset_mv"
+  * currents out of the control pins into their sources
+  let vc1_pin_ua = i(vc1) * 1e6
+  let vc2_pin_ua = i(vc2) * 1e6
+  echo "vc1_pin_ua_p$&point = $&vc1_pin_ua"
+  echo "vc2_pin_ua_p$&point = $&vc2_pin_ua"
+  * worst offsets and VC1 pin current over P1 to P7, in this plot's vectors
+  if k < 7
+    if abs(s1_offset_mv) > s1_offset_max
+      let s1_offset_max = abs(s1_offset_mv)
+    end
+    if abs(x_offset_mv) > x_offset_max
+      let x_offset_max = abs(x_offset_mv)
+    end
+    if abs(vc1_pin_ua) > vc1_pin_max
+      let vc1_pin_max = abs(vc1_pin_ua)
+    end
+  end
   * offsets at the replica drains
   let bias_replica_offset_mv = (v(xamp.xrep.sr1) - v(vc1)) * 1e3
   let cancel_replica_offset_mv = (v(xamp.xrep.sr2) - v(vc2)) * 1e3
@@ -73,6 +93,9 @@ end
 if count = 7
   echo "error_max_pct = $&error_max"
   echo "error_r0p1_pct = $&error_r0p1"
+  echo "s1_offset_max_mv = $&s1_offset_max"
+  echo "x_offset_max_mv = $&x_offset_max"
+  echo "vc1_pin_max_ua = $&vc1_pin_max"
 end
 .endc
 .end

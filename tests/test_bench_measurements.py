@@ -27,7 +27,10 @@ def amplifier_knobs(errors, failing_point=0, iz_dc=0.0):
     knobs = {f"gain_error_p{k + 1}": e for k, e in enumerate(errors)}
     knobs.update(s1_offset_gain=0.02, x_offset_gain=-0.03, iz_dc=iz_dc,
                  failing_point=failing_point, bias_replica_offset=0.4e-3,
-                 cancel_replica_offset=-0.6e-3, cancel_replica_offset_low=0.8e-3)
+                 cancel_replica_offset=-0.6e-3, cancel_replica_offset_low=0.8e-3,
+                 vc1_pin_gain=0, vc2_pin_gain=0,
+                 s1_spike_point=0, s1_spike=0, x_spike_point=0, x_spike=0,
+                 pin_spike_point=0, pin_spike=0)
     return knobs
 
 
@@ -93,6 +96,78 @@ def test_gain_needs_held_drains(run_bench, case, knob, value, held):
         close(run.figure("error_max_pct"), 3, abs_=1e-6)
     else:
         assert_fails(run, "error_max_pct")
+
+
+def test_gain_pin_currents_and_offsets(run_bench):
+    # 50 uA/V of VC2 out of the VC1 pin and 20 uA/V of VC1 out of the VC2 pin
+    errors = [2, 0.5, -1, 1.5, -0.5, 1, -3, -10]
+    knobs = amplifier_knobs(errors)
+    knobs.update(vc1_pin_gain=50e-6, vc2_pin_gain=20e-6)
+    run = run_bench("gain.sp", "amplifier_points.sp", **knobs)
+    run.report("pin currents in proportion to the other pin")
+    assert_clean(run)
+    pins = {}
+    for k, (vc1, vc2) in enumerate(POINTS, start=1):
+        # each pin current lifts its pin over 100 Ohm and drives the other's
+        a, b = 50e-6 * 100, 20e-6 * 100
+        vc1_pin = (vc1 + a * vc2) / (1 - a * b)
+        vc2_pin = vc2 + b * vc1_pin
+        pins[k] = (vc1_pin, vc2_pin)
+        close(run.figure(f"vc1_pin_ua_p{k}"), 50 * vc2_pin, rel=1e-5)
+        close(run.figure(f"vc2_pin_ua_p{k}"), 20 * vc1_pin, rel=1e-5)
+        close(run.figure(f"s1_offset_mv_p{k}"), 0.02 * vc2_pin * 1e3, abs_=1e-5)
+        close(run.figure(f"x_offset_mv_p{k}"), -0.03 * vc1_pin * 1e3, abs_=1e-5)
+    worst = [pins[k] for k in range(1, 8)]
+    close(run.figure("vc1_pin_max_ua"), max(50 * v2 for _, v2 in worst), rel=1e-5)
+    close(run.figure("s1_offset_max_mv"), max(20 * v2 for _, v2 in worst), abs_=1e-5)
+    close(run.figure("x_offset_max_mv"), max(30 * v1 for v1, _ in worst), abs_=1e-5)
+
+
+@pytest.mark.parametrize(
+    "case, point, sign",
+    [
+        ("worst at the first point, above the pins", 1, 1),
+        ("worst at the last point, below the pins", 7, -1),
+    ],
+)
+def test_gain_worst_offsets_and_pin_current(run_bench, case, point, sign):
+    # each spike is the unique worst of its figure
+    errors = [2, 0.5, -1, 1.5, -0.5, 1, -3, -10]
+    knobs = amplifier_knobs(errors)
+    knobs.update(s1_offset_gain=0.001, x_offset_gain=0.002,
+                 s1_spike_point=point, s1_spike=sign * 3e-3,
+                 x_spike_point=point, x_spike=sign * 4e-3,
+                 pin_spike_point=point, pin_spike=sign * 7e-6)
+    run = run_bench("gain.sp", "amplifier_points.sp", **knobs)
+    run.report(case)
+    assert_clean(run)
+    vc1, vc2 = POINTS[point - 1]
+    close(run.figure("s1_offset_max_mv"), abs(sign * 3 + vc2), abs_=1e-5)
+    close(run.figure("x_offset_max_mv"), abs(sign * 4 + 2 * (vc1 + sign * 7e-4)), abs_=1e-5)
+    close(run.figure("vc1_pin_max_ua"), 7.0, rel=1e-4)
+
+
+def test_gain_stretch_point_left_out_of_the_worst(run_bench):
+    # spikes at (100, 10) mV, the stretch row's point, are not the P1 to P7 worst
+    errors = [2, 0.5, -1, 1.5, -0.5, 1, -3, -10]
+    knobs = amplifier_knobs(errors)
+    knobs.update(s1_spike_point=8, s1_spike=4e-3, x_spike_point=8, x_spike=-4e-3,
+                 pin_spike_point=8, pin_spike=9e-6)
+    run = run_bench("gain.sp", "amplifier_points.sp", **knobs)
+    run.report("spikes at the stretch point")
+    assert_clean(run)
+    close(run.figure("s1_offset_max_mv"), 2.0, abs_=1e-5)
+    close(run.figure("x_offset_max_mv"), 3.0, abs_=1e-5)
+    close(run.figure("vc1_pin_max_ua"), 0.0, abs_=1e-6)
+
+
+def test_gain_offsets_without_operating_point(run_bench):
+    errors = [2, 0.5, -1, 1.5, -0.5, 1, -3, -10]
+    run = run_bench("gain.sp", "amplifier_points.sp",
+                    **amplifier_knobs(errors, failing_point=3))
+    run.report("no operating point at P3")
+    for name in ("s1_offset_max_mv", "x_offset_max_mv", "vc1_pin_max_ua"):
+        assert_fails(run, name)
 
 
 def test_gain_dead_amplifier(run_bench):

@@ -4,8 +4,13 @@
 * The test sets every knob, gain_error_p1 to gain_error_p8 in percent,
 * s1_offset_gain and x_offset_gain in volts per volt, iz_dc in amperes,
 * failing_point, the control point with no operating point (0 for none),
-* and bias_replica_offset and cancel_replica_offset in volts, the replica drains
-* against VC1 and VC2, with cancel_replica_offset_low where VC2 is 10 mV.
+* bias_replica_offset and cancel_replica_offset in volts, the replica drains
+* against VC1 and VC2, with cancel_replica_offset_low where VC2 is 10 mV, and
+* vc1_pin_gain and vc2_pin_gain in amperes per volt, the current that the
+* channel drives out of each control pin in proportion to the other pin, and
+* a spike at one point on each of S1, X and the VC1 pin current (s1_spike,
+* x_spike in volts, pin_spike in amperes, at s1_spike_point, x_spike_point,
+* pin_spike_point, 0 for none), so that the worst of each has one known place.
 
 * control point number from the bench's vc1 and vc2
 .param point = {
@@ -24,6 +29,9 @@
 + point == 7 ? gain_error_p7 : point == 8 ? gain_error_p8 : 0 }
 .param solution_sign = {point == failing_point ? -1 : 1}
 .param cancel_offset_now = {vc2 < 0.02 ? cancel_replica_offset_low : cancel_replica_offset}
+.param s1_spike_now = {point == s1_spike_point ? s1_spike : 0}
+.param x_spike_now = {point == x_spike_point ? x_spike : 0}
+.param pin_spike_now = {point == pin_spike_point ? pin_spike : 0}
 
 * replica drains named as in rhimir_replica
 .subckt replica_drains VC1 VC2 VSS
@@ -34,12 +42,15 @@ BSR2 sr2 VSS v = v(VC2,VSS) + {cancel_offset_now}
 .subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA
 * input held at S1, current sensed
 VSENSE IN S1 0
-BS1 S1 VSS v = v(VC1,VSS) + {s1_offset_gain}*v(VC2,VSS)
-BX X VSS v = v(VC2,VSS) + {x_offset_gain}*v(VC1,VSS)
+BS1 S1 VSS v = v(VC1,VSS) + {s1_offset_gain}*v(VC2,VSS) + {s1_spike_now}
+BX X VSS v = v(VC2,VSS) + {x_offset_gain}*v(VC1,VSS) + {x_spike_now}
 * loop node named by the bench's nodeset
 RG G VSS 1meg
 * replica drains
 Xrep VC1 VC2 VSS replica_drains
+* control pin currents
+BPIN1 VSS VC1 i = {vc1_pin_gain}*v(VC2,VSS) + {pin_spike_now}
+BPIN2 VSS VC2 i = {vc2_pin_gain}*v(VC1,VSS)
 * output current, DC rest plus the set gain
 IZ VSS Z dc {iz_dc}
 FZ VSS Z VSENSE {vc2/vc1*(1+gain_error/100)}
