@@ -7,32 +7,32 @@ set common_gate_w 10.0     ;# M3 and M4 finger
 set common_gate_l 2.5
 set m3_fingers 6
 set m4_fingers 18
-set cascode_w 4.0          ;# M3c and M4k finger
+set cascode_w 7.0          ;# M3c and M4k finger
 set cascode_l 1.0
 set m3c_fingers 2
 set m4k_fingers 6
-set conveyor_w 4.0         ;# M27 and M28 finger
-set conveyor_l 6.0
+set conveyor_w 8.0         ;# M27 and M28 finger
+set conveyor_l 8.0
 set m27_fingers 4
-set m28_fingers 2
+set m28_fingers 4
 set conveyor_cascode_w 10.0  ;# M27c and M28k finger
-set conveyor_cascode_l 1.0
+set conveyor_cascode_l 2.0
 set m27c_fingers 4
-set m28k_fingers 2
+set m28k_fingers 4
 
 # Finger order of each row, left to right
 # Letters in one word share diffusion, words are separate islands. D is a dummy
-# with drain, gate and source on VSS. The M1 and M2, M3 and M4, and conveyor
-# orders are symmetric about their centres, so each device's centroid is its
-# row's centre. M1 and M2 fingers stand alone, so that no source contact
-# carries current of both. M3 sits together at the centre of its row, between
-# the halves of M4, which keeps the S1 and d3i buses short. M3c and M4k stand
-# side by side.
+# with drain, gate and source on VSS. Every order is symmetric about its
+# centre, so each device's centroid is its row's centre. M1 and M2 fingers
+# stand alone, so that no source contact carries current of both. M3 sits
+# together at the centre of its row, between the halves of M4, which keeps the
+# S1 and d3i buses short. M3c and M4k, M27 and M28, and M27c and M28k share no
+# net, so each finger pair of one device is an island of its own.
 set triode_order "D A B B A D"
 set common_gate_order "D BB BB BB BB B A AA AA A B BB BB BB BB D"
-set cascode_order "D CC KKKKKK D"
-set conveyor_order "D A B AA B A D"
-set conveyor_cascode_order "D A B AA B A D"
+set cascode_order "D KK C KK C KK D"
+set conveyor_order "D A BB AA BB A D"
+set conveyor_cascode_order "D A BB AA BB A D"
 
 # Spacings in um
 set island_gap 0.4         ;# active to active between islands
@@ -346,6 +346,18 @@ proc columns_to_bus {row net y} {
     return $xs
 }
 
+# Columns of a net to one Metal2 line across them
+proc columns_to_line {row net y} {
+    set xs {}
+    foreach column [columns_of $row $net] {
+        column_stripe $column $y
+        lappend xs [lindex $column 0]
+    }
+    paint_box metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+    return $xs
+}
+
 # Metal1 strap over the gate pads of the given letters, reaching from the pad
 # row away from the devices
 proc gate_strap {row letters side} {
@@ -393,7 +405,7 @@ proc dummy_ties {row direction level} {
 #   substrate strip  VSS, the return of M1 and M2
 #   middle band      conveyor cascodes (M27c, M28k) with the DY strap and DX line
 #                    below, triode row (M1, M2) with the G strap above, and the
-#                    cascode pair (M3c, M4k) with the K strap above
+#                    cascode pair (M3c, M4k) with the K strap and N4 line above
 #   channel A        Metal3 buses VB2, d27i, X, VC2
 #   conveyor row     M27 and M28 interleaved between dummies, VB2 strap above
 # A substrate tie ring runs around the cell. M3c sits beside the triode row, so
@@ -404,6 +416,8 @@ proc dummy_ties {row direction level} {
 # over the poly contacts on one side of each row.
 
 # Device tables {drain gate source w l}
+# M4k's source D4 and M27's source X go inside their pairs, so that these
+# nets have the fewest columns.
 set triode_devices [dict create \
     A [list S1 G VSS $triode_w $triode_l] \
     B [list X G VSS $triode_w $triode_l] \
@@ -414,10 +428,10 @@ set common_gate_devices [dict create \
     D [list VSS VSS VSS $common_gate_w $common_gate_l]]
 set cascode_devices [dict create \
     C [list D3 K d3i $cascode_w $cascode_l source] \
-    K [list K K D4 $cascode_w $cascode_l source] \
+    K [list N4 K D4 $cascode_w $cascode_l source] \
     D [list VSS VSS VSS $cascode_w $cascode_l]]
 set conveyor_devices [dict create \
-    A [list d27i VB2 X $conveyor_w $conveyor_l] \
+    A [list d27i VB2 X $conveyor_w $conveyor_l source] \
     B [list VB2 VB2 VC2 $conveyor_w $conveyor_l] \
     D [list VSS VSS VSS $conveyor_w $conveyor_l]]
 set conveyor_cascode_devices [dict create \
@@ -572,11 +586,12 @@ foreach x $vss_xs next [concat [lrange $vss_xs 1 end] 1e9] {
     }
 }
 
-# Channel A levels
+# Channel A levels. VC2 stands 1.5 um clear of the wide X bus, which takes
+# about 1 fF off their coupling.
 set vb2_bus [expr {$band_top + 0.6 + $bus_width / 2.0}]
 set d27i_bus [expr {$vb2_bus + $bus_pitch}]
 set x_bus [expr {$d27i_bus + $bus_pitch + ($wide_bus_width - $bus_width) / 2.0}]
-set vc2_bus [expr {$x_bus + $wide_bus_width / 2.0 + 0.7 + $bus_width / 2.0}]
+set vc2_bus [expr {$x_bus + $wide_bus_width / 2.0 + 1.5 + $bus_width / 2.0}]
 
 # M1 drains down to the S1 bus and M2 drains up to the X bus, each on its own
 # wide Metal2 strap with Via1 along the whole contact column
@@ -603,13 +618,14 @@ foreach {net bus_y} [list S1 $s1_bus X $x_bus] {
 lassign [gate_strap triode {A B} top] g_left g_right -
 port_label G metal1 [expr {($g_left + $g_right) / 2.0}] [expr {$triode_pad + 0.06}]
 
-# K strap over the M3c and M4k pads, the M4k drains joined to it in Metal1
+# K strap over the M3c and M4k pads
 lassign [gate_strap cascode {C K} top] k_left k_right -
 port_label K metal1 [expr {($k_left + $k_right) / 2.0}] [expr {$cascode_pad + 0.06}]
-foreach column [columns_of cascode K] {
-    lassign $column x - low high
-    paint_box metal1 [expr {min($k_right, $x - 0.13)}] $high [expr {$x + 0.13}] [expr {$cascode_pad + 0.08}]
-}
+
+# N4 line in Metal2 over the K strap, joining the M4k drains
+set n4_line [expr {$cascode_pad + 0.6}]
+set n4_xs [columns_to_line cascode N4 $n4_line]
+port_label N4 metal2 [expr {($k_left + $k_right) / 2.0}] $n4_line
 
 # D3 leaves the M3c drains level with the G strap, or as near as the columns
 # reach, and ends short of the strap
@@ -633,13 +649,7 @@ foreach column [columns_of conveyor_cascode DY] {
 }
 
 # DX line under the strap
-set dx_xs {}
-foreach column [columns_of conveyor_cascode DX] {
-    column_stripe $column $dx_line
-    lappend dx_xs [lindex $column 0]
-}
-paint_box metal2 [expr {[tcl::mathfunc::min {*}$dx_xs] - 0.15}] [expr {$dx_line - 0.15}] \
-    [expr {[tcl::mathfunc::max {*}$dx_xs] + 0.15}] [expr {$dx_line + 0.15}]
+set dx_xs [columns_to_line conveyor_cascode DX $dx_line]
 port_label DX metal2 [expr {($dy_left + $dy_right) / 2.0}] $dx_line
 
 # Channel B buses
@@ -702,7 +712,7 @@ foreach {x1 y1 x2 y2} [list \
 }
 
 # Ports in the schematic's order
-make_ports {S1 G D3 VB1 K D4 VC1 X VC2 DX DY VSS}
+make_ports {S1 G D3 VB1 K D4 VC1 X VC2 DX DY VSS N4}
 
 # Write
 puts "layout: cell [format %.2f $cell_right] um by [format %.2f $cell_top] um"
