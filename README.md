@@ -2,7 +2,7 @@
 
 rhimir is the receiver channel for the photodiode of an industrial photoelectric sensor, in IHP SG13G2 (sg13_lv devices, rppd, rhigh and cap_cmim) on a 1.2 V supply. A resistive current mirror amplifies the photocurrent by VC2/VC1, set by two control voltages between 10 mV and 100 mV, and a transimpedance stage turns the amplified current into a voltage on a 2 pF load.
 
-The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M1 with the common-gate pair M3 and M4) holds M1's drain S1 at VC1, and a first-generation current conveyor (M27 and M28) holds M2's drain X at VC2, so the signal current is copied in the ratio of the two drain voltages. M3 has one cascode, M3c, and M4's drain D4 sits a level shift above its gate VB1 (about 40 nA through RS), so that M3 and M4 stay saturated with their drains level. M4 is three times M3 and carries three times its current, at the same current density, which lowers the S1 offset that mismatch leaves. A bias replica sets G to a fixed overdrive for every VC1, a cancellation replica removes the amplified DC current of M2 down to a 6 uA floor Imin, and the conveyor's PMOS mirror delivers M27's current to the TIA.
+The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M1 with the common-gate pair M3 and M4) holds M1's drain S1 at VC1, and a first-generation current conveyor (M27 and M28) holds M2's drain X at VC2, so the signal current is copied in the ratio of the two drain voltages. M3 and M4 each have one cascode, M3c and M4k, whose gates sit at VG0, the rest level of G, so that both drains sit one cascode VGS below it at every corner and M3 stays saturated. M4k's drain N4 takes M4's current I4 and sets their common gate VB1 through RS, which carries a level-shift current that rises with temperature and does not follow the resistor corner. M4 is three times M3 and carries three times its current, at the same current density, which lowers the S1 offset that mismatch leaves. M27 and M28 are equal and carry equal currents. A bias replica sets G to a fixed overdrive for every VC1, a cancellation replica removes the amplified DC current of M2 down to a 6 uA floor Imin, and the conveyor's PMOS mirror delivers M27's current to the TIA.
 
 ```
                  VDD (photodiode cathode)

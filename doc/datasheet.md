@@ -23,9 +23,9 @@ Two triode devices, M1 and M2, share one gate G. The core loop holds M1's drain 
 
 | block | what it does |
 |---|---|
-| rhimir_bias | mirrors IBIAS into IG (M3's current, 1.5 uA), I4 (M4's current, 4.5 uA) and the TIA's bias, makes VG0 and VREF, and lifts M4's drain above VB1 by a 40 nA level shift |
-| rhimir_frontend | the input resistor Riso from IN to S1, VB1's decoupling, and RS with CS between D4 and VB1 |
-| rhimir_core (drawn) | M1 and M2, the saturated pair M3 and M4 (M4 three times M3, at three times its current) with one cascode each, and the conveyor pair M27 and M28 with their cascodes |
+| rhimir_bias | mirrors IBIAS into IG (M3's current, 1.5 uA), I4 (M4's current, 4.5 uA) and the TIA's bias, makes VG0 and VREF, and makes the level-shift current (40 nA to 100 nA) that sets VB1 below N4 |
+| rhimir_frontend | the input resistor Riso from IN to S1, VB1's decoupling, and RS with CS between N4 and VB1 |
+| rhimir_core (drawn) | M1 and M2, the saturated pair M3 and M4 (M4 three times M3, at three times its current) with one cascode each, both cascode gates at VG0, and the equal conveyor pair M27 and M28 with their cascodes |
 | rhimir_replica | the bias replica, which sets G for every VC1, and the cancellation replica, which removes M2's amplified DC current down to a floor Imin of 6 uA |
 | rhimir_conveyor | the PMOS mirror from M27's drain DX to the output Z, and its start-up currents |
 | rhimir_ota, rhimir_tia_fb | the two-stage Miller OTA and its feedback, Rf = 50 kOhm with Cf = 0.55 pF |

@@ -177,3 +177,21 @@ Each attempt below was run with `signoff sim` on the noise bench at the five cor
 **Attempt 3, attempt 2 with IG near 1.6 uA and a slower replica filter.** A scratch gain run at ss_cold with 36 um sources (ten fingers) converged at P1, and RF1 three times longer (about 720 kOhm) cuts the replica's part below 100 kHz (7.69 nA to 7.39 nA at tt in a scratch run with a four times longer RF1). The noise reads 7.65 nA at tt and 7.14 nA to 8.02 nA at four corners. With nine fingers, as built for the attempt, the gain bench at ss_cold again settled at the same false point, and the noise and bandwidth benches fell back on ngspice's transient operating point with the IG source at 67 nA (scratch .op) and no gain (474042 nA, no bandwidth figure). The start-up bench at ss_cold finds the channel live at 39.7 us, so this is a DC solution that the supply ramp does not reach, as in the note on false operating points above, but the gain and bandwidth rows give no figure there. The change was not kept.
 
 **The row is out of reach in this channel.** After M4 went to three times M3 (notes on mismatch above), the sign-off run reads 7.61 nA to 8.58 nA (8.14 nA at tt). No run split that change by device. With IG at 1.75 uA, M1, M3 and M4 alone give 4.8 nA at tt. The parts of M3 and M4 fall only as 1/IG, and IG cannot pass the smallest I1, so with IG at 2.2 uA and silent sources and replica, these three devices still give about 4.4 nA. The bound is gds1/gm3, which cannot fall below about n UT/VC1, 3.4 at VC1 = 10 mV, even with IG equal to I1. The channel as built reads 9.50 nA at the worst corner. The best attempt with every binding row met read 9.15 nA there (attempt 1, not kept), and 7.65 nA at tt from attempt 3, which leaves the gain and bandwidth rows without a figure at ss_cold.
+
+## Gain budget at VC1 = 10 mV
+
+These notes come from the review of the drawn channel (cases D1 to D5 of the design review). Figures are from `signoff sim` of the bench named, one corner at a time, with the extracted core unless a note says schematic. The operating-point figures (saturation margins, d3i against D4) come from a scratch deck that prints them at P1 to P7 on the schematic, which is not committed; the headroom run (`make headroom`) gives the same margins for the committed circuit.
+
+**Level shift that followed the resistor corner.** RS carried a copy of the IG filter's current, so the shift between D4 and VB1 read 34 mV at ff_hot_low and 89 mV at ss_cold, and M3 and M4 left saturation at ff_hot_low (-37 mV and -46 mV of margin at P1). A shift that grows with temperature alone did not fit the old stack: with M4k a diode, M3's drain room is VGS4 plus the shift, and VGS4 moves from 50 mV at ff_hot_low to 232 mV at ss_cold, so a shift large enough for ff_hot_low (121 mV) left M3c 8 mV short of saturation at tt, P5. Fix: M3c and M4k take their gates from VG0, which sits at G's rest level, so d3i and D4 both sit one cascode VGS below it whatever the process, and M4k's drain N4 takes I4 and sets VB1 through RS. RS is now about 8.7 MOhm and carries 40 nA to 100 nA from MB, a 10u/4u NMOS at the NMOS unit's gate voltage with RP (rhigh, about 2.6 MOhm) in its source, so the shift, the current times RS, does not follow the resistor corner and rises with temperature. M3 keeps at least 53 mV and M4 61 mV of saturation margin over P1 to P7 at the five corners and the four crossings (schematic). M3c at 14u/1u splits the room under G, the least being 4 mV at ff_hot_low, P5. M3c at 16u/1u read -3 mV there, and 12u/1u, run together with a longer sink, took M3 to 47 mV at ff_cold, P5.
+
+**S1 offset at VC1 = 100 mV.** With the cascode gates on VG0, N4 sits about a shift above VB1 and rises with VC1, while G stays near VG0. At P5 and P6 M4k's drain sits up to 0.15 V above M3c's, and the 1 um cascodes' drain-induced barrier lowering puts d3i 9 mV to 13 mV below D4. S1 then reads 0.32 mV (tt), 0.38 mV (ff_hot_low) and 0.54 mV (ss_hot) below the VC1 pin at VC1 = 100 mV, 0.3 % to 0.5 % of gain there, while at VC1 = 10 mV it stays within 0.20 mV at every corner (gain bench). 2 um cascodes halved d3i against D4 and cost 8 deg of core loop margin (record of attempt 2 on the core loop's DC gain). The miss stays listed.
+
+**Level shift sink at VB1.** The sink MNX2 works at VDS = VB1, 60 mV at ff_hot_low, P1, about 2 UT, and there carries 16 % to 22 % less than MX1 adds at N4. M4 then carries about 20 nA less than 3 IG, which is the +0.20 mV S1 offset at ff_hot_low, P1 to P3. A longer sink (6u/12u) moved the shift with VC1 no less and was not kept. No NMOS sink saturates at 2 UT, so the shift current was kept small instead, which is why RS is large.
+
+**VB1 loop after N4 became a high-impedance node.** M4's loop now integrates at N4, the drain of the cascoded I4 source and of M4k, and closes through RS and CS onto VB1. A Tian probe between N4 and RS (scratch deck, schematic) reads 86 deg to 88 deg of margin with a crossover of 3.3 MHz to 5.3 MHz at P1 and P5, tt, ss_cold, ff_cold and ff_hot_low, and 37 dB to 59 dB of DC loop gain.
+
+**Series-composite M4.** To bring the VC1 pin current from 4.5 uA towards 2 uA without giving back M4's area, M4 was two series devices of twelve 10u/2.5u fingers each, at M3's W/L, carrying IG. S1 then sat 1.88 mV above the pin at tt (schematic), because the lower device of the stack runs in triode and its halo and short-channel terms do not add up to one 5 um device. Widening the composite by 5.5 % centred tt but left S1 between -0.78 mV and +0.56 mV over the corners. Not kept: M4 stays three times M3 at three times IG, and the VC1 pin carries 5.0 uA at VC1 = 10 mV and up to 10.3 uA at VC1 = 100 mV, where the bias replica's M4r adds a quarter of I1 (gain bench). The vc1_pin_current row lists the miss.
+
+**Core loop DC gain.** Three attempts on this core are recorded in doc/records (core_loop_dc_gain_1.md to _3.md): the core as committed (30.3 dB at ff_hot_low, 38.6 dB at ff_cold), 2 um cascodes (40.2 dB at ff_cold but 41.0 deg of core loop margin), and regulated cascodes with a local amplifier on each cascode gate (52 dB to 63 dB, but 45.1 deg at ff_cold on the schematic, or M3 at 3 mV of margin with a shorter sense device). The row stays out of reach.
+
+**THD bench's operating point.** At ss_cold and ff_cold Newton's method with the nodeset on G failed both gmin methods and reached the operating point by source stepping, which the other corners did not need. More nodesets (S1, X) did not help. Fix: the bench takes its operating point from a 100 us transient (optran), as the datasheet decks do. The THD figures are the same to the third digit (0.2688 % at ss_cold, 0.3112 % at ff_cold, extracted core).
