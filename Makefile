@@ -49,11 +49,14 @@ crossings: netlists layout
 low-gmin: netlists layout
 	signoff sim runs/low_gmin.toml startup --corner ss_cold
 
-# Saturation margin of each device over P1 to P7, at the locked corners and the crossings.
+# Saturation margin of every biased device of the six leaves over P1 to P7, at the
+# locked corners and the crossings: each device's least margin and its point, the
+# diodes (diode_) and the cut-off return path (cutoff_) apart, then the least of the
+# saturated devices and the worst triode ratio.
 headroom: netlists
 	@for corner in tt ss_cold ss_hot ff_cold ss_cold_high ff_hot_low ff_slow_passives ss_fast_passives; do \
 	  echo "corner $$corner"; signoff sim runs/headroom.toml headroom --corner $$corner --schematic | grep '^row'; \
-	  grep -h '^margin_mv_' build/signoff/headroom.sim.headroom/spec/headroom/$$corner/run.log; done
+	  grep -h -E '^(margin_|least of |triode_ratio_max)' build/signoff/headroom.sim.headroom/spec/headroom/$$corner/run.log; done
 
 tia-block: netlists
 	@for corner in tt ss_cold ss_hot ff_cold; do signoff sim runs/tia_block.toml tia_block --corner $$corner | grep '^row'; done

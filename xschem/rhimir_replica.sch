@@ -161,55 +161,49 @@ C {devices/lab_pin.sym} 1580 -370 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 -400 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {series unit} 1680 -410 0 0 0.2 0.2 {}
 T {Cancel replica pair} 1500 -310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -270 0 0 {name=M3s l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -270 0 0 {name=M3s l=20u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -300 0 1 {name=l109 sig_type=std_logic lab=d3s}
 C {devices/lab_pin.sym} 1540 -270 0 0 {name=l110 sig_type=std_logic lab=VB2R}
 C {devices/lab_pin.sym} 1580 -240 0 1 {name=l111 sig_type=std_logic lab=sr2}
 C {devices/lab_pin.sym} 1580 -270 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {same pair as the bias replica} 1680 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -140 0 0 {name=M3sc l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 0.4 raises VGS, so that M3s, whose drain sits at M4s's VGS, keeps its saturation margin at 85 C; 160 um2 as before} 1680 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -140 0 0 {name=M3sc l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -170 0 1 {name=l113 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 1540 -140 0 0 {name=l114 sig_type=std_logic lab=K2R}
 C {devices/lab_pin.sym} 1580 -110 0 1 {name=l115 sig_type=std_logic lab=d3s}
 C {devices/lab_pin.sym} 1580 -140 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {cascode} 1680 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 120 0 0 {name=M4s l=8u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode, 2 um long against drain-induced offset} 1680 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 120 0 0 {name=M4s l=20u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 90 0 1 {name=l121 sig_type=std_logic lab=VB2R}
 C {devices/lab_pin.sym} 1540 120 0 0 {name=l122 sig_type=std_logic lab=VB2R}
 C {devices/lab_pin.sym} 1580 150 0 1 {name=l123 sig_type=std_logic lab=VC2}
 C {devices/lab_pin.sym} 1580 120 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {identical to M3s} 1680 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 250 0 0 {name=M4sk l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 250 0 0 {name=M4sk l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 220 0 1 {name=l125 sig_type=std_logic lab=K2R}
 C {devices/lab_pin.sym} 1540 250 0 0 {name=l126 sig_type=std_logic lab=K2R}
 C {devices/lab_pin.sym} 1580 280 0 1 {name=l127 sig_type=std_logic lab=VB2R}
 C {devices/lab_pin.sym} 1580 250 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {cascode gate diode} 1680 240 0 0 0.2 0.2 {}
+T {cascode gate diode, equal to M3sc so that M3s's drain sits level with M4s's} 1680 240 0 0 0.2 0.2 {}
 T {Cancel replica mirror} 1500 470 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 510 0 0 {name=MP2 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 540 0 1 {name=l133 sig_type=std_logic lab=p2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 510 0 0 {name=MP2 l=4u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 540 0 1 {name=l133 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 1540 510 0 0 {name=l134 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 1580 480 0 1 {name=l135 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 510 0 1 {name=l136 sig_type=std_logic lab=VDD}
-T {diode, carries (I2 - Imin)/16 and turns off below Imin} 1680 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 640 0 0 {name=MP2c l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 670 0 1 {name=l137 sig_type=std_logic lab=pd2}
-C {devices/lab_pin.sym} 1540 640 0 0 {name=l138 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 1580 610 0 1 {name=l139 sig_type=std_logic lab=p2}
-C {devices/lab_pin.sym} 1580 640 0 1 {name=l140 sig_type=std_logic lab=VDD}
-T {wide-swing cascode} 1680 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -400 0 0 {name=MQ2 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {plain diode like MP1, carries (I2 - Imin)/16 and turns off below Imin; a cascoded diode left its cascode no room at low current} 1680 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -400 0 0 {name=MQ2 l=4u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -370 0 1 {name=l141 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 2060 -400 0 0 {name=l142 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 2100 -430 0 1 {name=l143 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2100 -400 0 1 {name=l144 sig_type=std_logic lab=VDD}
 T {unit copy back to the M4s stack} 2200 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -270 0 0 {name=MQ2c l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -270 0 0 {name=MQ2c l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -240 0 1 {name=l145 sig_type=std_logic lab=K2R}
 C {devices/lab_pin.sym} 2060 -270 0 0 {name=l146 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2100 -300 0 1 {name=l147 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 2100 -270 0 1 {name=l148 sig_type=std_logic lab=VDD}
-T {cascode} 2200 -280 0 0 0.2 0.2 {}
+T {cascode, a sixteenth of MO2c so that MQ2 and MO2 share a drain level} 2200 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2080 -140 0 0 {name=RF2 w=0.5u l=20u model=rhigh body=VDD spiceprefix=X b=7 m=1}
 C {devices/lab_pin.sym} 2080 -170 0 0 {name=l149 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 2080 -110 0 0 {name=l150 sig_type=std_logic lab=pf2}
@@ -218,31 +212,25 @@ C {sg13g2_pr/cap_cmim.sym} 2080 -10 0 0 {name=CF2 model=cap_cmim w=20u l=20u m=1
 C {devices/lab_pin.sym} 2080 -40 0 0 {name=l151 sig_type=std_logic lab=pf2}
 C {devices/lab_pin.sym} 2080 20 0 0 {name=l152 sig_type=std_logic lab=VDD}
 T {about 0.6 pF} 2200 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 120 0 0 {name=MO2 l=4u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 120 0 0 {name=MO2 l=4u w=99u ng=33 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 150 0 1 {name=l153 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 2060 120 0 0 {name=l154 sig_type=std_logic lab=pf2}
 C {devices/lab_pin.sym} 2100 90 0 1 {name=l155 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2100 120 0 1 {name=l156 sig_type=std_logic lab=VDD}
-T {sixteen times the diode, I2 - Imin into X} 2200 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 250 0 0 {name=MO2c l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16.5 units of the diode, I2 - Imin into X: the plain diode MP2 sits at its VSG, 0.2 V to 0.3 V above the cascoded copies' drains, and the half unit gives back the 3 % that this costs the copies at 4 um} 2200 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 250 0 0 {name=MO2c l=1u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 280 0 1 {name=l157 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 2060 250 0 0 {name=l158 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2100 220 0 1 {name=l159 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 2100 250 0 1 {name=l160 sig_type=std_logic lab=VDD}
-T {cascode} 2200 240 0 0 0.2 0.2 {}
+T {cascode, 128 um wide for room under VBPC at 1.14 V and -40 C} 2200 240 0 0 0.2 0.2 {}
 T {Imin/16 subtraction, Imin = 6 uA} 2020 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=MJ1 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2100 410 0 1 {name=l161 sig_type=std_logic lab=j1}
+C {devices/lab_pin.sym} 2100 410 0 1 {name=l161 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 2060 380 0 0 {name=l162 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 2100 350 0 1 {name=l163 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2100 380 0 1 {name=l164 sig_type=std_logic lab=VDD}
-T {Imin/16 = 0.375 uA, also the start-up current} 2200 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 510 0 0 {name=MJ1c l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2100 540 0 1 {name=l165 sig_type=std_logic lab=pd2}
-C {devices/lab_pin.sym} 2060 510 0 0 {name=l166 sig_type=std_logic lab=VBPC}
-C {devices/lab_pin.sym} 2100 480 0 1 {name=l167 sig_type=std_logic lab=j1}
-C {devices/lab_pin.sym} 2100 510 0 1 {name=l168 sig_type=std_logic lab=VDD}
-T {cascode} 2200 500 0 0 0.2 0.2 {}
+T {Imin/16 = 0.375 uA into the diode node like MI1, also the start-up current; a cascode found no room under the plain diode} 2200 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 640 0 0 {name=MJ2 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 670 0 1 {name=l169 sig_type=std_logic lab=j2}
 C {devices/lab_pin.sym} 2060 640 0 0 {name=l170 sig_type=std_logic lab=IBIAS}
