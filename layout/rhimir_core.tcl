@@ -11,7 +11,7 @@ set cascode_w 7.0          ;# M3c and M4k finger
 set cascode_l 1.0
 set m3c_fingers 2
 set m4k_fingers 6
-set conveyor_w 8.0         ;# M27 and M28 finger
+set conveyor_w 16.0        ;# M27 and M28 finger
 set conveyor_l 8.0
 set m27_fingers 4
 set m28_fingers 4
@@ -381,14 +381,19 @@ proc gate_strap {row letters side} {
 
 # Metal1 over each dummy and down to the level given, or out sideways to the
 # nearer of the two edges given
+# A dummy tied sideways gets only a bar across its pad end: a plate over a
+# finger taller than 10 um would be wide Metal1 with a long parallel run to
+# the next finger's contact column, which needs 0.6 um of space (M1.f).
 proc dummy_ties {row direction level} {
     global dummies
     foreach outline $dummies($row) {
         lassign $outline x1 y1 x2 y2
-        paint_box metal1 $x1 $y1 $x2 $y2
         if {$direction eq "down"} {
+            paint_box metal1 $x1 $y1 $x2 $y2
             paint_box metal1 $x1 $level $x2 $y1
         } else {
+            set y1 [expr {$y2 - 0.9}]
+            paint_box metal1 $x1 $y1 $x2 $y2
             lassign $level left right
             if {$x1 - $left < $right - $x2} {
                 paint_box metal1 $left $y1 $x1 $y2

@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 1580 790 0 1 {name=l_MS_u sig_type=std_logic lab=ptp}
 C {devices/lab_pin.sym} 1580 760 0 1 {name=l_MS_b sig_type=std_logic lab=VDD}
 T {diode for the level shift copies MX1 and MX2} 1680 750 0 0 0.2 0.2 {}
 T {Core loop compensation} 1500 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 380 0 0 {name=CC model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 380 0 0 {name=CC model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 350 0 0 {name=l_CC_a sig_type=std_logic lab=IG}
 C {devices/lab_pin.sym} 1560 410 0 0 {name=l_CC_b sig_type=std_logic lab=VSS}
-T {about 40 fF on G, lowers the core loop crossover at VC1 = 100 mV for phase margin, costs about 15 % of bandwidth at (10, 100) mV} 1680 370 0 0 0.2 0.2 {}
+T {about 25 fF on G, lowers the core loop crossover at VC1 = 100 mV for phase margin; each 10 fF costs about 3 % of bandwidth at (10, 100) mV, so it is no larger than 48 deg at ff, -40 C needs} 1680 370 0 0 0.2 0.2 {}

@@ -13,12 +13,12 @@ C {devices/iopin.sym} -520 -340 0 0 {name=p5 lab=Z}
 C {devices/iopin.sym} -520 -310 0 0 {name=p6 lab=IBIAS}
 C {devices/iopin.sym} -520 -280 0 0 {name=p7 lab=VBPC}
 T {Input diode} -60 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPX l=2.25u w=9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPX l=3.2u w=12.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=px}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=DX}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {W/L 4, in stronger inversion than M27 for a smaller ratio error; 2.25 um long and 20 um2 so that the DX pole keeps the bandwidth, and no narrower so that DX leaves M27c its room at 1.14 V and -40 C} 120 -410 0 0 0.2 0.2 {}
+T {W/L 4, in stronger inversion than M27 for a smaller ratio error; 41 um2 and 3.2 um long so that its threshold spread adds no more than M27 and M28 to the X offset; its gate load on DX costs 4 % of bandwidth at ss, 85 C, and no narrower so that DX leaves M27c its room at 1.14 V and -40 C} 120 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -270 0 0 {name=MPXC l=1u w=44u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -240 0 1 {name=l5 sig_type=std_logic lab=DX}
 C {devices/lab_pin.sym} -20 -270 0 0 {name=l6 sig_type=std_logic lab=vbx}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -300 0 1 {name=l7 sig_type=std_logic lab=px}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {wide-swing cascode, its gate vbx a level shift below DX: MPX keeps VSG(MPX) - VSG(MPXC) + shift and the cascode VSG(MPXC) - shift, both rising with the current; 44 um wide for a low VDSAT} 120 -280 0 0 0.2 0.2 {}
 T {Half copy to M28} -60 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=MPY l=2.25u w=9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=MPY l=3.2u w=12.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l9 sig_type=std_logic lab=py}
 C {devices/lab_pin.sym} -20 -140 0 0 {name=l10 sig_type=std_logic lab=DX}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l11 sig_type=std_logic lab=VDD}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 20 -40 0 1 {name=l15 sig_type=std_logic lab=py}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {cascode equal to MPXC} 120 -20 0 0 0.2 0.2 {}
 T {Output copy Z} -60 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MPZ l=2.25u w=9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MPZ l=3.2u w=12.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l17 sig_type=std_logic lab=pz}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l18 sig_type=std_logic lab=DX}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l19 sig_type=std_logic lab=VDD}

@@ -69,19 +69,19 @@ C {devices/lab_pin.sym} 20 670 0 1 {name=l35 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {three times M3c with its gate on VG0 too, so D4 sits level with d3i; its drain N4 takes I4 and sets VB1 through RS} 120 630 0 0 0.2 0.2 {}
 T {Conveyor pair M27 and M28} 460 -310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -270 0 0 {name=M27 l=8u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -270 0 0 {name=M27 l=8u w=64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l41 sig_type=std_logic lab=d27i}
 C {devices/lab_pin.sym} 500 -270 0 0 {name=l42 sig_type=std_logic lab=VB2}
 C {devices/lab_pin.sym} 540 -240 0 1 {name=l43 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 540 -270 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {carries Imin plus signal, 256 um2 and equal to M28 for a small X offset sigma} 640 -280 0 0 0.2 0.2 {}
+T {carries Imin plus signal, four 16 um fingers, 512 um2 and equal to M28: the pair's threshold spread is 0.24 mV at X} 640 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -140 0 0 {name=M27c l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -170 0 1 {name=l45 sig_type=std_logic lab=DX}
 C {devices/lab_pin.sym} 500 -140 0 0 {name=l46 sig_type=std_logic lab=DY}
 C {devices/lab_pin.sym} 540 -110 0 1 {name=l47 sig_type=std_logic lab=d27i}
 C {devices/lab_pin.sym} 540 -140 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {cascode, its gate one diode above VB2 puts M27 drain at VB2, 2 um long against drain-induced offset} 640 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -10 0 0 {name=M28 l=8u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -10 0 0 {name=M28 l=8u w=64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -40 0 1 {name=l49 sig_type=std_logic lab=VB2}
 C {devices/lab_pin.sym} 500 -10 0 0 {name=l50 sig_type=std_logic lab=VB2}
 C {devices/lab_pin.sym} 540 20 0 1 {name=l51 sig_type=std_logic lab=VC2}
