@@ -2,7 +2,7 @@
 
 rhimir is the receiver channel for the photodiode of an industrial photoelectric sensor, in IHP SG13G2 (sg13_lv devices, rppd, rhigh and cap_cmim) on a 1.2 V supply. A resistive current mirror amplifies the photocurrent by VC2/VC1, set by two control voltages between 10 mV and 100 mV, and a transimpedance stage turns the amplified current into a voltage on a 2 pF load.
 
-The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M1 with the common-gate pair M3 and M4) holds M1's drain S1 at VC1, and a first-generation current conveyor (M27 and M28) holds M2's drain X at VC2, so the signal current is copied in the ratio of the two drain voltages. M3 and M4 each have one cascode, M3c and M4k, whose gates sit at VG0, the rest level of G, so that both drains sit one cascode VGS below it at every corner and M3 stays saturated. M4k's drain N4 takes M4's current I4 and sets their common gate VB1 through RS, which carries a level-shift current that rises with temperature and does not follow the resistor corner. M4 is three times M3 and carries three times its current, at the same current density, which lowers the S1 offset that mismatch leaves. M27 and M28 are equal and carry equal currents. A bias replica sets G to a fixed overdrive for every VC1, a cancellation replica removes the amplified DC current of M2 down to a 6 uA floor Imin, and the conveyor's PMOS mirror delivers M27's current to the TIA.
+The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M1 with the common-gate pair M3 and M4) holds M1's drain S1 at VC1, and a first-generation current conveyor (M27 and M28) holds M2's drain X at VC2, so the signal current is copied in the ratio of the two drain voltages. M3 and M4 each have one cascode, M3c and M4k, whose gates sit at VG0, the rest level of G, so that both drains sit one cascode VGS below it at every corner and M3 stays saturated. M4k's drain N4 takes M4's current I4 and sets their common gate VB1 through RS, which carries a level-shift current that rises with temperature and does not follow the resistor corner. M4 is three times M3 and carries three times its current, at the same current density, which lowers the S1 offset that mismatch leaves. M27 and M28 are equal, 512 um2 each, and carry equal currents. A bias replica sets G to a fixed overdrive for every VC1, a cancellation replica removes the amplified DC current of M2 down to a 6 uA floor Imin, and the conveyor's PMOS mirror delivers M27's current to the TIA.
 
 ```
                  VDD (photodiode cathode)
@@ -19,31 +19,50 @@ The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml`, the run that CI makes, with the extracted rhimir_core in the channel and the other five leaf cells as transistor schematics with estimated wire loads. Worst means the worst of the five corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot_low (ff, 1.14 V, 85 C), with the matching resistor and capacitor corners. The model row compares the Python model with the same transistors. The full table, with each corner, the characterisation runs, the model's records and the changes from the original design, is in the datasheet, doc/datasheet.md.
+Every figure below comes from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, which runs the same decks on the same netlists with the same seeds as the sign-off run `signoff run signoff/rhimir.toml` that CI makes, with the extracted rhimir_core in the channel and the other five leaf cells as transistor schematics with estimated wire loads. Worst means the worst of the five corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot_low (ff, 1.14 V, 85 C), with the matching resistor and capacitor corners. The model row compares the Python model with the same transistors. The full table, with each corner, the characterisation runs, the model's records and the changes from the original design, is in the datasheet, doc/datasheet.md.
 
 | row | limit | worst (extracted core) | where |
 |---|---|---|---|
-| gain within VC2/VC1, ratios 0.3 to 10 | at most 20 % | 19.9 % (11.8 % at the four locked corners) | ff_hot_low |
-| bandwidth at +20 dB with 2 pF | at least 1 MHz | 1.18 MHz | ss_hot |
-| THD, 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.28 % | ff_cold |
-| TIA phase margin | at least 55 deg | 69.0 deg | ff_hot_low |
-| core loop phase margin | at least 45 deg | 47.4 deg | ff_cold |
-| supply current at maximum gain | at most 60 uA | 52.4 uA | tt only |
-| gain spread at ratio 10, 30 mismatch samples | sigma/mean at most 0.05 | 0.0298 | tt only |
-| function, tracking across a control step | at most 20 % | 19.0 % (10.3 % at tt) | ff_hot_low |
-| start-up from a supply ramp | at most 50 us | 44.2 us | ss_hot |
+| gain within VC2/VC1, ratios 0.3 to 10 | at most 20 % | 10.7 % | ss_cold |
+| bandwidth at +20 dB with 2 pF | at least 1 MHz | 1.04 MHz | ss_hot |
+| THD, 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.29 % | ff_cold |
+| TIA phase margin | at least 55 deg | 69.2 deg | ff_hot_low |
+| core loop phase margin | at least 45 deg | 46.4 deg | ff_cold |
+| supply current at maximum gain | at most 60 uA | 57.5 uA | tt only |
+| gain spread at ratio 10, 30 mismatch samples | sigma/mean at most 0.05 | 0.0304 | tt only |
+| function, tracking across a control step | at most 20 % | 10.4 % | ff_cold |
+| start-up from a supply ramp | at most 50 us | 40.4 us | ss_hot |
 | model against transistors, gain at five ratios | at most 0.5 dB | 0.012 dB | ff_cold |
-| stretch: gain at ratio 0.1 | at most 20 % | 12.3 % | ff_cold |
-| stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 8.58 nA (missed, out of reach) | ff_cold |
-| core loop DC gain, least over P1 to P7 | at least 40 dB | 23.4 dB (missed, out of reach) | ff_hot_low |
-| M27 current in every mismatch sample | at least 2.5 uA | 3.94 uA | tt only |
-| THD in every mismatch sample | at most 1 % | 0.37 % | tt only |
+| stretch: gain at ratio 0.1 | at most 20 % | 14.9 % | ff_cold |
+| stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 8.63 nA (missed, out of reach) | ff_cold |
+| gain law in every one of 30 mismatch samples | at most 20 % | 15.5 % (13.9 % at tt) | ff_hot_low |
+| X offset sigma at (10, 10) mV, 30 samples | at most 0.35 mV | 0.336 mV (0.289 mV at ff_hot_low) | tt |
+| S1 against the VC1 pin, P1 to P7 | at most 0.25 mV | 0.54 mV (missed, 0.20 mV at VC1 = 10 mV) | ss_hot |
+| current out of the VC1 pin, P1 to P7 | at most 2 uA | 10.3 uA (missed, 5.2 uA at VC1 = 10 mV) | ss_cold |
+| core loop DC gain, least over P1 to P7 | at least 40 dB | 29.8 dB (missed, out of reach) | ss_hot |
+| M27 current in every mismatch sample | at least 2.5 uA | 4.24 uA | tt only |
+| THD in every mismatch sample | at most 1 % | 0.32 % | tt only |
+| stretch: gain within 10 % of VC2/VC1 | at most 10 % | 10.7 % (missed) | ss_cold |
 
-The last three rows are the project's own. The drawn core has its own sign-off, `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, and the gain law within 11.8 % with the extracted core in the channel at the four locked corners. Both configurations carry planted faults, patches in tests/faults that a copy of the project is built with: a Via1 left out of the core's layout (caught by LVS), the conveyor's output mirror doubled (caught by the gain law, and the gain that the model prints doubles with it) and the OTA's Miller capacitor at a quarter of its area (caught by the TIA phase margin). The sign-off run catches all three. The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.
+The rows from the gain law in every mismatch sample down are the project's own. The mismatch rows of the gain law and the X offset run at tt and ff_hot_low, the other mismatch rows at tt only. The drawn core has its own sign-off, `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, and the gain law with the extracted core in the channel at the four locked corners. Both configurations carry planted faults, patches in tests/faults that a copy of the project is built with: a Via1 left out of the core's layout (caught by LVS), the conveyor's output mirror doubled (caught by the gain law, and the gain that the model prints doubles with it) and the OTA's Miller capacitor at a quarter of its area (caught by the TIA phase margin). The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.
+
+The gain error is largest at P1 (10, 100) mV. Its terms there, from the gain bench's pin and offset figures and the model bench's split (extracted core):
+
+| term at P1 | tt | ff_hot_low |
+|---|---|---|
+| VC1 pin current across the 100 Ohm source (5.01 uA, 4.88 uA) | -4.8 % | -4.6 % |
+| S1 against the VC1 pin (-0.12 mV, +0.20 mV) | +1.1 % | -1.9 % |
+| VC2 pin current and X against the VC2 pin (+0.75 mV, +1.05 mV at 100 mV) | +0.7 % | +1.1 % |
+| triode compression at VDS2 = 100 mV (rest of the model's mirror ratio) | -3.9 % | -2.3 % |
+| core loop error (model's loop share) | -2.1 % | -3.0 % |
+| conveyor (model's conveyor gain) | -0.04 % | -0.2 % |
+| gain error, gain bench | -8.68 % | -10.51 % |
+
+The terms multiply, and their product differs from the bench by the model's 0.003 dB.
 
 ![rhimir_core layout](doc/rhimir_core_layout.png)
 
-The drawn core is 88.9 um by 41.1 um. From the bottom, M3 and M4 share one row of 10 um fingers between dummies, M3's six at the centre and M4's eighteen split evenly on both sides, so that both have one centroid, the middle band holds M1 and M2 as single-finger islands, the cascodes M3c and M4k, and the conveyor cascodes, and the top row holds M27 and M28 in their 2 to 1 ratio. A substrate tie ring runs around the cell.
+The drawn core is 91.50 um by 53.85 um. From the bottom, M3 and M4 share one row of 10 um fingers between dummies, M3's six at the centre and M4's eighteen split evenly on both sides, so that both have one centroid. The middle band holds M1 and M2 as single-finger islands, the cascodes M3c and M4k interleaved as D KK C KK C KK D, and the conveyor cascodes. The top row holds M27 and M28, four 16 um fingers each, interdigitated as D A BB AA BB A D. A substrate tie ring runs around the cell.
 
 ## Ports
 
@@ -55,7 +74,7 @@ The drawn core is 88.9 um by 41.1 um. From the bottom, M3 and M4 share one row o
 | IN | input | photodiode anode, 2 pF, cathode at VDD |
 | OUT | output | VREF - Rf Iz into 2 pF, near 0.3 V at rest with Iz = Imin |
 
-The channel tolerates only a small DC photocurrent at high gain, because the cancellation is open loop: at ratio 10, 0.35 uA to 0.91 uA of DC photocurrent over the corners moves the gain by 1 dB (datasheet, limits of use).
+The channel tolerates only a small DC photocurrent at high gain, because the cancellation is open loop: at ratio 10, 0.32 uA to 0.91 uA of DC photocurrent over the corners moves the gain by 1 dB (datasheet, limits of use).
 
 ## Using the project
 

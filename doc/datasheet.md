@@ -25,12 +25,12 @@ Two triode devices, M1 and M2, share one gate G. The core loop holds M1's drain 
 |---|---|
 | rhimir_bias | mirrors IBIAS into IG (M3's current, 1.5 uA), I4 (M4's current, 4.5 uA) and the TIA's bias, makes VG0 and VREF, and makes the level-shift current (40 nA to 100 nA) that sets VB1 below N4 |
 | rhimir_frontend | the input resistor Riso from IN to S1, VB1's decoupling, and RS with CS between N4 and VB1 |
-| rhimir_core (drawn) | M1 and M2, the saturated pair M3 and M4 (M4 three times M3, at three times its current) with one cascode each, both cascode gates at VG0, and the equal conveyor pair M27 and M28 with their cascodes |
+| rhimir_core (drawn) | M1 and M2, the saturated pair M3 and M4 (M4 three times M3, at three times its current) with one cascode each, both cascode gates at VG0, and the equal conveyor pair M27 and M28 (512 um2 each) with their cascodes |
 | rhimir_replica | the bias replica, which sets G for every VC1, and the cancellation replica, which removes M2's amplified DC current down to a floor Imin of 6 uA |
-| rhimir_conveyor | the PMOS mirror from M27's drain DX to the output Z, and its start-up currents |
+| rhimir_conveyor | the PMOS mirror from M27's drain DX to the output Z (41 um2 a device), its cascodes with their gate a level shift below DX, and its start-up currents |
 | rhimir_ota, rhimir_tia_fb | the two-stage Miller OTA and its feedback, Rf = 50 kOhm with Cf = 0.55 pF |
 
-The drawn core is 88.9 um by 41.1 um. M1 and M2 are single-finger islands between dummies, M3 and M4 share a row of 10 um fingers with M3's six at the centre and M4's eighteen split evenly on both sides, M27 and M28 a second row in their 2 to 1 ratio, and a substrate tie ring runs around the cell (`make layout`, doc/rhimir_core_layout.png from scripts/layout_png.py).
+The drawn core is 91.50 um by 53.85 um. M3 and M4 share a row of 10 um fingers with M3's six at the centre and M4's eighteen split evenly on both sides, M1 and M2 are single-finger islands between dummies beside the cascode row D KK C KK C KK D of M3c and M4k, M27 and M28 fill the top row with four 16 um fingers each as D A BB AA BB A D, and a substrate tie ring runs around the cell (`make layout`, doc/rhimir_core_layout.png from scripts/layout_png.py).
 
 ![drawn core](rhimir_core_layout.png)
 
@@ -60,46 +60,67 @@ The drawn core is 88.9 um by 41.1 um. M1 and M2 are single-finger islands betwee
 
 ## Normal operation
 
-You set the gain with VC2/VC1. The table gives the current gain at the plan's control points, from the gain bench of the sign-off run (extracted core), as the current into the TIA per ampere of photocurrent at 10 kHz. Its error against VC2/VC1 is largest at the ends of the range, where the device at 100 mV has a transconductance below beta VDS as its drain end nears pinch-off, and where the loop error and S1's offset weigh most, at VC1 = 10 mV (see the model below). Drive the control pins from sources of low resistance: VC1 carries M4's 4.5 uA, so 100 Ohm moves S1 by 0.45 mV, 4.5 % of the gain at VC1 = 10 mV, and VC2 carries about 1.5 uA.
+You set the gain with VC2/VC1. The table gives the current gain at the plan's control points, from the gain bench, `signoff sim signoff/rhimir.toml gain --corner C` at each corner (extracted core, the sign-off run's deck), as the current into the TIA per ampere of photocurrent at 10 kHz. Its error against VC2/VC1 is largest at the ends of the range, where the device at 100 mV has a transconductance below beta VDS as its drain end nears pinch-off, and where the loop error and S1's offset weigh most, at VC1 = 10 mV (see the model below). Drive the control pins from sources of low resistance: VC1 carries 4.9 uA to 5.2 uA at VC1 = 10 mV (M4's current and the bias replica's), so 100 Ohm moves S1 by about 0.5 mV, 5 % of the gain, and up to 10.3 uA at VC1 = 100 mV. VC2 carries M28's current, 2.4 uA to 9.2 uA over the points and corners (gain bench).
 
 | point | VC1 (mV) | VC2 (mV) | VC2/VC1 | tt | ss_cold | ss_hot | ff_cold | ff_hot_low |
 |---|---|---|---|---|---|---|---|---|
-| P1 | 10 | 100 | 10 | 8.900 | 8.837 | 8.816 | 8.836 | 8.012 |
-| P2 | 10 | 30 | 3 | 2.796 | 2.809 | 2.746 | 2.837 | 2.502 |
-| P3 | 10 | 10 | 1 | 0.970 | 0.970 | 0.946 | 0.993 | 0.864 |
-| P4 | 33.3 | 10 | 0.3 | 0.309 | 0.306 | 0.305 | 0.314 | 0.301 |
-| P5 | 100 | 30 | 0.3 | 0.313 | 0.315 | 0.309 | 0.321 | 0.311 |
-| P6 | 100 | 100 | 1 | 0.992 | 0.989 | 0.988 | 0.995 | 0.989 |
-| P7 | 30 | 100 | 3.33 | 3.122 | 3.075 | 3.130 | 3.075 | 3.050 |
-| (100, 10) | 100 | 10 | 0.1 | 0.109 | 0.109 | 0.107 | 0.112 | 0.108 |
+| P1 | 10 | 100 | 10 | 9.132 | 8.932 | 9.171 | 8.948 | 8.949 |
+| P2 | 10 | 30 | 3 | 2.880 | 2.860 | 2.877 | 2.885 | 2.783 |
+| P3 | 10 | 10 | 1 | 1.006 | 1.006 | 0.978 | 1.025 | 0.955 |
+| P4 | 33.3 | 10 | 0.3 | 0.316 | 0.316 | 0.308 | 0.322 | 0.310 |
+| P5 | 100 | 30 | 0.3 | 0.316 | 0.319 | 0.315 | 0.323 | 0.314 |
+| P6 | 100 | 100 | 1 | 0.998 | 0.995 | 0.998 | 0.998 | 0.992 |
+| P7 | 30 | 100 | 3.33 | 3.158 | 3.097 | 3.186 | 3.094 | 3.151 |
+| (100, 10) | 100 | 10 | 0.1 | 0.111 | 0.112 | 0.107 | 0.115 | 0.109 |
 
-The transimpedance from IN to OUT is this gain times Rf, 444 kOhm at +20 dB and tt (response bench, make plots).
+The transimpedance from IN to OUT is this gain times Rf, 456 kOhm at +20 dB and tt (response bench, make plots).
 
 ## Electrical characteristics
 
-Worst means the worst of the five corners, from the sign-off run that CI made on this design. The limits are the specification's; the last three rows are the project's own. The gain law at ff_hot_low has the least margin of the channel, 0.12 %.
+Worst means the worst of the five corners, from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, with the sign-off run's decks, netlists and seeds (extracted core). The rows from the gain error in every mismatch sample down are the project's own, and the rows above them are the specification's.
 
 | characteristic | condition | limit | worst | where | source and run |
 |---|---|---|---|---|---|
-| gain error against VC2/VC1 | ratios 0.3 to 10, P1 to P7 | at most 20 % | 19.9 % (11.8 % at the four locked corners, 11.0 % at tt) | ff_hot_low | extracted core, gain bench, sign-off run |
-| -3 dB bandwidth | +20 dB, 2 pF photodiode | at least 1 MHz | 1.18 MHz (1.56 MHz at tt, 2.20 MHz at ff_cold) | ss_hot | extracted core, bandwidth bench, sign-off run |
-| THD | 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.28 % (0.22 % at tt) | ff_cold | extracted core, thd bench, sign-off run |
-| TIA phase margin | P1 to P7 | at least 55 deg | 69.0 deg | ff_hot_low | extracted core, stability bench, sign-off run |
-| core loop phase margin | P1 to P7 | at least 45 deg | 47.4 deg | ff_cold | extracted core, stability bench, sign-off run |
-| supply current | maximum gain, tt | at most 60 uA | 52.4 uA | tt | extracted core, supply bench, sign-off run |
-| gain spread at ratio 10 | 30 mismatch samples, tt | sigma/mean at most 0.05 | 0.0298 | tt | extracted core, gain10 bench, sign-off run |
-| tracking across a control step | transient | at most 20 % | 19.0 % (10.3 % at tt) | ff_hot_low | extracted core, function bench, sign-off run |
-| start-up from a supply ramp | 0 V to VDD in 10 us | at most 50 us | 44.2 us | ss_hot | extracted core, startup bench, sign-off run |
-| model against transistors | gain at five ratios | at most 0.5 dB | 0.012 dB | ff_cold | model and extracted core, model bench, sign-off run |
-| gain error at ratio 0.1 (stretch) | (100, 10) mV | at most 20 % | 12.3 % | ff_cold | extracted core, gain bench, sign-off run |
-| input noise, 1 kHz to 1 MHz (stretch) | +20 dB | at most 3 nA | 8.58 nA, missed (8.14 nA at tt) | ff_cold | extracted core, noise bench (.noise), sign-off run |
-| core loop DC gain | least over P1 to P7 | at least 40 dB | 23.4 dB, missed (33.9 dB at tt) | ff_hot_low | extracted core, stability bench, sign-off run |
-| M27 current in every mismatch sample | ratio 10, 30 samples, tt | at least 2.5 uA | 3.94 uA | tt sample 21 | extracted core, gain10 bench, sign-off run |
-| THD in every mismatch sample | +20 dB, 30 samples, tt | at most 1 % | 0.37 % | tt sample 21 | extracted core, thd bench, sign-off run |
+| gain error against VC2/VC1 | ratios 0.3 to 10, P1 to P7 | at most 20 % | 10.7 % (8.7 % at tt, 10.5 % at ff_hot_low) | ss_cold | extracted core, gain bench |
+| -3 dB bandwidth | +20 dB, 2 pF photodiode | at least 1 MHz | 1.04 MHz (1.36 MHz at tt, 1.86 MHz at ff_cold) | ss_hot | extracted core, bandwidth bench |
+| THD | 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.29 % (0.25 % at tt) | ff_cold | extracted core, thd bench |
+| TIA phase margin | P1 to P7 | at least 55 deg | 69.2 deg | ff_hot_low | extracted core, stability bench |
+| core loop phase margin | P1 to P7 | at least 45 deg | 46.4 deg | ff_cold | extracted core, stability bench |
+| supply current | maximum gain, tt | at most 60 uA | 57.5 uA | tt | extracted core, supply bench |
+| gain spread at ratio 10 | 30 mismatch samples, tt | sigma/mean at most 0.05 | 0.0304 | tt | extracted core, gain10 bench |
+| tracking across a control step | transient | at most 20 % | 10.4 % (8.5 % at tt) | ff_cold | extracted core, function bench |
+| start-up from a supply ramp | 0 V to VDD in 10 us | at most 50 us | 40.4 us | ss_hot | extracted core, startup bench |
+| model against transistors | gain at five ratios | at most 0.5 dB | 0.012 dB | ff_cold | model and extracted core, model bench |
+| gain error at ratio 0.1 (stretch) | (100, 10) mV | at most 20 % | 14.9 % | ff_cold | extracted core, gain bench |
+| input noise, 1 kHz to 1 MHz (stretch) | +20 dB | at most 3 nA | 8.63 nA, missed (8.24 nA at tt) | ff_cold | extracted core, noise bench (.noise) |
+| gain error in every mismatch sample | P1 to P7, 30 samples, tt and ff_hot_low | at most 20 % | 15.5 % (13.9 % at tt) | ff_hot_low sample 13 | extracted core, gain bench |
+| X offset sigma | P3 (10, 10) mV, 30 samples, tt and ff_hot_low | at most 0.35 mV | 0.336 mV (0.289 mV at ff_hot_low) | tt | extracted core, gain bench |
+| S1 against the VC1 pin | P1 to P7 | at most 0.25 mV | 0.54 mV, missed (at most 0.20 mV at VC1 = 10 mV) | ss_hot, VC1 = 100 mV | extracted core, gain bench |
+| current out of the VC1 pin | P1 to P7 | at most 2 uA | 10.3 uA, missed (5.2 uA at VC1 = 10 mV) | ss_cold, VC1 = 100 mV | extracted core, gain bench |
+| core loop DC gain | least over P1 to P7 | at least 40 dB | 29.8 dB, missed (33.5 dB at tt) | ss_hot | extracted core, stability bench |
+| M27 current in every mismatch sample | ratio 10, 30 samples, tt | at least 2.5 uA | 4.24 uA | tt sample 6 | extracted core, gain10 bench |
+| THD in every mismatch sample | +20 dB, 30 samples, tt | at most 1 % | 0.32 % | tt sample 27 | extracted core, thd bench |
+| gain error within 10 % (stretch) | ratios 0.3 to 10, P1 to P7 | at most 10 % | 10.7 %, missed (10.5 % at ff_cold and ff_hot_low) | ss_cold | extracted core, gain bench |
+
+### Gain error at P1
+
+P1 (10, 100) mV carries the largest gain error. Its terms, from the gain bench's pin currents and offsets against the pins and the model bench's split of the rest (model and extracted core, `signoff sim signoff/rhimir.toml model --corner C`):
+
+| term at P1 | tt | ff_hot_low |
+|---|---|---|
+| VC1 pin current across the 100 Ohm source (5.01 uA, 4.88 uA) | -4.8 % | -4.6 % |
+| S1 against the VC1 pin (-0.12 mV, +0.20 mV) | +1.1 % | -1.9 % |
+| VC2 pin current and X against the VC2 pin (+0.75 mV, +1.05 mV at 100 mV) | +0.7 % | +1.1 % |
+| triode compression at VDS2 = 100 mV (rest of the model's mirror ratio) | -3.9 % | -2.3 % |
+| core loop error (model's loop share) | -2.1 % | -3.0 % |
+| conveyor (model's conveyor gain) | -0.04 % | -0.2 % |
+| gain error, gain bench | -8.68 % | -10.51 % |
+
+The terms multiply, and their product differs from the gain bench by the model's 0.003 dB. The VC1 pin term is the one that moves with your source: with a 10 Ohm source it falls to about 0.5 %.
 
 ## Curves
 
-The three plots below come from `make plots`, which runs the gain, response and noise_density benches of runs/datasheet.toml at the five corners (extracted core, into build/datasheet/plots) and then scripts/plot_gain.py, scripts/plot_response.py and scripts/plot_noise.py. They repeat the sign-off run's figures (the same benches and decks on the same netlists): 19.9 % worst gain error, 1.18 MHz at ss_hot, 7.61 nA to 8.58 nA of input noise.
+The three plots below come from `make plots`, which runs the gain, response and noise_density benches of runs/datasheet.toml at the five corners (extracted core, into build/datasheet/plots) and then scripts/plot_gain.py, scripts/plot_response.py and scripts/plot_noise.py. The gain and response benches repeat the gain and bandwidth benches' figures (10.7 % worst gain error, 1.04 MHz at ss_hot), and the noise_density bench's totals lie within 0.2 % of the noise bench's.
 
 ![gain against VC2/VC1](rhimir_gain.png)
 
@@ -109,11 +130,11 @@ The three plots below come from `make plots`, which runs the gain, response and 
 
 | corner | -3 dB at +20 dB | OUT/IN at 10 kHz | input noise, 1 kHz to 1 MHz | noise density at 10 kHz |
 |---|---|---|---|---|
-| tt | 1.56 MHz | 444 kOhm | 8.14 nA | 20.5 pA/rtHz |
-| ss_cold | 1.69 MHz | 481 kOhm | 8.48 nA | 21.6 pA/rtHz |
-| ss_hot | 1.18 MHz | 489 kOhm | 7.61 nA | 19.5 pA/rtHz |
-| ff_cold | 2.20 MHz | 393 kOhm | 8.58 nA | 20.6 pA/rtHz |
-| ff_hot_low | 1.43 MHz | 363 kOhm | 7.74 nA | 17.5 pA/rtHz |
+| tt | 1.36 MHz | 456 kOhm | 8.24 nA | 20.6 pA/rtHz |
+| ss_cold | 1.49 MHz | 486 kOhm | 8.50 nA | 21.6 pA/rtHz |
+| ss_hot | 1.04 MHz | 509 kOhm | 7.78 nA | 19.6 pA/rtHz |
+| ff_cold | 1.86 MHz | 398 kOhm | 8.63 nA | 20.6 pA/rtHz |
+| ff_hot_low | 1.21 MHz | 406 kOhm | 8.10 nA | 17.6 pA/rtHz |
 
 ## Limits of use
 
@@ -125,10 +146,10 @@ The largest 10 kHz input amplitude for at most 1 % THD on OUT, and OUT's peak sw
 
 | gain | tt | ss_cold | ss_hot | ff_cold | ff_hot_low |
 |---|---|---|---|---|---|
-| 10 | 0.67 uA, 295 mV | 0.50 uA, 239 mV | 0.46 uA, 222 mV | 0.58 uA, 227 mV | 0.72 uA, 258 mV |
-| 3 | 2.03 uA, 280 mV | 1.88 uA, 286 mV | 1.68 uA, 253 mV | 1.90 uA, 239 mV | 1.91 uA, 216 mV |
-| 1 | 2.46 uA, 119 mV | 3.15 uA, 166 mV | 1.75 uA, 92 mV | 3.16 uA, 139 mV | 1.32 uA, 52 mV |
-| 0.3 | 6.71 uA, 104 mV | 8.78 uA, 147 mV | 5.10 uA, 87 mV | 8.61 uA, 122 mV | 5.31 uA, 73 mV |
+| 10 | 0.60 uA, 270 mV | 0.51 uA, 248 mV | 0.38 uA, 192 mV | 0.58 uA, 232 mV | 0.50 uA, 201 mV |
+| 3 | 1.95 uA, 278 mV | 1.68 uA, 259 mV | 1.54 uA, 243 mV | 1.74 uA, 223 mV | 1.38 uA, 173 mV |
+| 1 | 2.38 uA, 119 mV | 2.89 uA, 158 mV | 2.01 uA, 109 mV | 2.83 uA, 129 mV | 2.25 uA, 97 mV |
+| 0.3 | 6.94 uA, 110 mV | 9.20 uA, 160 mV | 5.78 uA, 99 mV | 8.99 uA, 130 mV | 5.15 uA, 73 mV |
 
 At gains 1 and 0.3, VC2 is 10 mV, M2's current is below Imin, the cancellation is off and M27 rests on M2's own few microamperes, so the follower cuts off on the negative half wave before OUT reaches its swing. If you need a large signal at low gain, raise VC2 and VC1 together.
 
@@ -138,12 +159,12 @@ The largest DC photocurrent at which OUT/IN at 10 kHz stays within 1 dB of its v
 
 | gain | tt | ss_cold | ss_hot | ff_cold | ff_hot_low |
 |---|---|---|---|---|---|
-| 10 | 0.64 uA | 0.545 uA | 0.346 uA | 0.909 uA | 0.642 uA |
-| 3 | 1.82 uA | 1.64 uA | 1.29 uA | 2.57 uA | 2.57 uA |
-| 1 | 4.83 uA | 5.45 uA | 2.56 uA | 8.31 uA | 3.64 uA |
-| 0.3 | 15.1 uA | 20.6 uA | 8.59 uA | 29.4 uA | 11.2 uA |
+| 10 | 0.458 uA | 0.456 uA | 0.322 uA | 0.91 uA | 0.453 uA |
+| 3 | 1.82 uA | 1.29 uA | 1.29 uA | 2.57 uA | 1.83 uA |
+| 1 | 5.07 uA | 5.32 uA | 2.56 uA | 7.66 uA | 3.14 uA |
+| 0.3 | 15.0 uA | 20.6 uA | 8.94 uA | 29.0 uA | 10.9 uA |
 
-Keep the ambient photocurrent below 0.35 uA at +20 dB, or lower the gain.
+Keep the ambient photocurrent below 0.32 uA at +20 dB, or lower the gain.
 
 ### Control pins outside 10 mV to 100 mV
 
@@ -151,24 +172,24 @@ The current gain, whether S1 and X stay within 5 mV of their pins, and OUT at re
 
 | (VC1, VC2) mV | current gain | S1 and X held | OUT at rest |
 |---|---|---|---|
-| (0, 10) | 0.245 to 1.53 | yes | 0.02 V to 0.31 V |
-| (5, 10) | 1.4 to 1.88 | yes | 0.40 V to 0.52 V |
-| (150, 10) | 0.0738 to 0.0813 | yes | 0.40 V to 0.52 V |
-| (300, 10) | 0.0486 to 0.0672 | yes, S1 up to 4.2 mV off at ss_cold | 0.40 V to 0.53 V |
-| (0, 100) | 0.0074 to 0.395 | X 13 mV to 47 mV low | 0.00 V to 0.01 V |
-| (5, 100) | 13.3 to 16.8 | yes | 0.00 V to 0.37 V |
-| (150, 100) | 0.684 to 0.72 | yes | 0.28 V to 0.44 V |
-| (300, 100) | 0.451 to 0.595 | yes | 0.28 V to 0.45 V |
-| (10, 0) | 1.38e-6 to 0.0981 | yes | 0.56 V to 0.66 V |
-| (10, 5) | 0.449 to 0.513 | yes | 0.49 V to 0.59 V |
-| (10, 150) | 11.6 to 12.8 | yes | 0.21 V to 0.42 V |
-| (10, 300) | 15.1 to 19.7 | yes, X up to 3.0 mV off | 0.17 V to 0.39 V |
-| (100, 0) | 6.34e-7 to 0.0127 | yes | 0.56 V to 0.66 V |
-| (100, 5) | 0.0551 to 0.058 | yes | 0.49 V to 0.59 V |
-| (100, 150) | 1.37 to 1.43 | yes | 0.28 V to 0.47 V |
-| (100, 300) | 1.67 to 2.17 | yes | 0.29 V to 0.45 V |
+| (0, 10) | 0.222 to 0.776 | yes, S1 up to 2.1 mV off at ss_hot | 0.00 V to 0.28 V |
+| (5, 10) | 1.69 to 1.95 | yes | 0.40 V to 0.52 V |
+| (150, 10) | 0.0744 to 0.0831 | yes | 0.40 V to 0.53 V |
+| (300, 10) | 0.052 to 0.0695 | no, S1 21 mV (ff_hot_low) to 76 mV (ss_cold) below its pin | 0.40 V to 0.52 V |
+| (0, 100) | 0.0167 to 0.0691 | no, X 10 mV to 32 mV low | 0.00 V to 0.01 V |
+| (5, 100) | 16.2 to 17.4 | yes | 0.00 V to 0.35 V |
+| (150, 100) | 0.69 to 0.723 | yes | 0.28 V to 0.44 V |
+| (300, 100) | 0.476 to 0.605 | no, S1 21 mV to 76 mV below its pin | 0.25 V to 0.43 V |
+| (10, 0) | 3.08e-6 to 0.19 | yes, X up to 4.2 mV off at ff_hot_low | 0.54 V to 0.66 V |
+| (10, 5) | 0.479 to 0.523 | yes | 0.49 V to 0.59 V |
+| (10, 150) | 12.4 to 13.4 | yes | 0.15 V to 0.41 V |
+| (10, 300) | 15.3 to 21.0 | yes | 0.05 V to 0.37 V |
+| (100, 0) | 3.47e-7 to 0.0232 | yes, X up to 4.5 mV off at ff_hot_low | 0.54 V to 0.66 V |
+| (100, 5) | 0.0525 to 0.0596 | yes | 0.49 V to 0.60 V |
+| (100, 150) | 1.38 to 1.44 | yes | 0.29 V to 0.47 V |
+| (100, 300) | 1.67 to 2.20 | yes | 0.30 V to 0.45 V |
 
-With VC1 at 0 mV or 5 mV, M1 has almost no drain voltage, the amplified DC current and the gain grow, and at high VC2 OUT goes to ground. With VC2 at 0 mV the output is off. Keep VC1 at 10 mV or more.
+With VC1 at 0 mV or 5 mV, M1 has almost no drain voltage, the amplified DC current and the gain grow, and at high VC2 OUT goes to ground. With VC2 at 0 mV the output is off. At VC1 = 300 mV, N4, which sits a level shift above VB1, leaves the I4 source no room, and S1 falls 21 mV to 76 mV below its pin. Keep VC1 between 10 mV and 150 mV.
 
 ### No bias current
 
@@ -176,15 +197,15 @@ A supply ramp at (10, 100) mV with IBIAS at 0 A, averaged over 200 us to 300 us 
 
 | case | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot_low |
 |---|---|---|---|---|---|---|
-| bias on | supply current | 52.4 uA | 55.6 uA | 48.8 uA | 57.3 uA | 50.8 uA |
-| bias on | OUT | 0.303 V | 0.318 V | 0.226 V | 0.416 V | 0.262 V |
-| bias on | current gain | 8.9 | 8.84 | 8.82 | 8.84 | 8.01 |
-| reference off | supply current | 1.35 uA | 0.875 uA | 1.22 uA | 1.63 uA | 2.01 uA |
-| reference off | OUT | 0.598 V | 0.570 V | 0.568 V | 0.659 V | 0.525 V |
-| reference off | current gain | 2.36 | 1.23 | 1.98 | 2.15 | 1.07 |
-| pin open | supply current | 1.18 uA | 0.77 uA | 1.05 uA | 1.46 uA | 1.85 uA |
-| pin open | OUT | 0.597 V | 0.231 V | 0.561 V | 0.662 V | 0.322 V |
-| pin open | current gain | 0.401 | 0.00529 | 0.634 | 0.352 | 0.707 |
+| bias on | supply current | 57.5 uA | 59.4 uA | 54.6 uA | 61.8 uA | 59.1 uA |
+| bias on | OUT | 0.285 V | 0.302 V | 0.197 V | 0.405 V | 0.207 V |
+| bias on | current gain | 9.13 | 8.93 | 9.17 | 8.95 | 8.95 |
+| reference off | supply current | 1.35 uA | 0.922 uA | 1.22 uA | 1.67 uA | 2.08 uA |
+| reference off | OUT | 0.599 V | 0.570 V | 0.567 V | 0.659 V | 0.525 V |
+| reference off | current gain | 1.32 | 1.64 | 1.13 | 1.93 | 0.993 |
+| pin open | supply current | 1.19 uA | 1.01 uA | 1.07 uA | 1.48 uA | 1.91 uA |
+| pin open | OUT | 0.598 V | 0.245 V | 0.561 V | 0.663 V | 0.339 V |
+| pin open | current gain | 0.428 | 7.56 | 0.530 | 0.512 | 0.797 |
 
 Without the bias current the channel draws about 1 uA to 2 uA and its gain is undefined. Treat OUT as invalid until IBIAS is on and the start-up time has passed.
 
@@ -209,11 +230,11 @@ The model bench's figure is the largest difference between the model's gain and 
 
 | corner | model against transistors (limit 0.5 dB) |
 |---|---|
-| tt | 0.0037 dB |
-| ss_cold | 0.0065 dB |
-| ss_hot | 0.0024 dB |
-| ff_cold | 0.012 dB |
-| ff_hot_low | 0.0031 dB |
+| tt | 0.0033 dB |
+| ss_cold | 0.0062 dB |
+| ss_hot | 0.0023 dB |
+| ff_cold | 0.0116 dB |
+| ff_hot_low | 0.0028 dB |
 
 ### Fine control grid
 
@@ -221,29 +242,29 @@ The model bench's figure is the largest difference between the model's gain and 
 
 | corner | worst gain error, ratios 0.3 to 10 | worst gain error, whole grid | points over 20 % | bandwidth at (10, 100) mV | least bandwidth, whole grid |
 |---|---|---|---|---|---|
-| tt | -11.0 % at (10, 100) mV | -11.0 % at (10, 100) mV | 0 | 1.64 MHz | 0.56 MHz at (10, 10) mV |
-| ss_cold | -11.7 % at (10, 100) mV | -11.7 % at (10, 100) mV | 0 | 1.76 MHz | 0.82 MHz at (10, 10) mV |
-| ss_hot | -11.9 % at (10, 100) mV | -11.9 % at (10, 100) mV | 0 | 1.23 MHz | 0.39 MHz at (10, 10) mV |
-| ff_cold | -11.8 % at (10, 100) mV | 12.4 % at (100, 10) mV | 0 | 2.31 MHz | 0.87 MHz at (10, 10) mV |
-| ff_hot_low | -19.9 % at (10, 100) mV | -19.9 % at (10, 100) mV | 0 | 1.49 MHz | 0.40 MHz at (10, 10) mV |
+| tt | -8.7 % at (10, 100) mV | 10.9 % at (100, 10) mV | 0 | 1.45 MHz | 0.39 MHz at (10, 10) mV |
+| ss_cold | -10.7 % at (10, 100) mV | 12.1 % at (100, 10) mV | 0 | 1.58 MHz | 0.60 MHz at (10, 10) mV |
+| ss_hot | -8.3 % at (10, 100) mV | -8.3 % at (10, 100) mV | 0 | 1.09 MHz | 0.28 MHz at (10, 10) mV |
+| ff_cold | -10.6 % at (10, 100) mV | 15.2 % at (100, 10) mV | 0 | 2.01 MHz | 0.62 MHz at (10, 10) mV |
+| ff_hot_low | -10.5 % at (10, 100) mV | -10.5 % at (10, 100) mV | 0 | 1.28 MHz | 0.38 MHz at (10, 10) mV |
 
-The model's bandwidth at +20 dB reads 4 % to 5 % above the bandwidth bench's (1.56 MHz at tt, 1.18 MHz at ss_hot, extracted core, sign-off run), so read its bandwidths as estimates. Where VC2 is low, M27 carries only M2's own current, 2.6 uA at VC2 = 10 mV against 6 uA above Imin, and the conveyor mirror's pole falls. The model then puts the bandwidth at unity gain, (10, 10) mV, at 0.39 MHz to 0.87 MHz. No transistor bench measures the bandwidth away from +20 dB, and the specification asks for none.
+The model's bandwidth at +20 dB reads 5 % to 8 % above the bandwidth bench's (1.36 MHz at tt, 1.04 MHz at ss_hot, extracted core), so read its bandwidths as estimates. Where VC2 is low, M27 carries only M2's own current, 2.6 uA at VC2 = 10 mV against 6 uA above Imin, and the conveyor mirror's pole falls. The model then puts the bandwidth at unity gain, (10, 10) mV, at 0.28 MHz to 0.62 MHz. No transistor bench measures the bandwidth away from +20 dB, and the specification asks for none.
 
 ![model grid](model_grid_error.png)
 
-The map is doc/model_grid_error.png, made by `scripts/plot_model_grid.py doc/model_grid_error.png build/model/grid_*.csv` from the model-grid run. Blue is gain below VC2/VC1. At ff_hot_low the band at VC1 = 10 mV is the core loop's error, 6.3 % there, with S1 1.4 mV above VC1 (model bench), because M3 and M4 lose saturation at ff, 1.14 V and 85 C.
+The map is doc/model_grid_error.png, made by `scripts/plot_model_grid.py doc/model_grid_error.png build/model/grid_*.csv` from the model-grid run. Blue is gain below VC2/VC1. The band at VC1 = 10 mV is where the VC1 pin's current, S1's offset and the core loop's error weigh most (terms at P1 above), and red at (100, 10) mV is the conveyor and X's offset at VC2 = 10 mV.
 
 ### Signal-to-noise ratio
 
-`make model-snr` runs the model bench at each corner, then the whole channel's .noise at five gains (benches/model/noise_density.sp, extracted core), and the model integrates the input-referred density over 1 kHz to 1 MHz (model/noise.py, 0.4 % to 3 % below ngspice's own total, which sums each device's part). The SNR is that of a photocurrent of amplitude Ip with a mean of Ip, as a modulated emitter gives, with its own shot noise: 20 log10((Ip/sqrt(2)) / sqrt(In^2 + 2 q Ip B)). The largest amplitude is taken as the one that puts a 2 uA peak into the TIA, M27's signal margin. Results are in build/model/snr_CORNER.csv.
+`make model-snr` runs the model bench at each corner, then the whole channel's .noise at five gains (benches/model/noise_density.sp, extracted core), and the model integrates the input-referred density over 1 kHz to 1 MHz (model/noise.py, 0.2 % to 3.7 % below ngspice's own total, which sums each device's part). The SNR is that of a photocurrent of amplitude Ip with a mean of Ip, as a modulated emitter gives, with its own shot noise: 20 log10((Ip/sqrt(2)) / sqrt(In^2 + 2 q Ip B)). The largest amplitude is taken as the one that puts a 2 uA peak into the TIA, M27's signal margin. Results are in build/model/snr_CORNER.csv.
 
 | VC2/VC1 | input noise tt | ss_cold | ss_hot | ff_cold | ff_hot_low | Ip for 0 dB, tt | Ip for 20 dB, tt | largest Ip and its SNR, tt |
 |---|---|---|---|---|---|---|---|---|
-| 10 | 8.1 nA | 8.4 nA | 7.6 nA | 8.6 nA | 7.7 nA | 11 nA | 115 nA | 0.2 uA, 24.8 dB |
-| 3 | 8.9 nA | 9.2 nA | 8.3 nA | 9.3 nA | 8.7 nA | 13 nA | 126 nA | 0.67 uA, 34.5 dB |
-| 1 | 14.6 nA | 14.2 nA | 15.4 nA | 13.8 nA | 16.4 nA | 21 nA | 207 nA | 2 uA, 39.7 dB |
-| 0.3 | 38.1 nA | 37.1 nA | 40.4 nA | 35.1 nA | 39.9 nA | 54 nA | 540 nA | 6.7 uA, 41.8 dB |
-| 0.1 | 105 nA | 103 nA | 113 nA | 95 nA | 109 nA | 149 nA | 1.49 uA | 20 uA, 42.6 dB |
+| 10 | 8.2 nA | 8.5 nA | 7.7 nA | 8.6 nA | 8.0 nA | 12 nA | 116 nA | 0.2 uA, 24.7 dB |
+| 3 | 8.7 nA | 9.0 nA | 8.1 nA | 9.1 nA | 8.4 nA | 12 nA | 123 nA | 0.67 uA, 34.7 dB |
+| 1 | 11.8 nA | 11.2 nA | 12.7 nA | 11.2 nA | 12.2 nA | 17 nA | 167 nA | 2 uA, 41.5 dB |
+| 0.3 | 28.0 nA | 25.1 nA | 31.4 nA | 24.6 nA | 27.5 nA | 40 nA | 396 nA | 6.7 uA, 44.5 dB |
+| 0.1 | 76 nA | 67 nA | 87 nA | 65 nA | 74 nA | 107 nA | 1.07 uA | 20 uA, 45.4 dB |
 
 At low gain the TIA's own noise, referred through the small current gain, sets the floor. Use the highest gain that the signal allows.
 
@@ -254,9 +275,9 @@ rhimir takes its technique from "Voltage-controlled current amplifier based on a
 | topic | original 0.35 um design | rhimir | why |
 |---|---|---|---|
 | supply | 1.3 V (section 5.1) | 1.2 V, 1.14 V to 1.32 V | the kit's sg13_lv devices and the sensor's supply. At 1.14 V the stack under G (M1 at up to 100 mV, M3 and one cascode M3c) has no room for the second cascode of the wide-swing mirrors, so M3 has one cascode and M4's drain is lifted by a level shift (design notes, core bias) |
-| currents | IB = 10 uA, about 300 uA from the supply at maximum gain (section 5.3), no photodiode capacitance at the input | 2 uA bias, IG 1.5 uA and I4 4.5 uA, 52.4 uA at maximum gain (supply bench, tt, extracted core, sign-off run), with a 2 pF photodiode | the sensor's current budget of 60 uA. The bandwidth falls from the original's 129 MHz to 1.18 MHz to 2.20 MHz at +20 dB, set by the core loop with the photodiode on S1, the conveyor's mirror and the TIA (model) |
+| currents | IB = 10 uA, about 300 uA from the supply at maximum gain (section 5.3), no photodiode capacitance at the input | 2 uA bias, IG 1.5 uA and I4 4.5 uA, 57.5 uA at maximum gain (supply bench, tt, extracted core), with a 2 pF photodiode | the sensor's current budget of 60 uA. The bandwidth falls from the original's 129 MHz to 1.04 MHz to 1.86 MHz at +20 dB (bandwidth bench, extracted core), set by the core loop with the photodiode on S1, the conveyor's mirror and the TIA (model) |
 | replica ratio | replica mirror at 1:0.25 and a 1:2 conveyor mirror, so half of the amplified DC current stays in the output stage, k = 0.5 (section 3, figure 3.3, equations 3.5 and 3.6) | bias replica at a quarter of M1, mirrored four times into S1, and cancellation replica at a sixteenth of M2, mirrored sixteen times into X, which leaves a fixed floor Imin = 6 uA in M27 | at ratio 10 half of M2's 30 uA would take 15 uA through M27 and 0.75 V across Rf. A fixed floor keeps M27's rest current and OUT's level the same at every gain. The cost is an open-loop cancellation whose mismatch moves M27's rest current (rows M27 current and THD in every mismatch sample) |
-| triode headroom | M1 and M2 of 60/0.35 in the ohmic region, taken as identical (section 3, equations 3.1 to 3.4; table 5.1) | M1 and M2 of two 1.4/1 fingers at about 0.23 V of overdrive and VDS up to 100 mV | the small devices keep S1's capacitance and M1's current low at 2 uA of bias. At 100 mV the drain end nears pinch-off, and gm falls 4.1 % below beta VDS at tt (model, triode run). With S1 sitting 0.58 mV above VC1 (5.5 %, of which 0.45 mV is M4's 4.5 uA across the control source's 100 Ohm), the loop error (2.0 %) and the conveyor (0.4 %), that makes the -11.0 % gain error at P1 (model bench, tt). The model carries this compression, which the original ratio law (equation 3.4) leaves out |
+| triode headroom | M1 and M2 of 60/0.35 in the ohmic region, taken as identical (section 3, equations 3.1 to 3.4; table 5.1) | M1 and M2 of two 1.4/1 fingers at about 0.23 V of overdrive and VDS up to 100 mV | the small devices keep S1's capacitance and M1's current low at 2 uA of bias. At 100 mV the drain end nears pinch-off, and the mirror ratio at P1 falls 3.9 % below VC2/VC1 at tt once the pin and offset terms are divided out (model bench). With the VC1 pin's 5.0 uA across the control source's 100 Ohm (-4.8 %), S1's offset (+1.1 %), the VC2 side (+0.7 %), the loop error (-2.1 %) and the conveyor, that makes the -8.7 % gain error at P1 (gain bench and model bench, tt, terms at P1 above). The model carries this compression, which the original ratio law (equation 3.4) leaves out |
 
 ## Open items
 
@@ -264,8 +285,9 @@ The open items stand in signoff/pending, which CI prints on every run. As they s
 
 | item | figure | status |
 |---|---|---|
-| core loop DC gain, at least 40 dB (project's row) | 23.4 dB at ff_hot_low, 30.5 dB at ss_hot, 38.4 dB at ff_cold (sign-off run) | out of reach after three recorded attempts: with one cascode under 1.14 V the resistance at G is set by M3 and M3c. The gain law that it protects holds |
-| saturation margin of 50 mV for every biased device (project's item) | level shift sink MNX2 0.7 mV at ss_hot and 38 mV at tt, replica cascodes MI2c 3.9 mV, MQ1c 7.2 mV and M3rc 17 mV at ss_cold, and at ff, 1.14 V, 85 C M3 -37 mV and M4 -46 mV (`make headroom`, schematic) | out of reach after three recorded attempts |
-| input noise, at most 3 nA (stretch) | 7.61 nA to 8.58 nA (sign-off run) | out of reach after three recorded attempts: M1, M3 and M4 alone give about 4.4 nA. It gates nothing |
-
-The headroom figures at ff, 1.14 V, 85 C are outside the locked corners, and the gain law there holds with 0.12 % to spare.
+| core loop DC gain, at least 40 dB (project's row) | 29.8 dB at ss_hot, 30.3 dB at ff_hot_low, 38.6 dB at ff_cold (stability bench, extracted core) | out of reach after three recorded attempts (doc/records): with one cascode under 1.14 V the resistance at G is set by M3 and M3c. The gain law that it protects holds |
+| S1 within 0.25 mV of the VC1 pin (project's row) | 0.54 mV at ss_hot, 0.38 mV at ff_hot_low, 0.32 mV at tt, all at VC1 = 100 mV, and at most 0.20 mV at VC1 = 10 mV (gain bench, extracted core) | open: N4 rises with VC1 and moves M4's drain and current; 0.3 % to 0.5 % of gain at VC1 = 100 mV |
+| VC1 pin current at most 2 uA (project's row) | 4.9 uA to 5.2 uA at VC1 = 10 mV, up to 10.3 uA at VC1 = 100 mV (gain bench, extracted core) | open: M4 carries three times IG for the S1 offset spread, and a series-composite M4 left S1 1.88 mV off |
+| gain within 10 % (stretch) | 10.7 % at ss_cold, 10.5 % at ff_cold and ff_hot_low (gain bench, extracted core) | open, mostly the VC1 pin term at P1. It gates nothing |
+| saturation margin of 50 mV for every biased device of the six leaves (project's item) | worst MX1c -101.9 mV and M42 -112.7 mV at ss_hot, MNX2 -81.9 mV, MPXC -48.9 mV and M27 -32.4 mV at ff, 1.14 V, 85 C. The full list is in signoff/pending (`make headroom`, schematic) | open: the level shift's sink and copies and the I4 cascode lack room where N4 rises with VB1 |
+| input noise, at most 3 nA (stretch) | 7.78 nA to 8.63 nA (noise bench, extracted core) | out of reach after three recorded attempts: M1, M3 and M4 alone give about 4.4 nA. It gates nothing |

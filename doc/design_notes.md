@@ -100,19 +100,20 @@ The gain law at ff, 1.14 V, 85 C moved from 18.7 % to 19.9 % at P1, so that row 
 
 ## Drawn core
 
-The core is drawn by layout/rhimir_core.tcl (`make layout`) and measured by `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, 88.9 um by 41.1 um, 192 fF of extracted wiring in all. M3c and M4k do not share diffusion with M3 and M4, because their 4 um fingers against M3's 10 um would put gate poly 0.04 um from the wider active (Gat.d asks 0.07 um). They sit beside the triode row instead, where D3 ends 0.6 um from the G strap and d3i drops straight onto its bus.
+The core is drawn by layout/rhimir_core.tcl (`make layout`) and measured by `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, 91.50 um by 53.85 um, 321 fF of extracted wiring in all (the sum of every capacitor in the extraction, coupling included). From the bottom, M3 and M4 share one row of 10 um fingers between dummies, M3's six at the centre and M4's eighteen split evenly on both sides. The middle band holds M1 and M2 as single-finger islands, the cascode row D KK C KK C KK D, where M3c's two 7 um fingers sit among M4k's six so that both have the row's centre as centroid, and the conveyor cascodes. The top row holds M27 and M28, four 16 um fingers each, interdigitated as D A BB AA BB A D. M3c and M4k do not share diffusion with M3 and M4, because their 7 um fingers against M3's 10 um would put gate poly too close to the wider active (Gat.d asks 0.07 um). A substrate tie ring runs around the cell.
 
 | net | schematic estimate (fF) | extracted, total (fF) | extracted, to VSS (fF) |
 |---|---|---|---|
-| G | 20 | 2.8 | 2.2 |
-| S1 | 20 | 8.9 | 3.2 |
-| D3 | 5 | 2.2 | 1.1 |
-| d3i | none | 10.5 | 1.4 |
-| D4 | none | 24.9 | 4.2 |
-| K | none | 8.4 | 5.6 |
-| X | 20 | 11.4 | 3.6 |
+| G | 10 | 2.8 | 2.2 |
+| S1 | 10 | 9.1 | 3.3 |
+| D3 | none | 3.8 | 0.9 |
+| d3i | none | 13.9 | 2.0 |
+| D4 | 5 | 27.0 | 3.9 |
+| K | none | 12.6 | 7.4 |
+| X | 10 | 16.6 | 4.6 |
+| VB1 | 5 | 89.0 | 66.0 |
 
-The extracted figures come from `signoff extract signoff/rhimir_core.toml` and count the coupling to other nets in the total. Most of d3i's 10.5 fF couples to VB1 (2.7 fF), S1 (2.2 fF), VC1 (2.1 fF) and D4 (1.5 fF). The wiring from the core to the blocks that are still schematics stays as an estimate in rhimir_amp (10 fF on G, S1 and X, 5 fF on VB1, D4, DX and DY).
+The extracted figures come from `signoff extract signoff/rhimir_core.toml` (run after M27 and M28 went to 512 um2) and count the coupling to other nets in the total. VB1, the decoupled common gate of M3 and M4, carries most of the wiring because its strap runs under the whole common-gate row. The wiring from the core to the blocks that are still schematics stays as an estimate in rhimir_amp (10 fF on G, S1 and X, 5 fF on VB1, D4, DX and DY).
 
 **Strap resistance of M1 and M2.** The sign-off extracts capacitance only, so the straps were summed by hand from the drawn geometry and the kit's typical sheet and via resistances (Metal1 0.110 Ohm/sq, Metal2 and Metal3 0.088 Ohm/sq, 9 Ohm a Via1 or Via2 cut, 17 Ohm a contact). Each finger's drain path, with its contacts and vias, is 10.3 Ohm for M1 and 11.1 Ohm for M2, and its source path 4.9 Ohm and 4.7 Ohm. With two fingers in parallel M1 sees 7.6 Ohm and M2 7.9 Ohm, about 0.22 % of 1/gds1 (3.5 kOhm at VC1 = 10 mV), and 12.2 Ohm and 12.6 Ohm at the kit's high-resistance corner. The difference between M1 and M2 moves the current ratio by about 0.01 %. Each finger of M1 and M2 is an island of its own, so no source contact carries current of both devices, and the only shared path is 0.35 um of the substrate strip, about 0.03 Ohm.
 
@@ -195,3 +196,24 @@ These notes come from the review of the drawn channel (cases D1 to D5 of the des
 **Core loop DC gain.** Three attempts on this core are recorded in doc/records (core_loop_dc_gain_1.md to _3.md): the core as committed (30.3 dB at ff_hot_low, 38.6 dB at ff_cold), 2 um cascodes (40.2 dB at ff_cold but 41.0 deg of core loop margin), and regulated cascodes with a local amplifier on each cascode gate (52 dB to 63 dB, but 45.1 deg at ff_cold on the schematic, or M3 at 3 mV of margin with a shorter sense device). The row stays out of reach.
 
 **THD bench's operating point.** At ss_cold and ff_cold Newton's method with the nodeset on G failed both gmin methods and reached the operating point by source stepping, which the other corners did not need. More nodesets (S1, X) did not help. Fix: the bench takes its operating point from a 100 us transient (optran), as the datasheet decks do. The THD figures are the same to the third digit (0.2688 % at ss_cold, 0.3112 % at ff_cold, extracted core).
+
+**X offset spread from the conveyor pair and its mirror.** At P3 (10, 10) mV, 1 mV at X is 10 % of gain, and X's offset sigma read 0.518 mV at tt and 0.501 mV at ff_hot_low (gain bench, 30 samples, extracted core). M27 and M28 at 256 um2 each give 0.34 mV of it (3.9 mV um over the square root of 256, times the square root of 2). The PMOS mirror MPX and MPY at 20 um2 gives about as much again: its current error of about 0.64 % reaches X divided by M27's gm/I of about 18. At ff_hot_low one sample of 30 read 20.63 % (P3, X -0.92 mV and S1 +0.29 mV off their pins). Fix: M27 and M28 at 64u/8u, four 16 um fingers and 512 um2 each, and MPX, MPY and MPZ at 12.8u/3.2u, 41 um2 at the same W/L of 4. The larger mirror loads DX and took the bandwidth at ss_hot to 1.019 MHz on the schematic. A 95 fF load added to one node at a time in a copy of the bandwidth deck (ss_hot, schematic) showed where the bandwidth is set: on G it took 1.054 MHz to 0.790 MHz, on DX and DY to 1.039 MHz and 1.041 MHz, and on S1, X, VB1 and D4 it moved the figure by less than 0.3 %. So CC, the core loop capacitor on G, went from 5u by 5u to 4u by 4u of cap_cmim (about 25 fF), which gives the bandwidth back for 0.9 deg of core loop margin at ff_cold. Steps, on the schematic with 30 samples at each corner (gain, bandwidth and stability benches):
+
+| change | X sigma, tt | X sigma, ff_hot_low | worst sample, tt | worst sample, ff_hot_low | bandwidth, ss_hot | core loop margin, ff_cold |
+|---|---|---|---|---|---|---|
+| before | 0.527 mV | 0.507 mV | 19.92 % | 17.87 % | 1.106 MHz | 49.4 deg |
+| M27 and M28 at 512 um2 | 0.418 mV | 0.376 mV | 18.46 % | 15.84 % | 1.086 MHz | 49.4 deg |
+| and the mirror at 41 um2 | 0.343 mV | 0.302 mV | 16.75 % | 15.71 % | 1.019 MHz | not run |
+| the mirror at 30 um2 instead | 0.370 mV | 0.329 mV | 17.42 % | 15.74 % | 1.054 MHz | not run |
+| mirror at 41 um2, CC at 25 fF (kept) | not run | not run | not run | not run | 1.068 MHz | 48.5 deg |
+| mirror at 41 um2, CC at 18 fF | not run | not run | not run | not run | 1.089 MHz | 48.0 deg |
+
+With the extracted core the kept change reads an X offset sigma of 0.336 mV at tt and 0.289 mV at ff_hot_low, the gain law within 13.9 % at tt and 15.5 % at ff_hot_low in every one of 30 samples (gain bench), a bandwidth of 1.042 MHz at ss_hot, a core loop margin of 46.4 deg at ff_cold and 57.5 uA of supply at tt (bandwidth, stability and supply benches, one corner each). On the schematic at tt, before CC changed, the gain spread at ratio 10 read 0.0477, M27's least current 4.69 uA and the worst THD 0.308 % over 30 samples (gain10 and thd benches, M27 and M28 change only).
+
+**Wide Metal1 on the conveyor dummies.** With M27 and M28 in 16 um fingers the dummy at each end of their row, whose terminals were tied by a Metal1 plate over the whole finger, became wide Metal1 with more than 10 um of parallel run beside the next finger's contact column, 0.4 um away where M1.f asks 0.6 um (drc of `signoff run signoff/rhimir_core.toml`, two errors). Fix: a dummy tied sideways to the ring gets only a 0.9 um bar across its pad end, which joins its gate contact and the ends of its source and drain columns.
+
+**Longer cascodes against the S1 offset (not kept).** In a copy of the gain deck at ff_hot_low (schematic), N4 rises from 0.464 V at P1 to 0.720 V at P5 while G falls from 0.473 V to 0.437 V, D4 goes from 0.6 mV below d3i to 11.8 mV above it, and M4's current falls by 0.64 % (4.286 uA to 4.259 uA) while M3's stays at 1.421 uA: at P1 the sink MNX2 takes less than MX1 adds. In weak inversion 0.64 % of current is about 0.25 mV of VGS, and M4's drain-induced barrier lowering from D4's 12 mV gives the rest of the 0.58 mV that S1 moves between P1 and P5. M3c and M4k at 2 um (28u/2u and 84u/2u) took the worst S1 offset from 0.309 mV to 0.259 mV at tt and from 0.374 mV to 0.316 mV at ff_hot_low, and the core loop's DC gain to 40.3 dB at ff_cold, but the core loop margin there to 39.5 deg (gain and stability benches, schematic, with CC at 25 fF). Not kept. The s1_offset row stays listed with its figure.
+
+**Conveyor cascodes and the cancellation replica's diode in triode.** The headroom run first left out the conveyor, the cancellation replica and the OTA. With them in, at ff, 1.14 V, 85 C the cancellation replica's diode cascode MJ1c read -154 mV, the conveyor cascode MPXC -99 mV, the DX start-up cascode MIXc -85 mV and the replica pair M3s -21.5 mV, and at ss_cold MQ2 44.6 mV and MO2 47.0 mV (headroom run, schematic). Cause: MPXC's gate VBPC is set for the IBIAS unit's current density, so at M27's least current, about 2.6 uA at VC2 = 10 mV, MPX's small VSG left its cascode no room, and the cancellation replica kept the cascoded PMOS diode that the bias replica had dropped. Fix: the conveyor cascodes take their gate from vbx, set below DX by a follower MNA in strong inversion and a diode MNB in weak inversion on one source, both at 0.25 uA, so that the shift (0.11 V at ss, -40 C to 0.21 V at ff, 85 C) rises with the current and the thresholds cancel. The start-up injectors into DX and DY have no cascode. MP2 is a plain diode of 16.5 units' worth of copies, and M3s and M4s went to 8u/20u. MPXC then read -53.8 mV at ff, 1.14 V, 85 C, and -48.9 mV after the mirror grew to 41 um2, the rest of the conveyor and the cancellation replica at least 46 mV at every corner and crossing (`make headroom`, schematic). MPXC stays listed.
+
+**M27's drain room after M27 and M28 grew.** M27's drain sits at VB2, one VGS of the diode M28 above X, so M27's VDS is M28's VGS, and at W/L 8 that VGS is lower. M27's saturation margin fell from 58.4 mV to 14.9 mV at ss_hot and from 5.4 mV to -32.4 mV at ff, 1.14 V, 85 C (headroom run, schematic), and near 2 UT of VDS M27's current follows its drain, so X's systematic offset at P3 at ff_hot_low rose from 0.36 mV to 1.35 mV (gain bench, schematic). Two ways out failed. M27 and M28 at W/L 4 with the same 512 um2 (44.8u/11.2u) kept M27 at 42.3 mV and -5.4 mV but took the bandwidth at ss_hot to 0.83 MHz. A narrower M28k, which lifts M27c's gate and so M27's drain above VB2, gave M27 its room (60.4 mV at ss_hot with 15u/2u) but took X's offset at P3 at ff_hot_low to 1.9 mV to 2.5 mV and the gain law at tt to 14.3 % with 15u/2u (gain bench, schematic). M27 stays listed with the headroom item, and the gain law in every mismatch sample holds at ff_hot_low.
