@@ -18,11 +18,9 @@ COUT out 0 2p
 
 .control
 set num_threads=1
-* operating point from a 100 us transient
-* At ss_cold and ff_cold Newton's method with the nodeset fails both gmin
-* methods and reaches the operating point only by source stepping.
-option noopiter gminsteps=0 srcsteps=0
-optran 0 0 0 50n 100u 0
+* Newton's method with the nodeset on G reaches the operating point by
+* dynamic gmin stepping at every corner and mismatch sample. A false state
+* with G near 0.95 V would leave OUT without signal, and then no figure.
 save v(out)
 tran 20n 300u 0 50n
 * fourier takes the last period, two periods after the start

@@ -195,7 +195,7 @@ These notes come from the review of the drawn channel (cases D1 to D5 of the des
 
 **Core loop DC gain.** Three attempts on this core are recorded in doc/records (core_loop_dc_gain_1.md to _3.md): the core as committed (30.3 dB at ff_hot_low, 38.6 dB at ff_cold), 2 um cascodes (40.2 dB at ff_cold but 41.0 deg of core loop margin), and regulated cascodes with a local amplifier on each cascode gate (52 dB to 63 dB, but 45.1 deg at ff_cold on the schematic, or M3 at 3 mV of margin with a shorter sense device). The row stays out of reach.
 
-**THD bench's operating point.** At ss_cold and ff_cold Newton's method with the nodeset on G failed both gmin methods and reached the operating point by source stepping, which the other corners did not need. More nodesets (S1, X) did not help. Fix: the bench takes its operating point from a 100 us transient (optran), as the datasheet decks do. The THD figures are the same to the third digit (0.2688 % at ss_cold, 0.3112 % at ff_cold, extracted core).
+**THD bench's operating point.** At ss_cold and ff_cold Newton's method with the nodeset on G failed both gmin methods and reached the operating point by source stepping, which the other corners did not need. More nodesets (S1, X) did not help. The bench then took its operating point from a 100 us transient (optran), as the datasheet decks do, with the same THD to the third digit (0.2688 % at ss_cold, 0.3112 % at ff_cold, extracted core). That did not answer the note: signoff reads any transient operating point as ngspice's fallback, and the CI run after M27 and M28 grew still printed it for every corner and sample of the thd bench. Fix: with the circuit as it now stands, copies of the 35 thd decks of that run (five corners and 30 samples at tt, extracted core) without optran all reach the operating point by dynamic gmin stepping from the nodeset on G, with the same THD within 0.0001 % (0.2504 % at ss_cold, 0.2919 % at ff_cold, 0.3169 % in the worst sample), so the bench is back to a plain operating point. A false state would leave OUT without signal, and the bench then gives no figure.
 
 **X offset spread from the conveyor pair and its mirror.** At P3 (10, 10) mV, 1 mV at X is 10 % of gain, and X's offset sigma read 0.518 mV at tt and 0.501 mV at ff_hot_low (gain bench, 30 samples, extracted core). M27 and M28 at 256 um2 each give 0.34 mV of it (3.9 mV um over the square root of 256, times the square root of 2). The PMOS mirror MPX and MPY at 20 um2 gives about as much again: its current error of about 0.64 % reaches X divided by M27's gm/I of about 18. At ff_hot_low one sample of 30 read 20.63 % (P3, X -0.92 mV and S1 +0.29 mV off their pins). Fix: M27 and M28 at 64u/8u, four 16 um fingers and 512 um2 each, and MPX, MPY and MPZ at 12.8u/3.2u, 41 um2 at the same W/L of 4. The larger mirror loads DX and took the bandwidth at ss_hot to 1.019 MHz on the schematic. A 95 fF load added to one node at a time in a copy of the bandwidth deck (ss_hot, schematic) showed where the bandwidth is set: on G it took 1.054 MHz to 0.790 MHz, on DX and DY to 1.039 MHz and 1.041 MHz, and on S1, X, VB1 and D4 it moved the figure by less than 0.3 %. So CC, the core loop capacitor on G, went from 5u by 5u to 4u by 4u of cap_cmim (about 25 fF), which gives the bandwidth back for 0.9 deg of core loop margin at ff_cold. Steps, on the schematic with 30 samples at each corner (gain, bandwidth and stability benches):
 
