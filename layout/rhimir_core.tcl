@@ -379,11 +379,11 @@ proc gate_strap {row letters side} {
     return [list $left $right $pad_y]
 }
 
-# Metal1 over each dummy and down to the level given, or out sideways to the
-# nearer of the two edges given
-# A dummy tied sideways gets only a bar across its pad end: a plate over a
-# finger taller than 10 um would be wide Metal1 with a long parallel run to
-# the next finger's contact column, which needs 0.6 um of space (M1.f).
+# Metal1 over each dummy and down to the level given, or a bar across its top
+# end, where a sideways-tied row has its pads, out to the nearer of the two
+# edges given. A plate over a finger taller than 10 um would be wide Metal1
+# with a long parallel run to the next finger's contact column, which needs
+# 0.6 um of space (M1.f).
 proc dummy_ties {row direction level} {
     global dummies
     foreach outline $dummies($row) {
@@ -629,7 +629,7 @@ port_label K metal1 [expr {($k_left + $k_right) / 2.0}] [expr {$cascode_pad + 0.
 
 # N4 line in Metal2 over the K strap, joining the M4k drains
 set n4_line [expr {$cascode_pad + 0.6}]
-set n4_xs [columns_to_line cascode N4 $n4_line]
+columns_to_line cascode N4 $n4_line
 port_label N4 metal2 [expr {($k_left + $k_right) / 2.0}] $n4_line
 
 # D3 leaves the M3c drains level with the G strap, or as near as the columns
@@ -654,7 +654,7 @@ foreach column [columns_of conveyor_cascode DY] {
 }
 
 # DX line under the strap
-set dx_xs [columns_to_line conveyor_cascode DX $dx_line]
+columns_to_line conveyor_cascode DX $dx_line
 port_label DX metal2 [expr {($dy_left + $dy_right) / 2.0}] $dx_line
 
 # Channel B buses
