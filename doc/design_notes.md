@@ -217,3 +217,25 @@ With the extracted core the kept change reads an X offset sigma of 0.336 mV at t
 **Conveyor cascodes and the cancellation replica's diode in triode.** The headroom run first left out the conveyor, the cancellation replica and the OTA. With them in, at ff, 1.14 V, 85 C the cancellation replica's diode cascode MJ1c read -154 mV, the conveyor cascode MPXC -99 mV, the DX start-up cascode MIXc -85 mV and the replica pair M3s -21.5 mV, and at ss_cold MQ2 44.6 mV and MO2 47.0 mV (headroom run, schematic). Cause: MPXC's gate VBPC is set for the IBIAS unit's current density, so at M27's least current, about 2.6 uA at VC2 = 10 mV, MPX's small VSG left its cascode no room, and the cancellation replica kept the cascoded PMOS diode that the bias replica had dropped. Fix: the conveyor cascodes take their gate from vbx, set below DX by a follower MNA in strong inversion and a diode MNB in weak inversion on one source, both at 0.25 uA, so that the shift (0.11 V at ss, -40 C to 0.21 V at ff, 85 C) rises with the current and the thresholds cancel. The start-up injectors into DX and DY have no cascode. MP2 is a plain diode of 16.5 units' worth of copies, and M3s and M4s went to 8u/20u. MPXC then read -53.8 mV at ff, 1.14 V, 85 C, and -48.9 mV after the mirror grew to 41 um2, the rest of the conveyor and the cancellation replica at least 46 mV at every corner and crossing (`make headroom`, schematic). MPXC stays listed.
 
 **M27's drain room after M27 and M28 grew.** M27's drain sits at VB2, one VGS of the diode M28 above X, so M27's VDS is M28's VGS, and at W/L 8 that VGS is lower. M27's saturation margin fell from 58.4 mV to 14.9 mV at ss_hot and from 5.4 mV to -32.4 mV at ff, 1.14 V, 85 C (headroom run, schematic), and near 2 UT of VDS M27's current follows its drain, so X's systematic offset at P3 at ff_hot_low rose from 0.36 mV to 1.35 mV (gain bench, schematic). Two ways out failed. M27 and M28 at W/L 4 with the same 512 um2 (44.8u/11.2u) kept M27 at 42.3 mV and -5.4 mV but took the bandwidth at ss_hot to 0.83 MHz. A narrower M28k, which lifts M27c's gate and so M27's drain above VB2, gave M27 its room (60.4 mV at ss_hot with 15u/2u) but took X's offset at P3 at ff_hot_low to 1.9 mV to 2.5 mV and the gain law at tt to 14.3 % with 15u/2u (gain bench, schematic). M27 stays listed with the headroom item, and the gain law in every mismatch sample holds at ff_hot_low.
+
+## Control step bench
+
+benches/control_step.sp steps each control pin with a 1 us linear edge in one transient from the operating point, OUT on 2 pF and no photocurrent: VC1 from 10 mV to 100 mV at 20 us and back at 220 us with VC2 at 100 mV, then VC2 from 100 mV to 10 mV at 420 us and back at 620 us with VC1 at 10 mV, and the run stops at 820 us. Each phase is 200 us, more than six times the 30 us tails seen before. For each edge it prints the distance of S1 (VC1 edges) or X (VC2 edges) from its settled value, its value at the end of the phase, 5 us after the edge ends, as a percentage of the pin's new value read after the 100 Ohm source (positive when the node is short of its settled value, negative when it has gone beyond it), and the time from the edge's end until the node last leaves a band of 1 % of that value. An edge gives no figure unless the node is within 5 mV of its pin at the edge's start and at the phase's end, as in the gain bench, and moved by less than 0.1 % of the pin over the last 40 us of the phase. The control_step row takes the largest absolute percentage of the four, at most 2 %. The stand-in tests/cases/channel_control_step.sp lags S1 and X behind their pins with chosen time constants and adds chosen deviations at each edge.
+
+**Measurements that failed on the stand-in.** The first deck read each edge's direction and start from two `compose` vectors. `compose direction values 1 -1 -1 1` reads "1 -1" as one difference, so the vector held two elements, and a lag behind a rising VC1 read -5.8 % where the closed form gives +5.8 %. Fix: each edge's direction comes from the pin's values before and after it, and its start from step_lead and step_phase. A figure name written as `step_$edge_pct` reads the variable edge_pct; it is written `step_{$edge}_pct`. The tests were checked against seven changed copies of the deck (the reading taken at 2.5 us, the worst taken with its sign, a 2 % band, no check of the tail, S1 read for X, the percentage doubled, the settling time counted from the edge's start), and each change fails at least two tests.
+
+**Figures.** Extracted core, `signoff sim signoff/rhimir.toml control_step --corner C --samples 0 -j 1`, one corner at a time, 16 s to 24 s each. The operating point comes from dynamic gmin stepping at every corner with no nodeset, and every node sits within 0.55 mV of its pin, except X 1.35 mV above VC2 = 10 mV at ff_hot_low, and moves by less than 0.0001 % over the last 40 us of each phase.
+
+| edge | tt | ss_cold | ss_hot | ff_cold | ff_hot_low |
+|---|---|---|---|---|---|
+| S1 5 us after VC1 rises | 0.17 % | 12.85 % | 11.18 % | 0.02 % | 0.00 % |
+| S1 5 us after VC1 falls | 1.02 % | 1.17 % | 1.99 % | 0.33 % | 0.74 % |
+| X 5 us after VC2 falls | -73.51 % | -55.17 % | -67.74 % | -72.11 % | -5.05 % |
+| X 5 us after VC2 rises | -0.71 % | -1.02 % | -0.77 % | -0.61 % | -0.42 % |
+| S1 into 1 %, VC1 rises | 3.98 us | 12.86 us | 12.54 us | 0.72 us | 1.23 us |
+| S1 into 1 %, VC1 falls | 5.12 us | 6.09 us | 8.67 us | 1.51 us | 4.49 us |
+| X into 1 %, VC2 falls | 8.70 us | 8.73 us | 9.36 us | 7.46 us | 6.29 us |
+| X into 1 %, VC2 rises | 3.73 us | 5.15 us | 3.66 us | 3.55 us | 2.70 us |
+| control_step_max_pct | 73.51 % | 55.17 % | 67.74 % | 72.11 % | 5.05 % |
+
+After VC2 falls, X does not lag: it is still at 49.8 mV when the edge ends and then falls past 10 mV to 3.4 mV about 5 us later before it comes back (ss_hot, waveform of the bench's deck). After VC1 rises at ss_hot, S1 is 69.5 mV when the edge ends and rises to 99.7 mV over the next 14 us. At ff_hot_low X turns sooner: it is lowest 3 us after the edge ends, 9.3 mV or 22 % of the pin below its settled 11.6 mV, and only 0.5 mV below it at 5 us, so it reads 5 % there and leaves the 1 % band for the last time 6.3 us after the edge ends. A reading at one moment can pass a node that rings through its settled value at that moment; the settling times, which the row does not judge, show such a node. The row is listed in signoff/pending.
