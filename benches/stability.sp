@@ -10,9 +10,9 @@ IPD vdd in dc 0
 .subckt amp_open VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA D3 G
 Xbias VDD VSS IBIAS VG0 VREF G I4 IOTA VBPC VB1 VBPF rhimir_bias
 Xfront IN S1 VB1 I4 VSS rhimir_frontend
-Xcore S1 G D3 VB1 VG0 D4 VC1 X VC2 DX DY VSS I4 rhimir_core
+Xcore S1 G D3 VB1 VG0 D4 VC1 X VC2 DX DY VSS I4 VB2 rhimir_core
 Xrep VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC VBPF rhimir_replica
-Xconv VDD VSS DX DY Z IBIAS VBPC rhimir_conveyor
+Xconv VDD VSS DX DY Z IBIAS VBPC VB2 rhimir_conveyor
 * estimated wiring from the drawn core to the blocks still in schematic form
 CwG G VSS 10f
 CwS1 S1 VSS 10f

@@ -78,18 +78,18 @@ C {devices/lab_pin.sym} 540 -430 0 1 {name=l35 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 540 -400 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {cascode for a high resistance at G, kept narrow for a small CG} 640 -410 0 0 0.2 0.2 {}
 T {I4 into the M4 stack} 460 -310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -270 0 0 {name=M41 l=8u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -270 0 0 {name=M41 l=8u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -240 0 1 {name=l37 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 500 -270 0 0 {name=l38 sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 -270 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {three times the IG source, so that M4 at three times M3's width runs at M3's current density} 640 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -140 0 0 {name=M42 l=2u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {equal to the IG source, so that M4, equal to M3, runs at M3's current density and the VC1 pin carries only IG} 640 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -140 0 0 {name=M42 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -110 0 1 {name=l41 sig_type=std_logic lab=I4}
 C {devices/lab_pin.sym} 500 -140 0 0 {name=l42 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 540 -170 0 1 {name=l43 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 540 -140 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {three times the IG cascode} 640 -150 0 0 0.2 0.2 {}
+T {equal to the IG cascode} 640 -150 0 0 0.2 0.2 {}
 T {OTA bias current} 460 -50 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -10 0 0 {name=MO1 l=4u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 20 0 1 {name=l45 sig_type=std_logic lab=o1}
@@ -144,19 +144,19 @@ C {devices/lab_pin.sym} 1040 -40 0 0 {name=l73 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1040 20 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {about 1.3 pF, holds VREF against the OTA input} 1160 -20 0 0 0.2 0.2 {}
 T {VB1 level shift current} 980 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 120 0 0 {name=MX1 l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 120 0 0 {name=MX1 l=36u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 90 0 1 {name=l_MX1_t sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 120 0 0 {name=l_MX1_g sig_type=std_logic lab=ptp}
 C {devices/lab_pin.sym} 1060 150 0 1 {name=l_MX1_u sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1060 120 0 1 {name=l_MX1_b sig_type=std_logic lab=VDD}
-T {copy of the level shift current, added to I4 so that M4 still carries three times IG} 1160 110 0 0 0.2 0.2 {}
+T {copy of the level shift current, added to I4 so that M4 still carries IG; 36 um long for a third of the current, since the sink's shortfall at low VB1 is a fixed fraction of it} 1160 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 250 0 0 {name=MX1c l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 220 0 1 {name=l_MX1c_t sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l_MX1c_g sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 1060 280 0 1 {name=l_MX1c_u sig_type=std_logic lab=I4}
 C {devices/lab_pin.sym} 1060 250 0 1 {name=l_MX1c_b sig_type=std_logic lab=VDD}
 T {cascode, 8 um long so that its gate drop leaves it room below MX1 at -40 C} 1160 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 380 0 0 {name=MX2 l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 380 0 0 {name=MX2 l=36u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 350 0 1 {name=l_MX2_t sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 380 0 0 {name=l_MX2_g sig_type=std_logic lab=ptp}
 C {devices/lab_pin.sym} 1060 410 0 1 {name=l_MX2_u sig_type=std_logic lab=x2}

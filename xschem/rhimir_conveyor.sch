@@ -12,6 +12,7 @@ C {devices/iopin.sym} -520 -370 0 0 {name=p4 lab=DY}
 C {devices/iopin.sym} -520 -340 0 0 {name=p5 lab=Z}
 C {devices/iopin.sym} -520 -310 0 0 {name=p6 lab=IBIAS}
 C {devices/iopin.sym} -520 -280 0 0 {name=p7 lab=VBPC}
+C {devices/iopin.sym} -520 -250 0 0 {name=p8 lab=VB2}
 T {Input diode} -60 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPX l=3.2u w=12.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=px}
@@ -106,3 +107,20 @@ C {devices/lab_pin.sym} 1020 -140 0 0 {name=l64 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1060 -170 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 -140 0 1 {name=l66 sig_type=std_logic lab=VDD}
 T {one 0.25 uA unit} 1160 -150 0 0 0.2 0.2 {}
+T {Conveyor pair gate VB2} 1500 -440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -400 0 0 {name=MF2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -430 0 1 {name=l_MF2_d sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1540 -400 0 0 {name=l_MF2_g sig_type=std_logic lab=DY}
+C {devices/lab_pin.sym} 1580 -370 0 1 {name=l_MF2_s sig_type=std_logic lab=VB2}
+C {devices/lab_pin.sym} 1580 -400 0 1 {name=l_MF2_b sig_type=std_logic lab=VSS}
+T {follower from DY at 1 uA, its VGS above M28k's at a denser current puts M28's drain d28 about 70 mV to 100 mV above its gate, so that M27 and M28 both keep drain room} 1680 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -270 0 0 {name=MF2S l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -300 0 1 {name=l_MF2S_d sig_type=std_logic lab=VB2}
+C {devices/lab_pin.sym} 1540 -270 0 0 {name=l_MF2S_g sig_type=std_logic lab=nbx}
+C {devices/lab_pin.sym} 1580 -240 0 1 {name=l_MF2S_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 -270 0 1 {name=l_MF2S_b sig_type=std_logic lab=VSS}
+T {1 uA sink, four units, pulls VB2 down by 90 mV in about 0.5 us when VC2 falls} 1680 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 -140 0 0 {name=C2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -170 0 0 {name=l_C2_a sig_type=std_logic lab=DY}
+C {devices/lab_pin.sym} 1560 -110 0 0 {name=l_C2_b sig_type=std_logic lab=VB2}
+T {about 1 pF, carries the M28 loop past the follower at high frequency, so that loop keeps one pole} 1680 -150 0 0 0.2 0.2 {}

@@ -21,11 +21,11 @@ C {devices/lab_pin.sym} 0 -300 0 0 {name=l3 sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 0 -240 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {about 1.9 pF, AC ground for M3's gate, recharged from D4 through RS and CS} 120 -280 0 0 0.2 0.2 {}
 T {VB1 level shift} -60 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 -110 0 0 {name=RS w=0.5u l=176u model=rhigh body=VSS spiceprefix=X b=14 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -110 0 0 {name=RS w=0.5u l=528u model=rhigh body=VSS spiceprefix=X b=14 m=1}
 C {devices/lab_pin.sym} 0 -140 0 0 {name=l_RS_a sig_type=std_logic lab=N4}
 C {devices/lab_pin.sym} 0 -80 0 0 {name=l_RS_b sig_type=std_logic lab=VB1}
-T {about 8.7 MOhm, with the 60 nA level shift current puts VB1 about 0.5 V below N4, so that M4k and the I4 source keep their room at every corner} 120 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 20 0 0 {name=CS model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {about 26 MOhm, three times longer for a third of the level shift current, puts VB1 about 0.5 V below N4, so that M4k and the I4 source keep their room} 120 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 20 0 0 {name=CS model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -10 0 0 {name=l_CS_a sig_type=std_logic lab=N4}
 C {devices/lab_pin.sym} 0 50 0 0 {name=l_CS_b sig_type=std_logic lab=VB1}
-T {about 0.5 pF across RS, keeps the M4 diode loop a single pole} 120 10 0 0 0.2 0.2 {}
+T {about 1.9 pF across RS, keeps the M4 diode loop a single pole and carries VB1's charge after a control step} 120 10 0 0 0.2 0.2 {}

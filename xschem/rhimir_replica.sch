@@ -243,3 +243,16 @@ C {devices/lab_pin.sym} 2580 -400 0 0 {name=l174 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2620 -430 0 1 {name=l175 sig_type=std_logic lab=j2}
 C {devices/lab_pin.sym} 2620 -400 0 1 {name=l176 sig_type=std_logic lab=VDD}
 T {cascode} 2720 -410 0 0 0.2 0.2 {}
+T {VC1 pin return} 3040 -440 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -400 0 0 {name=M1p1 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -430 0 1 {name=l_M1p1_d sig_type=std_logic lab=VC1}
+C {devices/lab_pin.sym} 3080 -400 0 0 {name=l_M1p1_g sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 3120 -370 0 1 {name=l_M1p1_s sig_type=std_logic lab=m1p}
+C {devices/lab_pin.sym} 3120 -400 0 1 {name=l_M1p1_b sig_type=std_logic lab=VSS}
+T {a copy of M1r1 and M1r2 with its drain on the VC1 pin sinks the current that M4r returns to the pin, so that the pin's source carries only IG} 3220 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -270 0 0 {name=M1p2 l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -300 0 1 {name=l_M1p2_d sig_type=std_logic lab=m1p}
+C {devices/lab_pin.sym} 3080 -270 0 0 {name=l_M1p2_g sig_type=std_logic lab=VG0}
+C {devices/lab_pin.sym} 3120 -240 0 1 {name=l_M1p2_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3120 -270 0 1 {name=l_M1p2_b sig_type=std_logic lab=VSS}
+T {second series unit} 3220 -280 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ Core triode pair, drain current against gate and drain voltage
 .include @cells@
 
 * core with the M3, M4 and conveyor pairs held off
-Xcore s1 g off off off off off x off off off 0 off rhimir_core
+Xcore s1 g off off off off off x off off off 0 off off rhimir_core
 VOFF off 0 0
 VG g 0 0.5
 VS1 s1 0 0.05

@@ -42,7 +42,7 @@ RVB1 VB1 VSS 1meg
 RN4 N4 VSS 1meg
 .ends rhimir_frontend
 
-.subckt rhimir_core S1 G D3 VB1 K D4 VC1 X VC2 DX DY VSS N4
+.subckt rhimir_core S1 G D3 VB1 K D4 VC1 X VC2 DX DY VSS N4 VB2
 * first stage, non-inverting
 G1 VSS N1 G VSS {core_sign*core_gain_now}
 R1 N1 VSS 1
@@ -60,7 +60,7 @@ RD4 D4 VSS 1meg
 .subckt rhimir_replica VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC VBPF
 .ends rhimir_replica
 
-.subckt rhimir_conveyor VDD VSS DX DY Z IBIAS VBPC
+.subckt rhimir_conveyor VDD VSS DX DY Z IBIAS VBPC VB2
 * source impedance at Z
 RZ Z VSS 50k
 CZ Z VSS {1/(twopi*25e3*tia_pole2)}
