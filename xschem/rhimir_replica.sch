@@ -259,8 +259,8 @@ C {devices/lab_pin.sym} 3120 -270 0 1 {name=l_M1p2_b sig_type=std_logic lab=VSS}
 T {second series unit} 3220 -280 0 0 0.2 0.2 {}
 T {Level shift return} 3040 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -100 0 0 {name=MIK l=68u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3120 -130 0 1 {name=l_MIK_d sig_type=std_logic lab=VB1}
+C {devices/lab_pin.sym} 3120 -130 0 1 {name=l_MIK_d sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3080 -100 0 0 {name=l_MIK_g sig_type=std_logic lab=pf1}
-C {devices/lab_pin.sym} 3120 -70 0 1 {name=l_MIK_s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3120 -70 0 1 {name=l_MIK_s sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 3120 -100 0 1 {name=l_MIK_b sig_type=std_logic lab=VDD}
 T {about 1/600 of the replica's I1/4 into VB1, which cuts the level shift current through RS as VC1 rises, so that N4 stays near G instead of rising with VB1 and M4k's drain-induced offset stays small at VC1 = 100 mV} 3220 -110 0 0 0.2 0.2 {}
