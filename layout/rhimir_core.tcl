@@ -6,11 +6,11 @@ set triode_l 1.0
 set common_gate_w 10.0     ;# M3 and M4 finger
 set common_gate_l 2.5
 set m3_fingers 6
-set m4_fingers 18
+set m4_fingers 6
 set cascode_w 7.0          ;# M3c and M4k finger
 set cascode_l 1.0
 set m3c_fingers 2
-set m4k_fingers 6
+set m4k_fingers 2
 set conveyor_w 16.0        ;# M27 and M28 finger
 set conveyor_l 8.0
 set m27_fingers 4
@@ -23,16 +23,26 @@ set m28k_fingers 4
 # Finger order of each row, left to right
 # Letters in one word share diffusion, words are separate islands. D is a dummy
 # with drain, gate and source on VSS. Every order is symmetric about its
-# centre, so each device's centroid is its row's centre. M1 and M2 fingers
-# stand alone, so that no source contact carries current of both. M3 sits
-# together at the centre of its row, between the halves of M4, which keeps the
-# S1 and d3i buses short. M3c and M4k, M27 and M28, and M27c and M28k share no
-# net, so each finger pair of one device is an island of its own.
+# centre, so each device's centroid is its row's centre, and the two devices
+# of a row have islands of one kind, so that no finger of one sits at a
+# diffusion edge where the other's sit inside. M1 and M2 fingers stand alone,
+# so that no source contact carries current of both.
+# M3 and M4 share no net, so no finger of one can share diffusion with the
+# other, and three pairs of each cannot be placed about one centre. So each
+# finger is an island of its own, in the order BAAB BAAB BAAB: both centroids
+# at the row's centre, and M3 and M4 alternate in twos along it. M3 takes the
+# inner places of the pattern rather than the ends (ABBA ABBA ABBA), which
+# keeps the S1 and d3i buses, on the core loop, shorter (S1 by two fingers,
+# d3i, which also reaches the cascode row, by one); M4's D4 and VC1 buses
+# take the longer span.
+# M3c and M4k are alike, each finger an island: one pair each could not share
+# a centre. M3c sits inside, so that D3 runs the short way to its port beside G.
+# M27 and M28, and M27c and M28k, are pairs of like islands about the centre.
 set triode_order "D A B B A D"
-set common_gate_order "D BB BB BB BB B A AA AA A B BB BB BB BB D"
-set cascode_order "D KK C KK C KK D"
-set conveyor_order "D A BB AA BB A D"
-set conveyor_cascode_order "D A BB AA BB A D"
+set common_gate_order "D B A A B B A A B B A A B D"
+set cascode_order "D K C C K D"
+set conveyor_order "D AA BB BB AA D"
+set conveyor_cascode_order "D AA BB BB AA D"
 
 # Spacings in um
 set island_gap 0.4         ;# active to active between islands
@@ -411,18 +421,21 @@ proc dummy_ties {row direction level} {
 #   middle band      conveyor cascodes (M27c, M28k) with the DY strap and DX line
 #                    below, triode row (M1, M2) with the G strap above, and the
 #                    cascode pair (M3c, M4k) with the K strap and N4 line above
-#   channel A        Metal3 buses VB2, d27i, X, VC2
-#   conveyor row     M27 and M28 interleaved between dummies, VB2 strap above
-# A substrate tie ring runs around the cell. M3c sits beside the triode row, so
-# that D3 ends next to G and d3i drops straight onto its bus.
+#   channel A        Metal3 buses d28, d27i, X, VC2, and the VB2 port at the left
+#   conveyor row     M27 and M28 interleaved between dummies, VB2 strap above,
+#                    which drops to its port over the left dummy
+# A substrate tie ring runs around the cell. The cascode pair sits beside the
+# triode row, so that D3 ends next to G and d3i drops straight onto its bus.
 #
 # Columns are the source and drain contacts. Each leaves its row on a Metal2
 # stripe and lands with a Via2 on its net's bus. Gates are strapped in Metal1
 # over the poly contacts on one side of each row.
 
 # Device tables {drain gate source w l}
-# M4k's source D4 and M27's source X go inside their pairs, so that these
-# nets have the fewest columns.
+# M27's source X and M28's source VC2 go inside their pairs, so that X has
+# the fewest columns and the two devices are drawn alike; the drains DX and
+# DY of M27c and M28k go inside theirs, so that the conveyor's output nodes
+# have the fewest columns.
 set triode_devices [dict create \
     A [list S1 G VSS $triode_w $triode_l] \
     B [list X G VSS $triode_w $triode_l] \
@@ -432,16 +445,16 @@ set common_gate_devices [dict create \
     B [list D4 VB1 VC1 $common_gate_w $common_gate_l] \
     D [list VSS VSS VSS $common_gate_w $common_gate_l]]
 set cascode_devices [dict create \
-    C [list D3 K d3i $cascode_w $cascode_l source] \
-    K [list N4 K D4 $cascode_w $cascode_l source] \
+    C [list D3 K d3i $cascode_w $cascode_l] \
+    K [list N4 K D4 $cascode_w $cascode_l] \
     D [list VSS VSS VSS $cascode_w $cascode_l]]
 set conveyor_devices [dict create \
     A [list d27i VB2 X $conveyor_w $conveyor_l source] \
-    B [list VB2 VB2 VC2 $conveyor_w $conveyor_l] \
+    B [list d28 VB2 VC2 $conveyor_w $conveyor_l source] \
     D [list VSS VSS VSS $conveyor_w $conveyor_l]]
 set conveyor_cascode_devices [dict create \
     A [list DX DY d27i $conveyor_cascode_w $conveyor_cascode_l] \
-    B [list DY DY VB2 $conveyor_cascode_w $conveyor_cascode_l] \
+    B [list DY DY d28 $conveyor_cascode_w $conveyor_cascode_l] \
     D [list VSS VSS VSS $conveyor_cascode_w $conveyor_cascode_l]]
 
 # Finger counts against the orders
@@ -523,9 +536,9 @@ proc nets_at {row nets} {
     }
     return $xs
 }
-set rules(triode) {S1 common_gate {S1} 0.9 X conveyor {d27i VB2 X} 0.9}
+set rules(triode) {S1 common_gate {S1} 0.9 X conveyor {d27i d28 X} 0.9}
 set rules(cascode) {d3i common_gate {S1 d3i} 0.6 D4 common_gate {S1 d3i D4} 0.6}
-set rules(conveyor_cascode) {d27i conveyor {VB2 d27i} 0.6 VB2 conveyor {VB2} 0.6}
+set rules(conveyor_cascode) {d27i conveyor {d28 d27i} 0.6 d28 conveyor {d28} 0.6}
 set band_y(triode) [list $triode_y 1 0]
 set band_y(cascode) [list $cascode_y 1 0]
 set band_y(conveyor_cascode) [list $cascode_row_y 0 1]
@@ -593,8 +606,8 @@ foreach x $vss_xs next [concat [lrange $vss_xs 1 end] 1e9] {
 
 # Channel A levels. VC2 stands 1.5 um clear of the wide X bus, which takes
 # about 1 fF off their coupling.
-set vb2_bus [expr {$band_top + 0.6 + $bus_width / 2.0}]
-set d27i_bus [expr {$vb2_bus + $bus_pitch}]
+set d28_bus [expr {$band_top + 0.6 + $bus_width / 2.0}]
+set d27i_bus [expr {$d28_bus + $bus_pitch}]
 set x_bus [expr {$d27i_bus + $bus_pitch + ($wide_bus_width - $bus_width) / 2.0}]
 set vc2_bus [expr {$x_bus + $wide_bus_width / 2.0 + 1.5 + $bus_width / 2.0}]
 
@@ -676,22 +689,29 @@ place_row conveyor $conveyor_order $conveyor_devices [centred conveyor] $conveyo
 set conveyor_pad [expr {$conveyor_y + $conveyor_w / 2.0 + $pad_offset}]
 dummy_ties conveyor side [list $ring_width [expr {$cell_right - $ring_width}]]
 
-# VB2 strap over the M27 and M28 pads. The M28 drains join it and go on down
-# to the VB2 bus.
-gate_strap conveyor {A B} top
-set vb2_xs {}
-foreach column [columns_of conveyor VB2] {
-    lassign $column x - low high
-    column_stripe $column $vb2_bus 1
-    paint_box metal2 [expr {$x - 0.15}] $high [expr {$x + 0.15}] [expr {$conveyor_pad + 0.21}]
-    via_only via1 $x [expr {$conveyor_pad + 0.06}]
-    land $x $vb2_bus
-    lappend vb2_xs $x
-}
+# VB2 strap over the M27 and M28 pads, driven from outside. One Via1 at its
+# left end takes it onto Metal2, which runs left over the pad end of the left
+# dummy and drops over that dummy's middle, where no column of the row has a
+# stripe, to the VB2 port: a Metal3 stub level with the VC2 bus, left of every
+# bus of channel A.
+lassign [gate_strap conveyor {A B} top] vb2_left vb2_right -
+lassign [lindex $dummies(conveyor) 0] dummy_left - dummy_right -
+set vb2_drop [expr {($dummy_left + $dummy_right) / 2.0}]
+set vb2_via [expr {$vb2_left + 0.25}]
+set vb2_level [expr {$conveyor_pad + 0.06}]
+via_only via1 $vb2_via $vb2_level
+paint_box metal2 [expr {$vb2_drop - 0.15}] [expr {$vb2_level - 0.15}] [expr {$vb2_via + 0.15}] [expr {$vb2_level + 0.15}]
+paint_box metal2 [expr {$vb2_drop - 0.15}] [expr {$vc2_bus - 0.15}] [expr {$vb2_drop + 0.15}] [expr {$vb2_level + 0.15}]
+land $vb2_drop $vc2_bus
 
-# Channel A buses
+# Channel A buses. The M28 drains and the M28k sources meet on the d28 bus.
 puts "layout: channel A"
-bus VB2 $vb2_bus [concat $vb2_xs [columns_to_bus conveyor_cascode VB2 $vb2_bus]] $bus_width net
+bus VB2 $vc2_bus [list $vb2_drop] $bus_width port
+set vc2_xs [lmap column [columns_of conveyor VC2] {lindex $column 0}]
+if {[tcl::mathfunc::min {*}$vc2_xs] - 0.5 < $vb2_drop + 0.5 + 0.6} {
+    error "the VB2 port stub would touch the VC2 bus"
+}
+bus d28 $d28_bus [concat [columns_to_bus conveyor d28 $d28_bus] [columns_to_bus conveyor_cascode d28 $d28_bus]] $bus_width net
 bus d27i $d27i_bus [concat [columns_to_bus conveyor d27i $d27i_bus] [columns_to_bus conveyor_cascode d27i $d27i_bus]] $bus_width net
 bus X $x_bus [concat $triode_x_xs [columns_to_bus conveyor X $x_bus]] $wide_bus_width port \
     [expr {([tcl::mathfunc::min {*}$triode_x_xs] + [tcl::mathfunc::max {*}$triode_x_xs]) / 2.0}]
@@ -717,7 +737,7 @@ foreach {x1 y1 x2 y2} [list \
 }
 
 # Ports in the schematic's order
-make_ports {S1 G D3 VB1 K D4 VC1 X VC2 DX DY VSS N4}
+make_ports {S1 G D3 VB1 K D4 VC1 X VC2 DX DY VSS N4 VB2}
 
 # Write
 puts "layout: cell [format %.2f $cell_right] um by [format %.2f $cell_top] um"

@@ -62,7 +62,7 @@ The terms multiply, and their product differs from the bench by the model's 0.00
 
 ![rhimir_core layout](doc/rhimir_core_layout.png)
 
-The drawn core is 91.50 um by 53.85 um. From the bottom, M3 and M4 share one row of 10 um fingers between dummies, M3's six at the centre and M4's eighteen split evenly on both sides, so that both have one centroid. The middle band holds M1 and M2 as single-finger islands, the cascodes M3c and M4k interleaved as D KK C KK C KK D, and the conveyor cascodes. The top row holds M27 and M28, four 16 um fingers each, interdigitated as D A BB AA BB A D. A substrate tie ring runs around the cell.
+The drawn core is 90.80 um by 53.85 um. From the bottom, M3 and M4, six 10 um fingers each, share one row between dummies with every finger an island of its own, as D B A A B B A A B B A A B D (A is M3, B M4), so that both have the row's centre as centroid and M3's S1 and d3i buses stay the shorter. The middle band holds the conveyor cascodes M27c and M28k as D AA BB BB AA D, M1 and M2 as single-finger islands, and the cascodes M3c and M4k, two 7 um fingers each, as D K C C K D. The top row holds M27 and M28, four 16 um fingers each, as D AA BB BB AA D, with the VB2 port on their gate strap's drop at the left. A substrate tie ring runs around the cell.
 
 ## Ports
 

@@ -30,7 +30,7 @@ Two triode devices, M1 and M2, share one gate G. The core loop holds M1's drain 
 | rhimir_conveyor | the PMOS mirror from M27's drain DX to the output Z (41 um2 a device), its cascodes with their gate a level shift below DX, and its start-up currents |
 | rhimir_ota, rhimir_tia_fb | the two-stage Miller OTA and its feedback, Rf = 50 kOhm with Cf = 0.55 pF |
 
-The drawn core is 91.50 um by 53.85 um. M3 and M4 share a row of 10 um fingers with M3's six at the centre and M4's eighteen split evenly on both sides, M1 and M2 are single-finger islands between dummies beside the cascode row D KK C KK C KK D of M3c and M4k, M27 and M28 fill the top row with four 16 um fingers each as D A BB AA BB A D, and a substrate tie ring runs around the cell (`make layout`, doc/rhimir_core_layout.png from scripts/layout_png.py).
+The drawn core is 90.80 um by 53.85 um. M3 and M4 share a row of six 10 um fingers each, every finger an island, as D B A A B B A A B B A A B D, M1 and M2 are single-finger islands between dummies beside the cascode row D K C C K D of M3c and M4k and the conveyor cascodes M27c and M28k as D AA BB BB AA D, M27 and M28 fill the top row with four 16 um fingers each as D AA BB BB AA D, and a substrate tie ring runs around the cell (`make layout`, doc/rhimir_core_layout.png from scripts/layout_png.py).
 
 ![drawn core](rhimir_core_layout.png)
 

@@ -100,24 +100,41 @@ The gain law at ff, 1.14 V, 85 C moved from 18.7 % to 19.9 % at P1, so that row 
 
 ## Drawn core
 
-The core is drawn by layout/rhimir_core.tcl (`make layout`) and measured by `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, 91.50 um by 53.85 um, 321 fF of extracted wiring in all (the sum of every capacitor in the extraction, coupling included). From the bottom, M3 and M4 share one row of 10 um fingers between dummies, M3's six at the centre and M4's eighteen split evenly on both sides. The middle band holds M1 and M2 as single-finger islands, the cascode row D KK C KK C KK D, where M3c's two 7 um fingers sit among M4k's six so that both have the row's centre as centroid, and the conveyor cascodes. The top row holds M27 and M28, four 16 um fingers each, interdigitated as D A BB AA BB A D. M3c and M4k do not share diffusion with M3 and M4, because their 7 um fingers against M3's 10 um would put gate poly too close to the wider active (Gat.d asks 0.07 um). A substrate tie ring runs around the cell.
+The core is drawn by layout/rhimir_core.tcl (`make layout`) and measured by `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match of 12 devices and 14 ports, 90.80 um by 53.85 um, 265.7 fF of extracted wiring in all (the sum of every capacitor in the extraction, coupling included), and the gain law within 8.8 % at the four locked corners (6.5 % tt, 7.2 % ss_cold, 5.8 % ss_hot, 8.8 % ff_cold, extracted core with the other cells as schematics). Rows, bottom to top, with A and B the first and second device of each row:
+
+| row | devices | order |
+|---|---|---|
+| common-gate | M3 (A), M4 (B), six 10 um fingers each | D B A A B B A A B B A A B D, every finger an island |
+| middle band, left | M27c (A), M28k (B), four 10 um fingers each | D AA BB BB AA D |
+| middle band, centre | M1 (A), M2 (B), two 1.4 um fingers each | D A B B A D, every finger an island |
+| middle band, right | M3c (C), M4k (K), two 7 um fingers each | D K C C K D, every finger an island |
+| top | M27 (A), M28 (B), four 16 um fingers each | D AA BB BB AA D |
+
+M3 and M4 share no net, so no finger of one can share diffusion with the other, and three two-finger islands of each cannot be set about one centre; so each finger stands alone, in the pattern BAAB BAAB BAAB, which puts both centroids at the row's centre and alternates the devices in twos. M3 takes the inner places rather than the ends (ABBA ABBA ABBA), so that the buses on the core loop are the shorter ones: S1 is 30.3 um of Metal3 and d3i 39.6 um, against 37.5 um and 44.6 um with M3 at the ends (a build of the other order), and M4's D4 and VC1 take the longer span. M3c and M4k likewise stand one finger an island, M3c inside so that D3 runs the short way to its port beside G. In the pairs of the conveyor rows each device has the same islands: M27 and M28 have their sources X and VC2 inside each pair, M27c and M28k their drains DX and DY. M28's drains and M28k's sources meet on the d28 bus in the channel between the middle band and the top row. VB2 is a port: the Metal1 strap over the gate pads of M27 and M28 leaves its left end through one Via1 and drops in Metal2 over the left dummy, where no column of the row has a stripe, to a Metal3 stub level with the VC2 bus, where VB2 is labelled. M3c and M4k do not share diffusion with M3 and M4, because their 7 um fingers against M3's 10 um would put gate poly too close to the wider active (Gat.d asks 0.07 um). Dummies at the row ends stand on their own active with every terminal on VSS, and a substrate tie ring runs around the cell. `make rules` reads LU.b at 17.4 um at worst against 20 um, and no wide-metal space violation.
 
 | net | schematic estimate (fF) | extracted, total (fF) | extracted, to VSS (fF) |
 |---|---|---|---|
 | G | 10 | 2.8 | 2.2 |
-| S1 | 10 | 9.1 | 3.3 |
-| D3 | none | 3.8 | 0.9 |
-| d3i | none | 13.9 | 2.0 |
-| D4 | 5 | 27.0 | 3.9 |
-| K | none | 12.6 | 7.4 |
-| X | 10 | 16.6 | 4.6 |
-| VB1 | 5 | 89.0 | 66.0 |
+| S1 | 10 | 15.5 | 4.1 |
+| D3 | none | 3.2 | 0.8 |
+| d3i | none | 18.7 | 2.2 |
+| D4 | 5 | 19.6 | 4.1 |
+| K | none | 6.3 | 3.8 |
+| X | 10 | 13.1 | 4.6 |
+| VB1 | 5 | 45.0 | 33.3 |
+| d27i | none | 25.7 | 8.6 |
+| d28 | none | 17.8 | 3.2 |
+| VB2 | none | 117.7 | 104.4 |
 
-The extracted figures come from `signoff extract signoff/rhimir_core.toml` (run after M27 and M28 went to 512 um2) and count the coupling to other nets in the total. VB1, the decoupled common gate of M3 and M4, carries most of the wiring because its strap runs under the whole common-gate row. The wiring from the core to the blocks that are still schematics stays as an estimate in rhimir_amp (10 fF on G, S1 and X, 5 fF on VB1, D4, DX and DY).
+The extracted figures come from `signoff extract signoff/rhimir_core.toml` (run after M4 went to M3's size and d28 and VB2 came into the cell) and count the coupling to other nets in the total. VB2 and VB1 carry most of the wiring to VSS because the kit's Magic extraction rules give area capacitance to every poly type, transistor gates included (allpoly, 87 aF/um2): M27's and M28's 1024 um2 of gate make about 90 fF of VB2's 104 fF, and M3's and M4's 300 um2 about 26 fF of VB1's 33 fF. The device models hold their own gate capacitance, so for these gate nets the table overstates the wiring. S1 carries 15.5 fF against 9.1 fF when M3's fingers sat together at the row's centre, and D4 19.6 fF against 27.0 fF with M4 a third of its former size. d27i carries more than d28 because M27's pairs sit at the ends of the top row and its bus spans the row, while d28's spans only the middle pairs. The wiring from the core to the blocks that are still schematics stays as an estimate in rhimir_amp (10 fF on G, S1 and X, 5 fF on VB1, D4, DX and DY).
+
+**Core loop margin with the redrawn core.** The stability bench with this extracted core reads a core loop margin of 49.6 deg at tt, 49.5 deg at ss_cold, 51.7 deg at ss_hot, 45.8 deg at ff_cold and 47.3 deg at ff_hot_low (`signoff sim signoff/rhimir.toml stability`, one corner each, the other cells as their schematics at this commit). On the schematic ff_cold reads 49.0 deg, so the drawn core costs 3.2 deg there, against 2.1 deg before the redraw. A build with M3's six fingers together at the row's centre (D B B B A A A A A A B B B D, not kept) read 46.2 deg, so the interleaving costs 0.5 deg, and a narrow S1 bus beyond the M1 straps took S1 from 15.5 fF to 14.8 fF and left the margin at 45.8 deg (not kept). The row holds with 0.8 deg to spare at ff_cold.
 
 **Strap resistance of M1 and M2.** The sign-off extracts capacitance only, so the straps were summed by hand from the drawn geometry and the kit's typical sheet and via resistances (Metal1 0.110 Ohm/sq, Metal2 and Metal3 0.088 Ohm/sq, 9 Ohm a Via1 or Via2 cut, 17 Ohm a contact). Each finger's drain path, with its contacts and vias, is 10.3 Ohm for M1 and 11.1 Ohm for M2, and its source path 4.9 Ohm and 4.7 Ohm. With two fingers in parallel M1 sees 7.6 Ohm and M2 7.9 Ohm, about 0.22 % of 1/gds1 (3.5 kOhm at VC1 = 10 mV), and 12.2 Ohm and 12.6 Ohm at the kit's high-resistance corner. The difference between M1 and M2 moves the current ratio by about 0.01 %. Each finger of M1 and M2 is an island of its own, so no source contact carries current of both devices, and the only shared path is 0.35 um of the substrate strip, about 0.03 Ohm.
 
 **Operating point at ss_cold.** With an earlier version of the layout the gain bench's operating point at ss_cold failed and ngspice's transient fallback settled with S1 10.7 mV and X 39.7 mV off their pins, so the bench gave no figure. The final layout converges, but the bandwidth and noise benches at ss_cold still reach their operating point only through the transient fallback, which signoff notes. Their figures (1.68 MHz, 9.3 nA) are those of a live channel. Extra nodesets on VB1 and D4 made it worse and were not kept.
+
+**Fault patch after the redraw for d28 and VB2.** The planted fault vb2_strap_via left out the Via1 that joined each M28 drain column to the gate strap. With M28's drains on d28 that line is gone, the patch did not apply (1 out of 1 hunk failed), and signoff reported the fault as an error rather than as caught. Fix: the patch now leaves out the one Via1 that joins the VB2 gate strap to its Metal2 drop, and LVS reports that port VB2 lacks the gates of M27 and M28. DRC, LVS and the kit rules passed on the first build of the redrawn rows.
 
 ## Model
 
