@@ -9,7 +9,7 @@ Xfront IN S1 VB1 I4 VSS rhimir_frontend
 * triode pair, input pair and conveyor pair
 Xcore S1 G G VB1 VG0 D4 VC1 X VC2 DX DY VSS I4 VB2 rhimir_core
 * bias and cancellation replicas
-Xrep VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC VBPF VB1 rhimir_replica
+Xrep VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC VBPF I4 rhimir_replica
 * conveyor mirror
 Xconv VDD VSS DX DY Z IBIAS VBPC VB2 rhimir_conveyor
 * estimated wiring from the drawn core to the blocks still in schematic form

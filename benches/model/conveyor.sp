@@ -12,7 +12,7 @@ IPD vdd in dc 0
 Xbias vdd 0 ibias vg0 vref g i4 iota vbpc vb1 vbpf rhimir_bias
 Xfront in s1 vb1 i4 0 rhimir_frontend
 Xcore s1 g g vb1 vg0 d4 vc1 x vc2 dxc dy 0 i4 vb2 rhimir_core
-Xrep vdd 0 vg0 vc1 vc2 s1 x ibias vbpc vbpf vb1 rhimir_replica
+Xrep vdd 0 vg0 vc1 vc2 s1 x ibias vbpc vbpf i4 rhimir_replica
 Xconv vdd 0 dx dy z ibias vbpc vb2 rhimir_conveyor
 VDXP dx dxc 0
 CwG g 0 10f

@@ -57,7 +57,7 @@ RDY DY VSS 1meg
 RD4 D4 VSS 1meg
 .ends rhimir_core
 
-.subckt rhimir_replica VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC VBPF VB1
+.subckt rhimir_replica VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC VBPF I4
 .ends rhimir_replica
 
 .subckt rhimir_conveyor VDD VSS DX DY Z IBIAS VBPC VB2
