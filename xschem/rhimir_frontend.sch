@@ -25,7 +25,7 @@ C {sg13g2_pr/rhigh.sym} 0 -110 0 0 {name=RS w=0.5u l=528u model=rhigh body=VSS s
 C {devices/lab_pin.sym} 0 -140 0 0 {name=l_RS_a sig_type=std_logic lab=N4}
 C {devices/lab_pin.sym} 0 -80 0 0 {name=l_RS_b sig_type=std_logic lab=VB1}
 T {about 26 MOhm, three times longer for a third of the level shift current, puts VB1 about 0.5 V below N4, so that M4k and the I4 source keep their room} 120 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 20 0 0 {name=CS model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 20 0 0 {name=CS model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -10 0 0 {name=l_CS_a sig_type=std_logic lab=N4}
 C {devices/lab_pin.sym} 0 50 0 0 {name=l_CS_b sig_type=std_logic lab=VB1}
-T {about 1.9 pF across RS, keeps the M4 diode loop a single pole and carries VB1's charge after a control step} 120 10 0 0 0.2 0.2 {}
+T {about 2.9 pF across RS, keeps the M4 diode loop a single pole and carries VB1's charge after a control step, so that N4 moves little more than VB1 and S1 settles within 1.4 % in 5 us after VC1 falls} 120 10 0 0 0.2 0.2 {}

@@ -187,13 +187,13 @@ C {devices/lab_pin.sym} 1580 280 0 1 {name=l127 sig_type=std_logic lab=VB2R}
 C {devices/lab_pin.sym} 1580 250 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {cascode gate diode, equal to M3sc so that M3s's drain sits level with M4s's} 1680 240 0 0 0.2 0.2 {}
 T {Cancel replica mirror} 1500 470 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 510 0 0 {name=MP2 l=4u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 510 0 0 {name=MP2 l=2u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 540 0 1 {name=l133 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 1540 510 0 0 {name=l134 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 1580 480 0 1 {name=l135 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 510 0 1 {name=l136 sig_type=std_logic lab=VDD}
-T {plain diode like MP1, carries (I2 - Imin)/16 and turns off below Imin; a cascoded diode left its cascode no room at low current} 1680 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -400 0 0 {name=MQ2 l=4u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {plain diode like MP1, carries (I2 - Imin)/16 and turns off below Imin; a cascoded diode left its cascode no room at low current; 2 um long like MO2, so that the ratio holds} 1680 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -400 0 0 {name=MQ2 l=2u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -370 0 1 {name=l141 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 2060 -400 0 0 {name=l142 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 2100 -430 0 1 {name=l143 sig_type=std_logic lab=VDD}
@@ -205,20 +205,12 @@ C {devices/lab_pin.sym} 2060 -270 0 0 {name=l146 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2100 -300 0 1 {name=l147 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 2100 -270 0 1 {name=l148 sig_type=std_logic lab=VDD}
 T {cascode, a sixteenth of MO2c so that MQ2 and MO2 share a drain level} 2200 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2080 -140 0 0 {name=RF2 w=0.5u l=20u model=rhigh body=VDD spiceprefix=X b=7 m=1}
-C {devices/lab_pin.sym} 2080 -170 0 0 {name=l149 sig_type=std_logic lab=pd2}
-C {devices/lab_pin.sym} 2080 -110 0 0 {name=l150 sig_type=std_logic lab=pf2}
-T {about 470 kOhm gate filter} 2200 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2080 -10 0 0 {name=CF2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -40 0 0 {name=l151 sig_type=std_logic lab=pf2}
-C {devices/lab_pin.sym} 2080 20 0 0 {name=l152 sig_type=std_logic lab=VDD}
-T {about 0.6 pF} 2200 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 120 0 0 {name=MO2 l=4u w=99u ng=33 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 120 0 0 {name=MO2 l=2u w=49.5u ng=33 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 150 0 1 {name=l153 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 2060 120 0 0 {name=l154 sig_type=std_logic lab=pf2}
+C {devices/lab_pin.sym} 2060 120 0 0 {name=l154 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 2100 90 0 1 {name=l155 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2100 120 0 1 {name=l156 sig_type=std_logic lab=VDD}
-T {16.5 units of the diode, I2 - Imin into X: the plain diode MP2 sits at its VSG, 0.2 V to 0.3 V above the cascoded copies' drains, and the half unit gives back the 3 % that this costs the copies at 4 um} 2200 110 0 0 0.2 0.2 {}
+T {16.5 units of the diode, I2 - Imin into X, on the diode's gate without a filter: at 2 um its 74 um2 of gate lets the cancellation follow a fall of VC2 within 5 us, which the 396 um2 of a 4 um device and a 0.5 us filter did not; the half unit gives back what the diode's higher drain costs the copies} 2200 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 250 0 0 {name=MO2c l=1u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 280 0 1 {name=l157 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 2060 250 0 0 {name=l158 sig_type=std_logic lab=VBPC}
