@@ -1,13 +1,21 @@
-"""Model bench: block runs, the model's gain, and the transistors' gain at five ratios.
+"""Model bench: block runs, the model's gain, and the transistors' gain at nine points.
 
 signoff runs this once for each corner with SIGNOFF_DIR, SIGNOFF_HEADER,
-SIGNOFF_NETLIST and SIGNOFF_TEMP set. It prints each point's figures and
-gain_error_max_db, the largest difference between the model and the whole
-channel on transistors, in dB. Any failed run exits non-zero.
+SIGNOFF_NETLIST and SIGNOFF_TEMP set. It prints each point's figures and two
+agreement figures, each the largest absolute difference between the model and
+the whole channel on transistors, in dB:
+
+    gain_error_max_db     at the five comparison points, where the conveyor run measures
+    offgrid_error_max_db  at four points that no block run measures, where the model interpolates
+
+The whole channel runs only here, after the parameters are saved, so no figure
+that the model is compared with enters them. Any failed run exits non-zero.
 """
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from . import blocks, gain, loop, response, spice
 
@@ -20,42 +28,77 @@ def environment():
         raise SystemExit(f"model: {missing} is not set; the bench runs under signoff") from None
 
 
-def transistor_gains(folder, header, netlist):
-    """The whole channel's gain at the comparison points, as the gain bench measures it."""
-    vc1s, vc2s = zip(*blocks.COMPARISON)
+def read_gains(log, count):
+    """The whole channel's gains channel_gain_1 to channel_gain_count from its run's log.
+
+    A missing or garbled value, or one that is not a positive number, fails.
+    """
+    gains = spice.series(spice.values(log), "channel_gain", count)
+    bad = [index for index, value in enumerate(gains, 1) if not (np.isfinite(value) and value > 0)]
+    if bad:
+        raise spice.SimulationError(f"the channel run printed no positive gain at point {', '.join(map(str, bad))}")
+    return gains
+
+
+def transistor_gains(folder, header, netlist, points):
+    """The whole channel's gain at the points, as the gain bench measures it."""
+    vc1s, vc2s = zip(*points)
     print("model: whole channel on transistors", flush=True)
     deck = spice.fill("channel_gain.sp", folder, header=header, cells=netlist,
                       vc1_list=spice.listed(vc1s), vc2_list=spice.listed(vc2s))
-    found = spice.values(spice.run(deck))
-    return spice.series(found, "channel_gain", len(blocks.COMPARISON))
+    return read_gains(spice.run(deck), len(points))
+
+
+def worst_abs_db(errors):
+    """The largest absolute error in dB."""
+    return abs(gain.worst_error_db(errors))
+
+
+def compare(parameters, points, measured, label):
+    """Prints the model's and the transistors' figures at each point, and returns the errors in dB."""
+    if len(points) != len(measured):
+        raise ValueError("the transistor run gave another number of gains than points")
+    errors = []
+    for index, ((vc1, vc2), transistor) in enumerate(zip(points, measured), 1):
+        point = blocks.point(parameters, vc1, vc2)
+        predicted = gain.predict(point)
+        error = gain.error_db(predicted["gain"], transistor)
+        errors.append(error)
+        f0, q = point["loop"]["f0"], point["loop"]["q"]
+        figures = {f"{label}_{index}_vc1_mv": f"{vc1 * 1e3:g}",
+                   f"{label}_{index}_vc2_mv": f"{vc2 * 1e3:g}",
+                   f"model_gain_{index}": f"{predicted['gain']:.6g}",
+                   f"transistor_gain_{index}": f"{transistor:.6g}",
+                   f"error_db_{index}": f"{error:.4f}",
+                   f"mirror_ratio_{index}": f"{predicted['mirror']:.6g}",
+                   f"loop_share_{index}": f"{predicted['loop_share']:.6g}",
+                   f"conveyor_gain_{index}": f"{predicted['conveyor']:.6g}",
+                   f"s1_offset_mv_{index}": f"{point['s1_offset'] * 1e3:.4g}",
+                   f"x_offset_mv_{index}": f"{point['x_offset'] * 1e3:.4g}",
+                   f"loop_error_pct_{index}": f"{100 * loop.loop_error(point['loop']):.4g}",
+                   f"loop_f0_mhz_{index}": f"{f0 / 1e6:.4g}",
+                   f"loop_q_{index}": f"{q:.4g}",
+                   f"loop_peaking_db_{index}": f"{response.peaking_db(q):.3g}",
+                   f"model_f3db_mhz_{index}": f"{gain.bandwidth(point) / 1e6:.4g}"}
+        for name, value in figures.items():
+            # the comparison points keep their names of before, point_N_... and model_gain_N
+            if label != "point" and not name.startswith(label):
+                name = f"{label}_{name}"
+            print(f"{name} = {value}")
+    return errors
 
 
 def main():
     folder, header, netlist, temp_c = environment()
     parameters = blocks.measure(folder, header, netlist, temp_c)
     blocks.save(parameters, folder / "parameters.json")
-    measured = transistor_gains(folder, header, netlist)
-    errors = []
-    for index, (vc1, vc2) in enumerate(blocks.COMPARISON, 1):
-        point = blocks.point(parameters, vc1, vc2)
-        predicted = gain.predict(point)
-        error = gain.error_db(predicted["gain"], measured[index - 1])
-        errors.append(error)
-        f0, q = point["loop"]["f0"], point["loop"]["q"]
-        print(f"point_{index}_vc1_mv = {vc1 * 1e3:g}")
-        print(f"point_{index}_vc2_mv = {vc2 * 1e3:g}")
-        print(f"model_gain_{index} = {predicted['gain']:.6g}")
-        print(f"transistor_gain_{index} = {measured[index - 1]:.6g}")
-        print(f"error_db_{index} = {error:.4f}")
-        print(f"mirror_ratio_{index} = {predicted['mirror']:.6g}")
-        print(f"loop_share_{index} = {predicted['loop_share']:.6g}")
-        print(f"conveyor_gain_{index} = {predicted['conveyor']:.6g}")
-        print(f"loop_error_pct_{index} = {100 * loop.loop_error(point['loop']):.4g}")
-        print(f"loop_f0_mhz_{index} = {f0 / 1e6:.4g}")
-        print(f"loop_q_{index} = {q:.4g}")
-        print(f"loop_peaking_db_{index} = {response.peaking_db(q):.3g}")
-        print(f"model_f3db_mhz_{index} = {gain.bandwidth(point) / 1e6:.4g}")
-    print(f"gain_error_max_db = {abs(gain.worst_error_db(errors)):.4f}")
+    points = blocks.COMPARISON + blocks.OFFGRID
+    measured = transistor_gains(folder, header, netlist, points)
+    count = len(blocks.COMPARISON)
+    on_grid = compare(parameters, blocks.COMPARISON, measured[:count], "point")
+    off_grid = compare(parameters, blocks.OFFGRID, measured[count:], "offgrid")
+    print(f"gain_error_max_db = {worst_abs_db(on_grid):.4f}")
+    print(f"offgrid_error_max_db = {worst_abs_db(off_grid):.4f}")
     return 0
 
 

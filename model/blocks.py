@@ -4,8 +4,16 @@ Three short decks under benches/model run on the corner's models and cells:
 the triode pair alone (gm and current against VG and VDS), the core loop
 with a test current into S1 (operating point and the gate's response against VC1), and the conveyor with a test
 current into X (X impedance, the follower's share, the mirror gain and the TIA's
-transimpedance). None of them drives the photodiode input, so no figure that the
-model is compared with enters its parameters.
+transimpedance) over a grid of VC1 and VC2. None of them drives the photodiode
+input, so no figure that the model is compared with enters its parameters.
+
+Between the block runs' points the model interpolates, linearly in log VC: the
+core loop's terms in VC1, since its share and S1's offset move by less than
+0.02 % of gain across VC2 at every corner, and the conveyor's terms in VC1 and
+VC2 together, since X's offset and M27's share both follow M2's gate, which the
+bias replica moves with VC1, and at ff, 1.14 V, 85 C they move by up to 1.7 %
+of gain between VC1 = 10 mV and 100 mV, in opposite senses at VC2 = 10 mV and
+100 mV. A point outside the runs' range has no parameters.
 """
 import json
 from pathlib import Path
@@ -14,11 +22,18 @@ import numpy as np
 
 from . import gain, loop, response, spice, triode
 
-# control points, (VC1, VC2) in V
+# control points, (VC1, VC2) in V: the comparison points, at which the conveyor run measures
 COMPARISON = [(0.01, 0.1), (0.01, 0.03), (0.01, 0.01), (0.0333, 0.01), (0.1, 0.01)]
+# points that no block run measures, at which the model bench compares its interpolation
+OFFGRID = [(0.025, 0.085), (0.06, 0.012), (0.012, 0.045), (0.085, 0.03)]
 LOOP_VC1 = [0.01, 0.015, 0.02, 0.0333, 0.05, 0.07, 0.1]
-GRID_VC2 = [0.015, 0.02, 0.05, 0.07]
-CONVEYOR = COMPARISON + [(0.01, vc2) for vc2 in GRID_VC2]
+# the conveyor run's grid: every VC1 of the core loop run with every VC2 below, which
+# holds the comparison points and 25 mV, near where M2's current crosses Imin
+CONVEYOR_VC1 = LOOP_VC1
+CONVEYOR_VC2 = [0.01, 0.015, 0.02, 0.025, 0.03, 0.05, 0.07, 0.1]
+CONVEYOR = [(vc1, vc2) for vc1 in CONVEYOR_VC1 for vc2 in CONVEYOR_VC2]
+# relative slack at the ends of a range, for control values written with fewer digits
+_EDGE = 1e-6
 
 
 def _at(f, h, frequency):
@@ -88,18 +103,121 @@ def measure(folder, header, netlist, temp_c):
             "loop": loops, "conveyor": conveyors}
 
 
+def _place(nodes, x, name):
+    """The interval of rising nodes that holds x and x's fraction of it, in log x."""
+    nodes = np.asarray(nodes, dtype=float)
+    if nodes.ndim != 1 or nodes.size < 2 or np.any(nodes <= 0) or np.any(np.diff(nodes) <= 0):
+        raise ValueError(f"the {name} points must be at least two rising positive values")
+    if not nodes[0] * (1 - _EDGE) <= x <= nodes[-1] * (1 + _EDGE):
+        raise KeyError(f"{name} = {x * 1e3:g} mV is outside the block runs' {nodes[0] * 1e3:g} mV to {nodes[-1] * 1e3:g} mV")
+    x = min(max(x, nodes[0]), nodes[-1])
+    k = int(np.clip(np.searchsorted(nodes, x, side="right") - 1, 0, nodes.size - 2))
+    fraction = (np.log(x) - np.log(nodes[k])) / (np.log(nodes[k + 1]) - np.log(nodes[k]))
+    return k, float(fraction)
+
+
+def interpolate(nodes, values, x, name="VC"):
+    """values, given at the rising nodes, at x: linear in log x, exact at a node.
+
+    A point outside the nodes' range raises KeyError.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.shape != np.shape(nodes):
+        raise ValueError(f"the {name} points and their values differ in number")
+    k, t = _place(nodes, x, name)
+    return float(values[k] * (1 - t) + values[k + 1] * t)
+
+
+def interpolate_2d(nodes1, nodes2, table, x1, x2):
+    """table[i, j], given at (nodes1[i], nodes2[j]), at (x1, x2): bilinear in log x1 and log x2.
+
+    A point outside either range raises KeyError.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.shape != (len(nodes1), len(nodes2)):
+        raise ValueError("the table does not match its VC1 and VC2 points")
+    i, s = _place(nodes1, x1, "VC1")
+    j, t = _place(nodes2, x2, "VC2")
+    return float(table[i, j] * (1 - s) * (1 - t) + table[i + 1, j] * s * (1 - t)
+                 + table[i, j + 1] * (1 - s) * t + table[i + 1, j + 1] * s * t)
+
+
+def _triode_table(parameters):
+    record = parameters["triode"]
+    return (np.array(record["gates"]), np.array(record["drains"]), np.array(record["m1"]), np.array(record["m2"]))
+
+
+def core_terms(parameters, vc1):
+    """The core loop's terms at VC1: S1's offset, the loop's share and M1's and M2's gm laws.
+
+    At a run's VC1 they are the run's. Between runs the gate voltage, S1's offset, the
+    loop error (in log, since it falls as 1/gm1), f0 and Q (in log) are interpolated,
+    and M1's and M2's gm are fitted at the interpolated gate voltage.
+    """
+    entries = sorted(parameters["loop"], key=lambda entry: entry["vc1"])
+    points = [entry["vc1"] for entry in entries]
+    same = [entry for entry in entries if np.isclose(entry["vc1"], vc1, rtol=_EDGE, atol=0)]
+    if same:
+        core = same[0]
+        return {"s1_offset": core["s1_offset"], "m1": core["m1"], "m2": core["m2"], "loop": core["loop"]}
+
+    def across(values):
+        return interpolate(points, values, vc1, "VC1")
+
+    gate = across([entry["gate"] for entry in entries])
+    error = np.exp(across([np.log(max(1.0 - entry["loop"]["s0"], 1e-9)) for entry in entries]))
+    core_loop = {"s0": float(1.0 - error),
+                 "f0": float(np.exp(across([np.log(entry["loop"]["f0"]) for entry in entries]))),
+                 "q": float(np.exp(across([np.log(entry["loop"]["q"]) for entry in entries])))}
+    gates, drains, m1_currents, m2_currents = _triode_table(parameters)
+    gm1, _ = triode.at_gate(gates, drains, m1_currents, gate)
+    gm2, _ = triode.at_gate(gates, drains, m2_currents, gate)
+    return {"s1_offset": across([entry["s1_offset"] for entry in entries]), "loop": core_loop,
+            "m1": triode.fit_transconductance(drains, gm1), "m2": triode.fit_transconductance(drains, gm2)}
+
+
+# the conveyor's terms, and whether each is interpolated in log
+CONVEYOR_TERMS = {"x_offset": False, "conveyor_share": False, "mirror_gain": False,
+                  "conveyor_f0": True, "conveyor_q": True, "tia_f0": True, "tia_q": True}
+
+
+def conveyor_grid(parameters):
+    """The conveyor runs as a grid: its VC1 points, its VC2 points and one table a term.
+
+    Every pair of the VC1 and VC2 points must hold exactly one run.
+    """
+    entries = parameters["conveyor"]
+    vc1s = sorted({entry["vc1"] for entry in entries})
+    vc2s = sorted({entry["vc2"] for entry in entries})
+    tables = {key: np.full((len(vc1s), len(vc2s)), np.nan) for key in CONVEYOR_TERMS}
+    for entry in entries:
+        i, j = vc1s.index(entry["vc1"]), vc2s.index(entry["vc2"])
+        if not np.isnan(tables["x_offset"][i, j]):
+            raise ValueError(f"the conveyor runs hold ({entry['vc1'] * 1e3:g}, {entry['vc2'] * 1e3:g}) mV twice")
+        for key, in_log in CONVEYOR_TERMS.items():
+            tables[key][i, j] = np.log(entry[key]) if in_log else entry[key]
+    if len(vc1s) < 2 or len(vc2s) < 2 or np.isnan(tables["x_offset"]).any():
+        raise ValueError("the conveyor runs do not fill a grid of at least two VC1 and two VC2 values")
+    return vc1s, vc2s, tables
+
+
+def conveyor_terms(parameters, vc1, vc2, grid=None):
+    """The conveyor's and the TIA's terms at (VC1, VC2), bilinear in log VC1 and log VC2."""
+    vc1s, vc2s, tables = grid or conveyor_grid(parameters)
+    terms = {}
+    for key, in_log in CONVEYOR_TERMS.items():
+        value = interpolate_2d(vc1s, vc2s, tables[key], vc1, vc2)
+        terms[key] = float(np.exp(value)) if in_log else value
+    return terms
+
+
 def point(parameters, vc1, vc2):
-    """The parameters of one comparison point, which the block runs hold exactly."""
-    loops = [entry for entry in parameters["loop"] if np.isclose(entry["vc1"], vc1)]
-    conveyors = [entry for entry in parameters["conveyor"] if np.isclose(entry["vc1"], vc1) and np.isclose(entry["vc2"], vc2)]
-    if len(loops) != 1 or len(conveyors) != 1:
-        raise KeyError(f"the block runs hold no single point at ({vc1 * 1e3:g}, {vc2 * 1e3:g}) mV")
-    core, conveyor = loops[0], conveyors[0]
-    return {"vc1": vc1, "vc2": vc2, "s1_offset": core["s1_offset"], "x_offset": conveyor["x_offset"],
-            "m1": core["m1"], "m2": core["m2"], "loop": core["loop"],
-            "conveyor_share": conveyor["conveyor_share"], "mirror_gain": conveyor["mirror_gain"],
-            "conveyor_f0": conveyor["conveyor_f0"], "conveyor_q": conveyor["conveyor_q"],
-            "tia_f0": conveyor["tia_f0"], "tia_q": conveyor["tia_q"]}
+    """The parameters at one control point: the runs' own at their points, interpolated between them.
+
+    A point outside the range of VC1 or VC2 that the block runs measured raises KeyError.
+    """
+    conveyor = conveyor_terms(parameters, vc1, vc2)
+    return dict(core_terms(parameters, vc1), **conveyor, vc1=vc1, vc2=vc2)
 
 
 def save(parameters, path):

@@ -14,9 +14,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import noise, spice
+from . import blocks, noise, spice
 
-POINTS = [(0.01, 0.1), (0.01, 0.03), (0.01, 0.01), (0.0333, 0.01), (0.1, 0.01)]
+# the model bench's comparison points, which hold the five gains of the table
+POINTS = blocks.COMPARISON
 OUTPUT_PEAK_A = 2e-6
 AMPLITUDES = [1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6, 3e-6, 1e-5]
 

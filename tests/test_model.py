@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from model import blocks, gain, loop, noise, response, spice, triode
+from model import bench, blocks, gain, loop, noise, response, spice, triode
 
 FREQUENCIES = np.logspace(2, 9, 141)
 
@@ -204,3 +204,165 @@ def test_sweep_count_must_match(tmp_path):
     assert len(spice.sweeps(table, 2, 2)) == 2
     with pytest.raises(spice.SimulationError):
         spice.sweeps(table, 2, 3)
+
+
+# Interpolation between the block runs' points, and the off-grid comparison
+
+LOOP_NODES = np.array(blocks.LOOP_VC1)
+
+
+def _linear_in_log(x):
+    return 0.4 + 0.1 * np.log(x)
+
+
+def test_interpolation_exact_at_nodes_and_right_between():
+    print("blocks: interpolation in log VC on known functions")
+    values = _linear_in_log(LOOP_NODES)
+    for node, value in zip(LOOP_NODES, values):
+        assert blocks.interpolate(LOOP_NODES, values, node) == value
+    # a function linear in log VC is held exactly between the nodes
+    for x in (0.012, 0.025, 0.06, 0.085):
+        assert blocks.interpolate(LOOP_NODES, values, x) == pytest.approx(_linear_in_log(x), rel=1e-12)
+    # a curved one lies on the chord in log VC between the two nodes around it
+    square = LOOP_NODES**2
+    chord = 0.05**2 + (0.07**2 - 0.05**2) * np.log(0.06 / 0.05) / np.log(0.07 / 0.05)
+    assert blocks.interpolate(LOOP_NODES, square, 0.06) == pytest.approx(chord, rel=1e-12)
+    assert 0.05**2 < chord < 0.07**2
+
+
+def test_interpolation_in_two_dimensions_is_bilinear_in_log():
+    print("blocks: interpolation in log VC1 and log VC2")
+    vc2s = np.array(blocks.CONVEYOR_VC2)
+
+    def known(x1, x2):
+        return 1.0 + 0.3 * np.log(x1) - 0.2 * np.log(x2) + 0.05 * np.log(x1) * np.log(x2)
+
+    table = known(LOOP_NODES[:, None], vc2s[None, :])
+    for x1, x2 in blocks.COMPARISON + blocks.OFFGRID:
+        assert blocks.interpolate_2d(LOOP_NODES, vc2s, table, x1, x2) == pytest.approx(known(x1, x2), rel=1e-12)
+    assert blocks.interpolate_2d(LOOP_NODES, vc2s, table, 0.02, 0.025) == table[2, 3]
+
+
+def test_interpolation_catches_a_factor_of_two():
+    print("blocks: a doubled value is seen between the nodes, in proportion")
+    values = _linear_in_log(LOOP_NODES)
+    doubled = values.copy()
+    doubled[4] *= 2  # 50 mV
+    # at 60 mV, between 50 mV and 70 mV, the doubled node weighs by its fraction
+    weight = np.log(0.07 / 0.06) / np.log(0.07 / 0.05)
+    expected = _linear_in_log(0.06) + weight * values[4]
+    assert blocks.interpolate(LOOP_NODES, doubled, 0.06) == pytest.approx(expected, rel=1e-12)
+    assert blocks.interpolate(LOOP_NODES, doubled, 0.06) != pytest.approx(_linear_in_log(0.06), rel=0.01)
+    # away from that node nothing moves
+    assert blocks.interpolate(LOOP_NODES, doubled, 0.025) == pytest.approx(_linear_in_log(0.025), rel=1e-12)
+    with pytest.raises(ValueError):
+        blocks.interpolate(LOOP_NODES, values[:-1], 0.06)
+
+
+def test_interpolation_outside_the_range_fails():
+    print("blocks: a point outside the runs' range has no parameters")
+    values = _linear_in_log(LOOP_NODES)
+    for x in (0.0099, 0.005, 0.1001, 0.3):
+        with pytest.raises(KeyError):
+            blocks.interpolate(LOOP_NODES, values, x)
+    # control values written with fewer digits stay inside
+    assert blocks.interpolate(LOOP_NODES, values, 0.1 * (1 + 1e-9)) == pytest.approx(values[-1])
+    with pytest.raises(ValueError):
+        blocks.interpolate([0.01, 0.01], [1.0, 2.0], 0.01)
+
+
+def _synthetic_parameters():
+    """Block-run parameters whose terms are known functions of VC1 and VC2."""
+    gates = np.linspace(0.3, 0.8, 101)
+    drains = np.array([0.005, 0.01, 0.02, 0.03, 0.05, 0.07, 0.1, 0.12])
+    beta = 1e-3
+    currents = np.array([beta * (gates - 0.3 - vd / 2) * vd for vd in drains])
+    gm = beta * drains
+    flat = triode.fit_transconductance(drains, gm)
+    loops = [{"vc1": vc1, "gate": 0.5 - 0.01 * np.log(vc1 / 0.01), "s1_offset": 3e-4 + 1e-4 * np.log(vc1 / 0.01),
+              "m1": flat, "m2": flat, "loop": {"s0": 1.0 - 2e-4 / vc1, "f0": 6e8 * vc1, "q": 0.4}}
+             for vc1 in blocks.LOOP_VC1]
+    conveyors = [{"vc1": vc1, "vc2": vc2, "x_offset": 5e-4 + 1e-4 * np.log(vc2 / 0.01) - 5e-5 * np.log(vc1 / 0.01),
+                  "conveyor_share": 1.0 - 0.01 * np.log(0.1 / vc2), "mirror_gain": 1.0,
+                  "conveyor_f0": 3e6, "conveyor_q": 0.5, "tia_f0": 6e6, "tia_q": 0.6}
+                 for vc1, vc2 in blocks.CONVEYOR]
+    return {"triode": {"gates": gates.tolist(), "drains": drains.tolist(), "m1": currents.tolist(), "m2": currents.tolist()},
+            "loop": loops, "conveyor": conveyors}
+
+
+def _known_gain(vc1, vc2):
+    s1 = 3e-4 + 1e-4 * np.log(vc1 / 0.01)
+    x = 5e-4 + 1e-4 * np.log(vc2 / 0.01) - 5e-5 * np.log(vc1 / 0.01)
+    return (vc2 + x) / (vc1 + s1) * (1.0 - 2e-4 / vc1) * (1.0 - 0.01 * np.log(0.1 / vc2))
+
+
+def test_point_interpolates_the_block_runs_and_keeps_their_own_values():
+    print("blocks: parameters at and between the runs' points")
+    parameters = _synthetic_parameters()
+    for vc1, vc2 in blocks.COMPARISON + blocks.OFFGRID:
+        point = blocks.point(parameters, vc1, vc2)
+        assert gain.predict(point)["gain"] == pytest.approx(_known_gain(vc1, vc2), rel=2e-4)
+    at_run = blocks.point(parameters, 0.0333, 0.01)
+    assert at_run["m1"] is parameters["loop"][3]["m1"]
+    assert at_run["x_offset"] == pytest.approx(parameters["conveyor"][3 * len(blocks.CONVEYOR_VC2)]["x_offset"], rel=1e-12)
+    for vc1, vc2 in [(0.005, 0.05), (0.05, 0.2), (0.2, 0.05), (0.05, 0.0)]:
+        with pytest.raises(KeyError):
+            blocks.point(parameters, vc1, vc2)
+
+
+def test_conveyor_runs_must_fill_a_grid():
+    print("blocks: a missing or repeated conveyor run fails")
+    parameters = _synthetic_parameters()
+    parameters["conveyor"] = parameters["conveyor"][:-1]
+    with pytest.raises(ValueError):
+        blocks.point(parameters, 0.025, 0.085)
+    parameters = _synthetic_parameters()
+    parameters["conveyor"].append(dict(parameters["conveyor"][0]))
+    with pytest.raises(ValueError):
+        blocks.point(parameters, 0.025, 0.085)
+
+
+def test_offgrid_points_lie_off_every_block_run():
+    print("blocks: no block run measures an off-grid point")
+    runs = set(blocks.CONVEYOR) | {(vc1, vc1) for vc1 in blocks.LOOP_VC1}
+    for vc1, vc2 in blocks.OFFGRID:
+        assert not any(np.isclose(vc1, a) and np.isclose(vc2, b) for a, b in runs)
+        assert not any(np.isclose(vc1, a) for a in blocks.LOOP_VC1)
+    assert set(blocks.COMPARISON) <= set(blocks.CONVEYOR)
+
+
+def test_offgrid_worst_in_both_orders():
+    print("bench: the off-grid figure is the largest absolute error")
+    assert bench.worst_abs_db([0.1, -0.3]) == 0.3
+    assert bench.worst_abs_db([-0.3, 0.1]) == 0.3
+    assert bench.worst_abs_db([0.02, 0.2, -0.05, 0.01]) == 0.2
+    assert bench.worst_abs_db([0.01, -0.05, 0.2, 0.02]) == 0.2
+    with pytest.raises(ValueError):
+        bench.worst_abs_db([])
+
+
+def test_offgrid_comparison_catches_a_factor_of_two():
+    print("bench: a channel at twice the model's gain at one off-grid point")
+    parameters = _synthetic_parameters()
+    model = [gain.predict(blocks.point(parameters, *place))["gain"] for place in blocks.OFFGRID]
+    errors = bench.compare(parameters, blocks.OFFGRID, model, "offgrid")
+    assert bench.worst_abs_db(errors) == pytest.approx(0.0, abs=1e-9)
+    measured = list(model)
+    measured[2] *= 2
+    errors = bench.compare(parameters, blocks.OFFGRID, measured, "offgrid")
+    assert bench.worst_abs_db(errors) == pytest.approx(20 * np.log10(2), rel=1e-9)
+    with pytest.raises(ValueError):
+        bench.compare(parameters, blocks.OFFGRID, model[:3], "offgrid")
+
+
+def test_channel_gains_missing_or_garbled_fail():
+    print("bench: the whole channel's printed gains")
+    log = "channel_gain_1 = 9.13\nNote: noise\nchannel_gain_2 = 2.88e+00\nchannel_points = 2\n"
+    assert list(bench.read_gains(log, 2)) == [9.13, 2.88]
+    with pytest.raises(spice.SimulationError):
+        bench.read_gains(log, 3)
+    with pytest.raises(spice.SimulationError):
+        bench.read_gains(log.replace("2.88e+00", "2.8.8"), 2)
+    for bad in ("0", "-2.88", "nan", "inf"):
+        with pytest.raises(spice.SimulationError):
+            bench.read_gains(log.replace("2.88e+00", bad), 2)
