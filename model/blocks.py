@@ -7,7 +7,9 @@ current into X (X impedance, the follower's share, the mirror gain and the TIA's
 transimpedance) over a grid of VC1 and VC2. None of them drives the photodiode
 input, so no figure that the model is compared with enters its parameters.
 
-Between the block runs' points the model interpolates, linearly in log VC: the
+Between the block runs' points the model interpolates with monotone cubics
+(PCHIP) in log VC, which hold the curvature of the conveyor's share near
+VC2 = 10 mV and do not overshoot where M2's current crosses Imin: the
 core loop's terms in VC1, since its share and S1's offset move by less than
 0.02 % of gain across VC2 at every corner, and the conveyor's terms in VC1 and
 VC2 together, since X's offset and M27's share both follow M2's gate, which the
@@ -19,6 +21,7 @@ import json
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from . import gain, loop, response, spice, triode
 
@@ -103,43 +106,51 @@ def measure(folder, header, netlist, temp_c):
             "loop": loops, "conveyor": conveyors}
 
 
-def _place(nodes, x, name):
-    """The interval of rising nodes that holds x and x's fraction of it, in log x."""
+def _log_nodes(nodes, x, name):
+    """log of the rising nodes and of x, which must lie within their range."""
     nodes = np.asarray(nodes, dtype=float)
     if nodes.ndim != 1 or nodes.size < 2 or np.any(nodes <= 0) or np.any(np.diff(nodes) <= 0):
         raise ValueError(f"the {name} points must be at least two rising positive values")
     if not nodes[0] * (1 - _EDGE) <= x <= nodes[-1] * (1 + _EDGE):
         raise KeyError(f"{name} = {x * 1e3:g} mV is outside the block runs' {nodes[0] * 1e3:g} mV to {nodes[-1] * 1e3:g} mV")
-    x = min(max(x, nodes[0]), nodes[-1])
-    k = int(np.clip(np.searchsorted(nodes, x, side="right") - 1, 0, nodes.size - 2))
-    fraction = (np.log(x) - np.log(nodes[k])) / (np.log(nodes[k + 1]) - np.log(nodes[k]))
-    return k, float(fraction)
+    return np.log(nodes), float(np.log(min(max(x, nodes[0]), nodes[-1])))
+
+
+def _monotone(log_nodes, values, log_x):
+    """The monotone cubic (PCHIP) through values along their first axis, at log_x."""
+    return PchipInterpolator(log_nodes, values, axis=0, extrapolate=False)(log_x)
 
 
 def interpolate(nodes, values, x, name="VC"):
-    """values, given at the rising nodes, at x: linear in log x, exact at a node.
+    """values, given at the rising nodes, at x: a monotone cubic in log x.
 
-    A point outside the nodes' range raises KeyError.
+    It is exact at a node and for values linear in log x, and between two nodes it
+    stays within their values wherever the values rise or fall monotonically there,
+    so a kink (such as where M2's current crosses Imin) does not overshoot. A point
+    outside the nodes' range raises KeyError.
     """
     values = np.asarray(values, dtype=float)
     if values.shape != np.shape(nodes):
         raise ValueError(f"the {name} points and their values differ in number")
-    k, t = _place(nodes, x, name)
-    return float(values[k] * (1 - t) + values[k + 1] * t)
+    log_nodes, log_x = _log_nodes(nodes, x, name)
+    return float(_monotone(log_nodes, values, log_x))
 
 
 def interpolate_2d(nodes1, nodes2, table, x1, x2):
-    """table[i, j], given at (nodes1[i], nodes2[j]), at (x1, x2): bilinear in log x1 and log x2.
+    """table[i, j, ...], given at (nodes1[i], nodes2[j]), at (x1, x2): the monotone cubic in log x2
+    along each row, then in log x1 across the rows.
 
-    A point outside either range raises KeyError.
+    Trailing axes of the table are interpolated together. A point outside either
+    range raises KeyError.
     """
     table = np.asarray(table, dtype=float)
-    if table.shape != (len(nodes1), len(nodes2)):
+    if table.shape[:2] != (len(nodes1), len(nodes2)):
         raise ValueError("the table does not match its VC1 and VC2 points")
-    i, s = _place(nodes1, x1, "VC1")
-    j, t = _place(nodes2, x2, "VC2")
-    return float(table[i, j] * (1 - s) * (1 - t) + table[i + 1, j] * s * (1 - t)
-                 + table[i, j + 1] * (1 - s) * t + table[i + 1, j + 1] * s * t)
+    log1, at1 = _log_nodes(nodes1, x1, "VC1")
+    log2, at2 = _log_nodes(nodes2, x2, "VC2")
+    rows = _monotone(log2, np.moveaxis(table, 1, 0), at2)
+    value = _monotone(log1, rows, at1)
+    return float(value) if np.ndim(value) == 0 else np.asarray(value)
 
 
 def _triode_table(parameters):
@@ -151,8 +162,8 @@ def core_terms(parameters, vc1):
     """The core loop's terms at VC1: S1's offset, the loop's share and M1's and M2's gm laws.
 
     At a run's VC1 they are the run's. Between runs the gate voltage, S1's offset, the
-    loop error (in log, since it falls as 1/gm1), f0 and Q (in log) are interpolated,
-    and M1's and M2's gm are fitted at the interpolated gate voltage.
+    loop error (in log, since it falls as 1/gm1), f0 and Q (in log) are interpolated
+    in log VC1, and M1's and M2's gm are fitted at the interpolated gate voltage.
     """
     entries = sorted(parameters["loop"], key=lambda entry: entry["vc1"])
     points = [entry["vc1"] for entry in entries]
@@ -182,33 +193,31 @@ CONVEYOR_TERMS = {"x_offset": False, "conveyor_share": False, "mirror_gain": Fal
 
 
 def conveyor_grid(parameters):
-    """The conveyor runs as a grid: its VC1 points, its VC2 points and one table a term.
+    """The conveyor runs as a grid: its VC1 points, its VC2 points and a table of shape
+    (VC1, VC2, term) of the terms of CONVEYOR_TERMS, the logs of those held in log.
 
     Every pair of the VC1 and VC2 points must hold exactly one run.
     """
     entries = parameters["conveyor"]
     vc1s = sorted({entry["vc1"] for entry in entries})
     vc2s = sorted({entry["vc2"] for entry in entries})
-    tables = {key: np.full((len(vc1s), len(vc2s)), np.nan) for key in CONVEYOR_TERMS}
+    table = np.full((len(vc1s), len(vc2s), len(CONVEYOR_TERMS)), np.nan)
     for entry in entries:
         i, j = vc1s.index(entry["vc1"]), vc2s.index(entry["vc2"])
-        if not np.isnan(tables["x_offset"][i, j]):
+        if not np.isnan(table[i, j, 0]):
             raise ValueError(f"the conveyor runs hold ({entry['vc1'] * 1e3:g}, {entry['vc2'] * 1e3:g}) mV twice")
-        for key, in_log in CONVEYOR_TERMS.items():
-            tables[key][i, j] = np.log(entry[key]) if in_log else entry[key]
-    if len(vc1s) < 2 or len(vc2s) < 2 or np.isnan(tables["x_offset"]).any():
+        table[i, j] = [np.log(entry[key]) if in_log else entry[key] for key, in_log in CONVEYOR_TERMS.items()]
+    if len(vc1s) < 2 or len(vc2s) < 2 or np.isnan(table).any():
         raise ValueError("the conveyor runs do not fill a grid of at least two VC1 and two VC2 values")
-    return vc1s, vc2s, tables
+    return vc1s, vc2s, table
 
 
 def conveyor_terms(parameters, vc1, vc2, grid=None):
-    """The conveyor's and the TIA's terms at (VC1, VC2), bilinear in log VC1 and log VC2."""
-    vc1s, vc2s, tables = grid or conveyor_grid(parameters)
-    terms = {}
-    for key, in_log in CONVEYOR_TERMS.items():
-        value = interpolate_2d(vc1s, vc2s, tables[key], vc1, vc2)
-        terms[key] = float(np.exp(value)) if in_log else value
-    return terms
+    """The conveyor's and the TIA's terms at (VC1, VC2), monotone cubics in log VC2 and log VC1."""
+    vc1s, vc2s, table = grid or conveyor_grid(parameters)
+    values = interpolate_2d(vc1s, vc2s, table, vc1, vc2)
+    return {key: float(np.exp(value)) if in_log else float(value)
+            for (key, in_log), value in zip(CONVEYOR_TERMS.items(), values)}
 
 
 def point(parameters, vc1, vc2):

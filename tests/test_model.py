@@ -219,18 +219,26 @@ def test_interpolation_exact_at_nodes_and_right_between():
     print("blocks: interpolation in log VC on known functions")
     values = _linear_in_log(LOOP_NODES)
     for node, value in zip(LOOP_NODES, values):
-        assert blocks.interpolate(LOOP_NODES, values, node) == value
+        assert blocks.interpolate(LOOP_NODES, values, node) == pytest.approx(value, rel=1e-12)
     # a function linear in log VC is held exactly between the nodes
     for x in (0.012, 0.025, 0.06, 0.085):
         assert blocks.interpolate(LOOP_NODES, values, x) == pytest.approx(_linear_in_log(x), rel=1e-12)
-    # a curved one lies on the chord in log VC between the two nodes around it
+    # a curved one, VC squared, within 2 % between the nodes, where the chord in log VC is 5 % to 14 % off
     square = LOOP_NODES**2
-    chord = 0.05**2 + (0.07**2 - 0.05**2) * np.log(0.06 / 0.05) / np.log(0.07 / 0.05)
-    assert blocks.interpolate(LOOP_NODES, square, 0.06) == pytest.approx(chord, rel=1e-12)
-    assert 0.05**2 < chord < 0.07**2
+    for x in (0.012, 0.025, 0.06, 0.085):
+        assert blocks.interpolate(LOOP_NODES, square, x) == pytest.approx(x**2, rel=0.02)
+    # and rising everywhere, never beyond the nodes around it
+    dense = np.geomspace(0.01, 0.1, 301)
+    curve = np.array([blocks.interpolate(LOOP_NODES, square, x) for x in dense])
+    assert np.all(np.diff(curve) > 0)
+    # a kink, as where M2's current crosses Imin: no overshoot on either side
+    kinked = np.where(LOOP_NODES < 0.025, 3.0, 0.1)
+    curve = np.array([blocks.interpolate(LOOP_NODES, kinked, x) for x in dense])
+    assert curve.min() >= 0.1 - 1e-12 and curve.max() <= 3.0 + 1e-12
+    assert np.all(curve[dense <= 0.02] == pytest.approx(3.0)) and np.all(curve[dense >= 0.0333] == pytest.approx(0.1))
 
 
-def test_interpolation_in_two_dimensions_is_bilinear_in_log():
+def test_interpolation_in_two_dimensions():
     print("blocks: interpolation in log VC1 and log VC2")
     vc2s = np.array(blocks.CONVEYOR_VC2)
 
@@ -240,21 +248,33 @@ def test_interpolation_in_two_dimensions_is_bilinear_in_log():
     table = known(LOOP_NODES[:, None], vc2s[None, :])
     for x1, x2 in blocks.COMPARISON + blocks.OFFGRID:
         assert blocks.interpolate_2d(LOOP_NODES, vc2s, table, x1, x2) == pytest.approx(known(x1, x2), rel=1e-12)
-    assert blocks.interpolate_2d(LOOP_NODES, vc2s, table, 0.02, 0.025) == table[2, 3]
+    assert blocks.interpolate_2d(LOOP_NODES, vc2s, table, 0.02, 0.025) == pytest.approx(table[2, 3], rel=1e-12)
+    # terms on a trailing axis are interpolated together, each as on its own
+    stacked = np.stack([table, 3 * table**2], axis=-1)
+    both = blocks.interpolate_2d(LOOP_NODES, vc2s, stacked, 0.06, 0.012)
+    assert both[0] == pytest.approx(known(0.06, 0.012), rel=1e-12)
+    assert both[1] == pytest.approx(blocks.interpolate_2d(LOOP_NODES, vc2s, 3 * table**2, 0.06, 0.012), rel=1e-12)
+    with pytest.raises(KeyError):
+        blocks.interpolate_2d(LOOP_NODES, vc2s, table, 0.06, 0.2)
+    with pytest.raises(ValueError):
+        blocks.interpolate_2d(LOOP_NODES, vc2s, table[:, :-1], 0.06, 0.012)
 
 
 def test_interpolation_catches_a_factor_of_two():
-    print("blocks: a doubled value is seen between the nodes, in proportion")
+    print("blocks: a doubled value is seen between the nodes around it, and not far away")
     values = _linear_in_log(LOOP_NODES)
     doubled = values.copy()
-    doubled[4] *= 2  # 50 mV
-    # at 60 mV, between 50 mV and 70 mV, the doubled node weighs by its fraction
-    weight = np.log(0.07 / 0.06) / np.log(0.07 / 0.05)
-    expected = _linear_in_log(0.06) + weight * values[4]
-    assert blocks.interpolate(LOOP_NODES, doubled, 0.06) == pytest.approx(expected, rel=1e-12)
-    assert blocks.interpolate(LOOP_NODES, doubled, 0.06) != pytest.approx(_linear_in_log(0.06), rel=0.01)
-    # away from that node nothing moves
-    assert blocks.interpolate(LOOP_NODES, doubled, 0.025) == pytest.approx(_linear_in_log(0.025), rel=1e-12)
+    doubled[5] *= 2  # 70 mV
+    # between 50 mV and 100 mV the doubled node moves the value by a large part of its own
+    for x in (0.06, 0.085):
+        moved = blocks.interpolate(LOOP_NODES, doubled, x) - _linear_in_log(x)
+        assert 0.25 * values[5] < moved < values[5]
+    assert blocks.interpolate(LOOP_NODES, doubled, 0.07) == pytest.approx(2 * values[5], rel=1e-12)
+    # two intervals away nothing moves
+    for x in (0.012, 0.025):
+        assert blocks.interpolate(LOOP_NODES, doubled, x) == pytest.approx(_linear_in_log(x), rel=1e-12)
+    # all values doubled double the value between the nodes
+    assert blocks.interpolate(LOOP_NODES, 2 * values, 0.06) == pytest.approx(2 * _linear_in_log(0.06), rel=1e-12)
     with pytest.raises(ValueError):
         blocks.interpolate(LOOP_NODES, values[:-1], 0.06)
 
