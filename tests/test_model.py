@@ -248,7 +248,7 @@ def test_interpolation_in_two_dimensions():
     table = known(LOOP_NODES[:, None], vc2s[None, :])
     for x1, x2 in blocks.COMPARISON + blocks.OFFGRID:
         assert blocks.interpolate_2d(LOOP_NODES, vc2s, table, x1, x2) == pytest.approx(known(x1, x2), rel=1e-12)
-    assert blocks.interpolate_2d(LOOP_NODES, vc2s, table, 0.02, 0.025) == pytest.approx(table[2, 3], rel=1e-12)
+    assert blocks.interpolate_2d(LOOP_NODES, vc2s, table, 0.02, 0.025) == pytest.approx(table[2, list(vc2s).index(0.025)], rel=1e-12)
     # terms on a trailing axis are interpolated together, each as on its own
     stacked = np.stack([table, 3 * table**2], axis=-1)
     both = blocks.interpolate_2d(LOOP_NODES, vc2s, stacked, 0.06, 0.012)
@@ -324,7 +324,8 @@ def test_point_interpolates_the_block_runs_and_keeps_their_own_values():
         assert gain.predict(point)["gain"] == pytest.approx(_known_gain(vc1, vc2), rel=2e-4)
     at_run = blocks.point(parameters, 0.0333, 0.01)
     assert at_run["m1"] is parameters["loop"][3]["m1"]
-    assert at_run["x_offset"] == pytest.approx(parameters["conveyor"][3 * len(blocks.CONVEYOR_VC2)]["x_offset"], rel=1e-12)
+    run = next(entry for entry in parameters["conveyor"] if entry["vc1"] == 0.0333 and entry["vc2"] == 0.01)
+    assert at_run["x_offset"] == pytest.approx(run["x_offset"], rel=1e-12)
     for vc1, vc2 in [(0.005, 0.05), (0.05, 0.2), (0.2, 0.05), (0.05, 0.0)]:
         with pytest.raises(KeyError):
             blocks.point(parameters, vc1, vc2)
