@@ -217,3 +217,23 @@ With the extracted core the kept change reads an X offset sigma of 0.336 mV at t
 **Conveyor cascodes and the cancellation replica's diode in triode.** The headroom run first left out the conveyor, the cancellation replica and the OTA. With them in, at ff, 1.14 V, 85 C the cancellation replica's diode cascode MJ1c read -154 mV, the conveyor cascode MPXC -99 mV, the DX start-up cascode MIXc -85 mV and the replica pair M3s -21.5 mV, and at ss_cold MQ2 44.6 mV and MO2 47.0 mV (headroom run, schematic). Cause: MPXC's gate VBPC is set for the IBIAS unit's current density, so at M27's least current, about 2.6 uA at VC2 = 10 mV, MPX's small VSG left its cascode no room, and the cancellation replica kept the cascoded PMOS diode that the bias replica had dropped. Fix: the conveyor cascodes take their gate from vbx, set below DX by a follower MNA in strong inversion and a diode MNB in weak inversion on one source, both at 0.25 uA, so that the shift (0.11 V at ss, -40 C to 0.21 V at ff, 85 C) rises with the current and the thresholds cancel. The start-up injectors into DX and DY have no cascode. MP2 is a plain diode of 16.5 units' worth of copies, and M3s and M4s went to 8u/20u. MPXC then read -53.8 mV at ff, 1.14 V, 85 C, and -48.9 mV after the mirror grew to 41 um2, the rest of the conveyor and the cancellation replica at least 46 mV at every corner and crossing (`make headroom`, schematic). MPXC stays listed.
 
 **M27's drain room after M27 and M28 grew.** M27's drain sits at VB2, one VGS of the diode M28 above X, so M27's VDS is M28's VGS, and at W/L 8 that VGS is lower. M27's saturation margin fell from 58.4 mV to 14.9 mV at ss_hot and from 5.4 mV to -32.4 mV at ff, 1.14 V, 85 C (headroom run, schematic), and near 2 UT of VDS M27's current follows its drain, so X's systematic offset at P3 at ff_hot_low rose from 0.36 mV to 1.35 mV (gain bench, schematic). Two ways out failed. M27 and M28 at W/L 4 with the same 512 um2 (44.8u/11.2u) kept M27 at 42.3 mV and -5.4 mV but took the bandwidth at ss_hot to 0.83 MHz. A narrower M28k, which lifts M27c's gate and so M27's drain above VB2, gave M27 its room (60.4 mV at ss_hot with 15u/2u) but took X's offset at P3 at ff_hot_low to 1.9 mV to 2.5 mV and the gain law at tt to 14.3 % with 15u/2u (gain bench, schematic). M27 stays listed with the headroom item, and the gain law in every mismatch sample holds at ff_hot_low.
+
+## Model off its grid
+
+The model bench (`signoff sim signoff/rhimir.toml model --corner C`, one corner at a time, the extracted rhimir_core in the channel and the other five leaves as schematics) now also compares the model with the whole channel at (25, 85), (60, 12), (12, 45) and (85, 30) mV, four points that no block run measures, and prints offgrid_error_max_db for the row model_offgrid (at most 0.5 dB). The model's parameters still come only from the triode, core loop and conveyor runs under benches/model; the channel deck runs after they are saved. The scratch runs named below were for diagnosis only and feed nothing.
+
+**No parameters between the block runs.** model.blocks.point raised KeyError at any point that the runs did not hold, and the grid (model/grid.py) had its own interpolation, the core loop's terms in VC1 and the conveyor's in VC2 from its runs at VC1 = 10 mV only. That interpolation, applied to the four points, missed by 0.026 dB at tt (at (60, 12) mV), 0.025 dB at ss_hot, 0.060 dB at ff_hot_low (at (85, 30) mV), 0.013 dB at ss_cold and 0.026 dB at ff_cold. The model bench's figure at the five block-run points was 0.0023 dB to 0.0116 dB. Cause: X's offset and M27's share depend on VC1 as well, through M2's gate, which the bias replica moves with VC1. Scratch conveyor runs on a 7 by 7 grid showed this at ff_hot_low. At VC2 = 10 mV X's offset rose from 1.64 mV at VC1 = 10 mV to 1.82 mV at VC1 = 100 mV, and at VC2 = 100 mV it fell from 1.05 mV to 0.92 mV. Over the same range the share at VC2 = 10 mV went from -9.6 % to -11.0 %. The same runs showed that the core loop's share and S1's offset move by less than 0.012 % and 0.0005 mV across VC2 at every corner, so the core loop stays a function of VC1 alone. Fix: the conveyor run covers a grid of VC1 and VC2, and blocks.point interpolates between the runs (linearly in log VC at first). It still raises KeyError outside 10 mV to 100 mV. The grid now uses blocks.core_terms and blocks.conveyor_terms in place of its own interpolation. With 7 VC1 by 8 VC2 runs the figure read 0.0057 dB at tt, 0.0156 dB at ss_hot, 0.0203 dB at ff_hot_low, 0.0077 dB at ss_cold and 0.0130 dB at ff_cold.
+
+**Chords across the Imin crossing.** The misses left were at (60, 12) mV at ff_hot_low and at (12, 45) mV at ss_hot. Scratch runs of the block decks at the four points, compared term by term with the interpolated terms, put them on the conveyor's share. Between VC2 = 10 mV and 15 mV the share bends from -10.8 % to -5.1 % (ff_hot_low), so the chord read 0.32 % low at 12 mV. Between 30 mV and 50 mV it changes sign (ss_hot), so the chord read 0.16 % high at 45 mV. Monotone cubics (PCHIP) in log VC fixed those two: 0.0088 dB at ff_hot_low and 0.0045 dB at ss_hot. They took ss_cold to 0.0224 dB and ff_cold to 0.0230 dB at (60, 12) mV, though, where they put X's offset 0.012 mV and 0.015 mV high. There, X's offset turns between 10 mV and 15 mV, just below the Imin crossing (between 15 mV and 20 mV at ff_cold), and no curve through 10, 15 and 20 mV finds the turn. A cubic spline was worse: its share missed by 0.58 % at (60, 12) mV at tt. Leaving one point out of the scratch 7 by 7 conveyor grids, using no point of the comparison, showed where the samples were too sparse. Without the 15 mV or the 20 mV column of VC2 the gain moved by up to 0.16 dB, whichever interpolation was used. Without one VC1 row it moved by at most 0.0067 dB linear and 0.0016 dB with PCHIP. Fix: PCHIP in log VC1 and log VC2, with the conveyor run at VC2 = 10, 12.5, 15, 17.5, 20, 25, 30, 40, 50, 70 and 100 mV and at VC1 = 10, 15, 20, 33.3, 50 and 100 mV, 66 runs. The 12.5 mV column lies 0.5 mV from (60, 12) mV, so the row checks mostly the interpolation in VC1 there, from the 50 mV and 100 mV runs.
+
+**Figures.** Model bench, `signoff sim signoff/rhimir.toml model --corner C`, extracted core:
+
+| corner | gain_error_max_db (5 points) | offgrid_error_max_db | (25, 85) | (60, 12) | (12, 45) | (85, 30) | run time |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0033 | 0.0059 | -0.0058 | -0.0002 | +0.0017 | +0.0059 | 267 s |
+| ss_cold | 0.0062 | 0.0067 | -0.0067 | +0.0001 | +0.0025 | +0.0064 | 490 s |
+| ss_hot | 0.0023 | 0.0045 | -0.0028 | +0.0013 | +0.0010 | +0.0045 | 224 s |
+| ff_cold | 0.0116 | 0.0123 | -0.0123 | +0.0007 | -0.0007 | +0.0073 | 268 s |
+| ff_hot_low | 0.0028 | 0.0045 | -0.0035 | +0.0008 | -0.0007 | +0.0045 | 187 s |
+
+gain_error_max_db is the same as before at every corner, because the five points are runs of the grid. What is left at (25, 85) mV and (85, 30) mV comes from the model's form, not from its interpolation. With the terms measured at those points (scratch runs, against the 7 by 8 grid), the interpolated ones move the gain by at most 0.003 dB. The -0.0123 dB at (25, 85) mV at ff_cold is of a piece with the -0.0116 dB at P1. The bench took 63 s at tt before, and the 66 conveyor runs make up most of the new time. On these parameters, `python -m model.grid` gives a worst gain error over the whole grid of 10.7 % at tt, at (100, 10) mV; the datasheet's grid table, from the conveyor's runs at VC1 = 10 mV, reads 10.9 %. At ff_cold it gives 14.9 %, where the table reads 15.2 %; the gain bench reads 14.9 % at ratio 0.1 there. Tests in tests/test_model.py cover the interpolation on known functions and the range check, the grid's completeness, that no block run sits at an off-grid point, the off-grid figure and the channel run's printed gains.
