@@ -65,12 +65,12 @@ C {devices/lab_pin.sym} 0 480 0 0 {name=l27 sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 0 540 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {about 1.9 pF to VDD, the sources' own rail} 120 500 0 0 0.2 0.2 {}
 T {IG into G} -60 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MG1 l=8u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MG1 l=12u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l29 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l30 sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {1.5 uA, below the smallest I1, 192 um2 because its match to I4 sets the S1 offset} 120 630 0 0 0.2 0.2 {}
+T {1.5 uA, below the smallest I1, 432 um2 because its match to I4 sets the S1 offset and so the gain spread at VC1 = 10 mV} 120 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -400 0 0 {name=MG2 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -370 0 1 {name=l33 sig_type=std_logic lab=IG}
 C {devices/lab_pin.sym} 500 -400 0 0 {name=l34 sig_type=std_logic lab=VBPC}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 540 -430 0 1 {name=l35 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 540 -400 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {cascode for a high resistance at G, kept narrow for a small CG} 640 -410 0 0 0.2 0.2 {}
 T {I4 into the M4 stack} 460 -310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -270 0 0 {name=M41 l=8u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -270 0 0 {name=M41 l=12u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -240 0 1 {name=l37 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 500 -270 0 0 {name=l38 sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l39 sig_type=std_logic lab=VDD}
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 1580 790 0 1 {name=l_MS_u sig_type=std_logic lab=ptp}
 C {devices/lab_pin.sym} 1580 760 0 1 {name=l_MS_b sig_type=std_logic lab=VDD}
 T {diode for the level shift copies MX1 and MX2} 1680 750 0 0 0.2 0.2 {}
 T {Core loop compensation} 1500 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 380 0 0 {name=CC model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 380 0 0 {name=CC model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 350 0 0 {name=l_CC_a sig_type=std_logic lab=IG}
 C {devices/lab_pin.sym} 1560 410 0 0 {name=l_CC_b sig_type=std_logic lab=VSS}
-T {about 25 fF on G, lowers the core loop crossover at VC1 = 100 mV for phase margin; each 10 fF costs about 3 % of bandwidth at (10, 100) mV, so it is no larger than 48 deg at ff, -40 C needs} 1680 370 0 0 0.2 0.2 {}
+T {about 75 fF on G, lowers the core loop crossover at VC1 = 100 mV for phase margin, which the wider M3 costs; each 10 fF costs about 3 % of bandwidth at (10, 100) mV} 1680 370 0 0 0.2 0.2 {}
