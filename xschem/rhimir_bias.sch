@@ -131,11 +131,11 @@ C {devices/lab_pin.sym} 1040 -430 0 0 {name=l67 sig_type=std_logic lab=VG0}
 C {devices/lab_pin.sym} 1040 -370 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {decouples the replica gates} 1160 -410 0 0 0.2 0.2 {}
 T {VREF divider} 980 -310 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1040 -270 0 0 {name=RA w=0.5u l=20u model=rhigh body=VSS spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rhigh.sym} 1040 -270 0 0 {name=RA w=0.5u l=65u model=rhigh body=VSS spiceprefix=X b=7 m=1}
 C {devices/lab_pin.sym} 1040 -300 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1040 -240 0 0 {name=l70 sig_type=std_logic lab=VREF}
-T {about 470 kOhm, 1.3 uA through the divider} 1160 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1040 -140 0 0 {name=RB w=0.5u l=20u model=rhigh body=VSS spiceprefix=X b=7 m=1}
+T {about 1.5 MOhm, 0.4 uA through the divider, enough against the OTA's gate leakage} 1160 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 -140 0 0 {name=RB w=0.5u l=65u model=rhigh body=VSS spiceprefix=X b=7 m=1}
 C {devices/lab_pin.sym} 1040 -170 0 0 {name=l71 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1040 -110 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {equal half, VREF = VDD/2} 1160 -150 0 0 0.2 0.2 {}

@@ -217,14 +217,14 @@ C {devices/lab_pin.sym} 2060 250 0 0 {name=l158 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 2100 220 0 1 {name=l159 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 2100 250 0 1 {name=l160 sig_type=std_logic lab=VDD}
 T {cascode, 128 um wide for room under VBPC at 1.14 V and -40 C} 2200 240 0 0 0.2 0.2 {}
-T {Imin/16 subtraction, Imin = 6 uA} 2020 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=MJ1 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Imin/16 subtraction, Imin = 5 uA} 2020 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 380 0 0 {name=MJ1 l=8u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 410 0 1 {name=l161 sig_type=std_logic lab=pd2}
 C {devices/lab_pin.sym} 2060 380 0 0 {name=l162 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 2100 350 0 1 {name=l163 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2100 380 0 1 {name=l164 sig_type=std_logic lab=VDD}
-T {Imin/16 = 0.375 uA into the diode node like MI1, also the start-up current; a cascode found no room under the plain diode} 2200 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 640 0 0 {name=MJ2 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Imin/16 = 0.31 uA into the diode node like MI1, also the start-up current; a cascode found no room under the plain diode} 2200 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 640 0 0 {name=MJ2 l=8u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 670 0 1 {name=l169 sig_type=std_logic lab=j2}
 C {devices/lab_pin.sym} 2060 640 0 0 {name=l170 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 2100 610 0 1 {name=l171 sig_type=std_logic lab=VDD}
