@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l25 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l26 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {Output driver, 4 uA plus Iz, 6 uA to 12.5 uA, gm 0.12 mS to 0.26 mS.
+T {Output driver, 3 uA plus Iz, 5 uA to 11.5 uA.
 Wide for gm near weak inversion, L=0.5u for little gate capacitance
 on X, which keeps the RZERO pole well above the crossover.
 Its gate sits 0.27 V to 0.42 V above VSS, enough for MDOWN.} 100 580 0 0 0.25 0.25 {}
@@ -170,8 +170,8 @@ T {Half of the MINN current onto X. Half currents halve
 the first stage current and the Miller capacitor with it.} 1000 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MSOURCE
 l=1u
-w=8u
-ng=8
+w=6u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -180,7 +180,8 @@ C {devices/lab_pin.sym} 920 170 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l46 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l47 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {Output source, eight fingers from MDIODEP for 4 uA.
+T {Output source, six fingers from MDIODEP for 3 uA,
+1 uA less supply for 7 deg of TIA margin at ff, 1.14 V, 85 C.
 MDRIVE sinks this and Iz, so its current follows Iz.
 The gate on DP pushes OUT the same way as MDRIVE does,
 a small feedforward with the right sign.} 1000 180 0 0 0.25 0.25 {}
