@@ -53,11 +53,11 @@ foreach name mnn md mnx1
   set diode_labels = ( $diode_labels diode_bias_$name )
 end
 * core: input pair, conveyor pair and the triode pair
-foreach name m3 m3c m4 m4k m27 m27c
+foreach name m3 m3c m4 m4k m27 m27c m28
   set devices = ( $devices n.xamp.xcore.x{$name}.nsg13_lv_nmos )
   set labels = ( $labels core_$name )
 end
-foreach name m28 m28k
+foreach name m28k
   set diodes = ( $diodes n.xamp.xcore.x{$name}.nsg13_lv_nmos )
   set diode_labels = ( $diode_labels diode_core_$name )
 end
@@ -69,7 +69,7 @@ foreach name m3r m3rc
   set devices = ( $devices n.xamp.xrep.x{$name}.nsg13_lv_nmos )
   set labels = ( $labels replica_$name )
 end
-foreach name mq1 mq1c mo1 mo1c mi1 mi2 mi2c
+foreach name mq1 mq1c mo1 mo1c mi1 mi2 mi2c mik
   set devices = ( $devices n.xamp.xrep.x{$name}.nsg13_lv_pmos )
   set labels = ( $labels replica_$name )
 end
@@ -79,7 +79,7 @@ foreach name m4r m4rk
 end
 set diodes = ( $diodes n.xamp.xrep.xmp1.nsg13_lv_pmos )
 set diode_labels = ( $diode_labels diode_replica_mp1 )
-foreach name m1r1 m1r2
+foreach name m1r1 m1r2 m1p1 m1p2
   set triodes = ( $triodes n.xamp.xrep.x{$name}.nsg13_lv_nmos )
 end
 * replica, cancellation half
@@ -94,7 +94,7 @@ end
 * The cancellation's return path is cut off by design where I2 is at or below Imin: the
 * diode MP2 and its copies carry no current, and MJ1, whose room is MP2's VSG, has none.
 * These devices are judged where MP2 carries at least a tenth of its Imin/16 unit
-* (37.5 nA), and their least margin where it carries less is printed with the label
+* (31 nA), and their least margin where it carries less is printed with the label
 * prefix cutoff_ and not judged. At VC2 = 10 mV the path is off; at VC2 = 30 mV I2 is
 * within a few per cent of Imin at the hot corners.
 foreach name mq2 mq2c mo2 mo2c mj1
@@ -115,7 +115,7 @@ foreach name mpx mpxc mpy mpyc mpz mpzc mix miy mia mib
   set devices = ( $devices n.xamp.xconv.x{$name}.nsg13_lv_pmos )
   set labels = ( $labels conveyor_$name )
 end
-foreach name mnb mbs
+foreach name mnb mbs mf2 mf2s
   set devices = ( $devices n.xamp.xconv.x{$name}.nsg13_lv_nmos )
   set labels = ( $labels conveyor_$name )
 end
@@ -173,7 +173,7 @@ while k < 7
   echo "progress point $&k of 7"
   * saturation margin VDS - VDSAT of each device, least over the points
   let return_off = 0
-  if abs(@n.xamp.xrep.xmp2.nsg13_lv_pmos[ids]) < 37.5e-9
+  if abs(@n.xamp.xrep.xmp2.nsg13_lv_pmos[ids]) < 31e-9
     let return_off = 1
   end
   let j = 0

@@ -3,7 +3,7 @@
 # Finger width and length in um, and fingers of each device (rhimir_core schematic)
 set triode_w 1.4           ;# M1a, M1b, M2a, M2b
 set triode_l 1.0
-set common_gate_w 14.0     ;# M3 and M4 finger
+set common_gate_w 12.0     ;# M3 and M4 finger
 set common_gate_l 2.5
 set m3_fingers 6
 set m4_fingers 6

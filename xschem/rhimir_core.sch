@@ -45,19 +45,19 @@ C {devices/lab_pin.sym} 20 20 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {second unit of M2} 120 -20 0 0 0.2 0.2 {}
 T {Input pair M3 and M4} -60 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M3 l=2.5u w=84u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M3 l=2.5u w=72u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l17 sig_type=std_logic lab=d3i}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l18 sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l19 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {210 um2 in weak inversion for the S1 offset spread, the gain spread's first term at VC1 = 10 mV; a larger M3 puts its capacitance inside the core loop at VC1 = 100 mV, which CC on G pays for} 120 110 0 0 0.2 0.2 {}
+T {180 um2 in weak inversion for the S1 offset spread, the gain spread's first term at VC1 = 10 mV; a larger M3 puts its capacitance inside the core loop at VC1 = 100 mV, which CC on G pays for} 120 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M3c l=1u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l21 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l22 sig_type=std_logic lab=K}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l23 sig_type=std_logic lab=d3i}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {cascode, its gate on VG0 puts its source one VGS below the rest level of G, so M3 keeps its drain room at every corner; two 7 um fingers, wide for a low VGS that leaves M3 50 mV at VC1 = 100 mV and small on d3i} 120 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=M4 l=2.5u w=84u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 510 0 0 {name=M4 l=2.5u w=72u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l29 sig_type=std_logic lab=D4}
 C {devices/lab_pin.sym} -20 510 0 0 {name=l30 sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 20 540 0 1 {name=l31 sig_type=std_logic lab=VC1}

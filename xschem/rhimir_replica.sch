@@ -250,9 +250,9 @@ C {devices/lab_pin.sym} 3120 -240 0 1 {name=l_M1p2_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3120 -270 0 1 {name=l_M1p2_b sig_type=std_logic lab=VSS}
 T {second series unit} 3220 -280 0 0 0.2 0.2 {}
 T {M4 current trim} 3040 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -100 0 0 {name=MIK l=100u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -100 0 0 {name=MIK l=60u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3120 -130 0 1 {name=l_MIK_d sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3080 -100 0 0 {name=l_MIK_g sig_type=std_logic lab=pf1}
 C {devices/lab_pin.sym} 3120 -70 0 1 {name=l_MIK_s sig_type=std_logic lab=I4}
 C {devices/lab_pin.sym} 3120 -100 0 1 {name=l_MIK_b sig_type=std_logic lab=VDD}
-T {about 1/100 of the replica's I1/4 added to M4's current, which rises with VC1 and takes back the S1 offset that M4k's higher drain and the level shift sink's shortfall at low VB1 leave at VC1 = 100 mV and 85 C} 3220 -110 0 0 0.2 0.2 {}
+T {about 1/60 of the replica's I1/4 added to M4's current, which rises with VC1 and takes back the S1 offset that M4k's higher drain and the level shift sink's shortfall at low VB1 leave at VC1 = 100 mV and 85 C} 3220 -110 0 0 0.2 0.2 {}
