@@ -276,3 +276,27 @@ The model bench (`signoff sim signoff/rhimir.toml model --corner C`, one corner 
 | ff_hot_low | 0.0028 | 0.0045 | -0.0035 | +0.0008 | -0.0007 | +0.0045 | 187 s |
 
 gain_error_max_db is the same as before at every corner, because the five points are runs of the grid. What is left at (25, 85) mV and (85, 30) mV comes from the model's form, not from its interpolation. With the terms measured at those points (scratch runs, against the 7 by 8 grid), the interpolated ones move the gain by at most 0.003 dB. The -0.0123 dB at (25, 85) mV at ff_cold is of a piece with the -0.0116 dB at P1. The bench took 63 s at tt before, and the 66 conveyor runs make up most of the new time. On these parameters, `python -m model.grid` gives a worst gain error over the whole grid of 10.7 % at tt, at (100, 10) mV; the datasheet's grid table, from the conveyor's runs at VC1 = 10 mV, reads 10.9 %. At ff_cold it gives 14.9 %, where the table reads 15.2 %; the gain bench reads 14.9 % at ratio 0.1 there. Tests in tests/test_model.py cover the interpolation on known functions and the range check, the grid's completeness, that no block run sits at an off-grid point, the off-grid figure and the channel run's printed gains.
+
+## Margins and control steps
+
+These notes come from the review of the gain budget (cases E1 to E5 of the design review). Figures are from the benches named, one bench at one corner, with the extracted core unless a note says schematic.
+
+**VC1 pin current from M4 and the bias replica.** M4 took three times IG from the VC1 pin and the bias replica's M4r a quarter of I1, 5 uA at VC1 = 10 mV and 10.3 uA at 100 mV, across the pin's 100 Ohm source. Fix: M4 and M4k equal to M3 and M3c at I4 = IG, and a copy of the replica's triode pair M1r1 and M1r2, M1p1 and M1p2 with its drain on the VC1 pin, which sinks at the pin what M4r returns there, because both pairs see the same VDS and gate. The pin carries 1.38 uA to 1.47 uA at every corner (gain bench).
+
+**Source follower for VB1 (not kept).** An NMOS follower from N4 onto VB1 slews VB1 up and down within a microsecond (0.38 us to 1 % after VC1 rises, schematic, ss_hot), but its VGS follows the threshold: N4 sat 0.21 V above VB1 at ff_hot_low and 0.44 V at ss_cold, while N4 must sit near G at every corner. At ff_hot_low M4k left saturation and S1 read 1.35 mV above its pin. A resistor after the follower for the missing 0.15 V put N4 above 1 V at ss_cold.
+
+**Servo on the level shift (not kept).** A differential pair comparing N4 with VG0 and steering the current through a follower's resistor held S1 within 0.13 mV at every corner in the operating point, but after VC1 rose at ff_hot_low the follower turned off, the pair saturated, and S1 swung 9 mV around its pin with a period near 50 us (control step deck, schematic).
+
+**Level shift from VG0.** With RS and its temperature-rising current the shift was 0.68 V at ss_hot, and N4 rose one for one with VB1, so M4k's drain sat up to 0.36 V above M3c's and S1 read 0.66 mV below its pin at VC1 = 100 mV (ss_hot, schematic). A small copy of the replica's current into VB1 to cut the shift with VC1 held S1 within 0.25 mV but left a 50 us tail after VC1 fell, because CS then recharges through RS at each step (3.3 % at 5 us, ss_hot). Fix: MB, the level shift's source, is a follower from VG0 at about M4's current density with RP of the same rhigh as RS, so the shift is VG0 less one VGS4 and N4 sits near VG0 plus VC1 at every corner, and the copy of the replica's current (MIK, 1u/60u) goes into N4 and adds to M4's current instead. No charge on CS changes with VC1.
+
+**Replica port shorted to an internal node.** The first MIK took its drain from a new replica port named N4, and the replica's M2r chain already had an internal node n4. SPICE names are not case sensitive, so the port joined the cancellation replica's chain to the level shift node, and the operating point settled with G at 1.2 V and S1 8.7 mV below its pin (gain bench, schematic). Fix: the port is named I4.
+
+**Cancellation after VC2 falls.** After VC2 fell from 100 mV to 10 mV at VC1 = 10 mV, X sat 67 % to 76 % of the new pin value off its settled value 5 us after the edge (control_step bench, tt, ss_cold, ss_hot). At (10, 10) mV I2 is below Imin, so the cancellation must turn off, and its diode MP2 could only charge the 396 um2 gate of MO2 and a 0.6 pF filter with the 0.31 uA of MJ1. While MO2 still returned current, M27 cut off, VB2 fell to 56 mV and X fell past its pin. Fix: MO2, MP2 and MQ2 at 2 um length and half width, 74 um2 for MO2, on the diode's gate with no filter. X then settles within 0.04 % at 5 us (ss_hot). A sink of 0.5 uA for VB2's follower instead of 1 uA took that to 2.3 %, so it stays at 1 uA.
+
+**M27's drain room from its own level.** A narrower M28k lifts M27's drain above VB2 but leaves M28's at VB2, and X's offset at P3 grew from 1.3 mV to 3.6 mV and 4.5 mV (ff_hot_low, schematic, M28k 10u/2u and 4u/2u). Fix: M28's drain d28 is lifted above its gate VB2 by MF2, a 4u/4u follower from DY at 1 uA, so M28k and M27c, equal and on one gate, put d27i and d28 level, and both M27 and M28 run at VGS28 plus the follower's VGS less M28k's. A 1u/8u follower put M27c in triode at ss_cold (DY 0.92 V, DX 0.57 V). C2 (about 1 pF from DY to VB2) keeps the M28 loop a single pole. X's offset at P3 reads within 0.15 mV at every corner (gain bench).
+
+**Gain spread after M4 came down to M3.** With M3 and M4 at 150 um2 each, the gain spread at ratio 10 read 0.0527 against the specification's 0.05 (gain10 bench, 30 samples at tt), and 0.0515 with the IG and I4 sources at 432 um2. Fix: M3 and M4 at 72u/2.5u with CC at 7u by 7u on G, 0.0444 and 47.0 deg of core loop margin at ff_cold. 84u/2.5u read 0.0324 but left VB1 at 30 mV at ff_hot_low, and 60u/3.5u cost 5 deg of margin (records of the S1 offset's attempts in doc/records).
+
+**Supply current.** Three attempts are recorded in doc/records (supply_margin_1.md to _3.md). M4 at IG, Imin at 5 uA and the VREF divider at 0.4 uA gave 51.3 uA, the OTA's output source at 3 uA 50.3 uA, and G's overdrive 15 % lower 47.4 uA but 43.3 deg of core loop margin at ff_cold, or 44.8 deg and 1.16 MHz with a larger CC. The supply_margin row stays out of reach at 50.3 uA.
+
+**Schematic edits that joined nets.** Devices added by text to a schematic joined other devices' nets where their label pins landed on existing pin positions (xschem connects coincident pins), and the PMOS symbol has its source pin at the top, so a first MIK was drawn with drain and source swapped. Fix: new devices sit apart from the old ones, and each netlist was read after the edit.
