@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was drawn, and its faults DR1 to DR12 were fixed in the plan. A second reading of the plan added the cases SR1 to SR3. The first transistor-level channel was then reviewed as a designer would (R1 to R5), and the change that answered R1 to R4 was reviewed again with only the specification, the plan, the design notes and the change to hand, which gave the cases CR1 to CR7. The failing cases of CR1 to CR7 are from the schematic of the change as it was first reviewed. The channel with the drawn core was then reviewed again with its gain error split into its terms, which gave the cases D1 to D5. This table keeps each case, its severity, the fix or the reason for none, the bench or run that covers it, and that run's result now.
+The plan of the channel was reviewed before any circuit was drawn, and its faults DR1 to DR12 were fixed in the plan. A second reading of the plan added the cases SR1 to SR3. The first transistor-level channel was then reviewed as a designer would (R1 to R5), and the change that answered R1 to R4 was reviewed again with only the specification, the plan, the design notes and the change to hand, which gave the cases CR1 to CR7. The failing cases of CR1 to CR7 are from the schematic of the change as it was first reviewed. The channel with the drawn core was then reviewed again with its gain error split into its terms, which gave the cases D1 to D5. The review of the gain budget gave the cases E1 to E5. The results of DR1 to D5 are those of the sign-off run before the work on E1 to E5, except DR9, which is brought up to date; the rows E1 to E5 carry the runs of that work, one bench at one corner with ``signoff sim``, extracted core unless a row says otherwise. This table keeps each case, its severity, the fix or the reason for none, the bench or run that covers it, and that run's result now.
 
 Unless a row says otherwise, the result is from the sign-off run ``signoff run signoff/rhimir.toml``, which CI makes, with the extracted rhimir_core in the channel and the other leaf cells as schematics, at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot_low (ff, 1.14 V, 85 C). The crossings (ss at 1.32 V and -40 C, ff at 1.14 V and 85 C, slow passives with fast transistors and the reverse) come from ``make crossings`` and the lowered-gmin start-up from ``make low-gmin``, both with the extracted core and run once outside CI. Saturation margins come from ``make headroom``, which runs on the schematic because it reads device parameters by their schematic names.
 
@@ -57,8 +57,8 @@ Unless a row says otherwise, the result is from the sign-off run ``signoff run s
    * - DR9
      - The channel saturates for 1 us to 2 us after a control step while VB1's decoupling recharges.
      - minor
-     - VB1 is decoupled with 1.9 pF and recharged by I4 through the M4 diode.
-     - function bench: recovery 1.7 us (ff_cold) to 15.5 us (ss_hot), since VB1 is recharged through RS of about 8.7 MOhm (D1). The specification sets no bound on it. Tracking error 10.4 % at worst (ff_cold), 8.5 % at tt, 9.8 % at ff_hot_low.
+     - VB1 is decoupled with about 0.1 pF and follows N4 through CS (about 0.6 pF), recharged by I4 through the M4 diode (E2).
+     - function bench: recovery 1.07 us (ss_cold) to 2.34 us (ss_hot) since VB1's decoupling and CS were cut (E2); it read 1.7 us to 15.5 us before. Tracking error 9.8 % at worst (ff_hot_low), 7.1 % at tt. control_step bench: within 1.37 % of the new pin value 5 us after every edge at every corner.
    * - DR10
      - Noise near 6 nA from the replica and IG. Measured on the extracted core the noise was 9.13 nA at tt, and the replica is not its first source.
      - minor
@@ -179,7 +179,32 @@ Unless a row says otherwise, the result is from the sign-off run ``signoff run s
      - serious
      - Three committed records, doc/records/core_loop_dc_gain_1.md to _3.md, each with the change, the run and its figure.
      - stability bench: 29.8 dB (ss_hot) to 38.6 dB (ff_cold), out of reach and listed in signoff/pending. The spec check reads the three files.
+   * - E1
+     - The VC1 pin carries 4.9 uA to 5.3 uA at VC1 = 10 mV, -4.8 % of gain at P1, and up to 10.3 uA at VC1 = 100 mV, where the bias replica's M4r returns a quarter of I1.
+     - serious
+     - M4 and M4k equal to M3 and M3c at I4 = IG, and a copy of the replica's triode pair (M1p1, M1p2) on the VC1 pin, which sinks there what M4r returns. The level shift current is VG0 less one VGS4 across RP, so N4 sits near VG0 plus VC1, and a small copy of the replica's current trims M4's at VC1 = 100 mV. M3 and M4 went to 72u/2.5u and the IG and I4 sources to 432 um2 for the gain spread, with CC at about 75 fF (design notes, margins and control steps).
+     - gain bench: VC1 pin 1.38 uA to 1.47 uA at every corner, S1 within 0.095 mV of its pin at tt, ss_cold, ss_hot and ff_cold and 0.418 mV at ff_hot_low (s1_offset listed, three records). Gain law 9.6 % at worst (ff_hot_low), 8.3 % at the locked corners. gain10 bench: gain spread 0.0447 over 30 samples at tt (0.0527 with M3 and M4 at 150 um2), M27 at least 2.87 uA. Gain law in every one of 30 samples: 14.8 % at tt and 17.7 % at ff_hot_low.
+   * - E2
+     - After VC1 steps from 10 mV to 100 mV, S1 lags its pin by 30.7 mV at 1 us and by 1 mV until 15.5 us (ss_hot); after VC2 falls to 10 mV, X is 57 % to 76 % of the new pin value off 5 us after the edge.
+     - serious
+     - VB1's decoupling CB cut to about 0.1 pF and CS to about 0.6 pF, so that VB1 moves with N4 and the shift's charge stays on CS. The cancellation's output mirror MO2 at 2 um on its diode's gate without a filter, so it turns off within microseconds when VC2 falls.
+     - control_step bench: 0.12 % (ff_cold) to 1.37 % (ff_hot_low) 5 us after each edge, both pins and both directions, at the five corners. function bench: recovery 1.07 us (ss_cold) to 2.34 us (ss_hot), tracking error 9.8 % at worst (ff_hot_low).
+   * - E3
+     - N4 rises one for one with VC1 and sits 0.41 V to 0.66 V above VB1, leaving M42 47 mV and MX1c 75 mV of VDS at ss_hot, P5; the documents said the shift does not follow the resistor corner.
+     - serious
+     - The level shift current comes from MB, a follower from VG0 at about M4's current density, with RP of the same rhigh as RS, so the shift is VG0 less one VGS4 and N4 sits near VG0 plus VC1. The README no longer says that the shift ignores the resistor corner.
+     - ``make headroom`` (schematic): M41 and M42 above 50 mV at every corner and crossing, MX1c 28.2 mV at ss_hot; the sinks MNX2 and MF2S fall below 50 mV where VB1 and VB2 are low, and M4k reads -78.3 mV at ff, 1.14 V, 85 C with VC1 = 10 mV, all listed in signoff/pending.
+   * - E4
+     - M27's VDS is M28's VGS, 108 mV and 93 mV at ff_hot_low, P3, against a VDSAT near 137 mV, and X sits 1.35 mV above its pin there, hidden by X's higher impedance.
+     - serious
+     - M28's drain d28 is lifted above its gate VB2 by a 4u/4u follower from DY at 1 uA, with about 1 pF from DY to VB2, so that M27c and M28k on one gate put d27i and d28 level and both devices gain drain room. The layout draws M27 and M28 D AA BB BB AA D.
+     - gain bench: X against the VC2 pin at P3 within 0.15 mV at every corner (x_offset_p3). X offset sigma over 30 samples: 0.316 mV at tt and 0.322 mV at ff_hot_low.
+   * - E5
+     - model_agreement compares the model only at the conveyor block run's own points.
+     - serious
+     - The model bench also predicts the gain at (25, 85), (60, 12), (12, 45) and (85, 30) mV, which no block run measures, and compares it with the channel on transistors. The conveyor block run covers a grid of VC1 and VC2, and the model interpolates between the runs.
+     - model bench: model_offgrid 0.0037 dB to 0.0115 dB (ff_cold) and model_agreement 0.0022 dB to 0.0122 dB (ff_cold) at the five corners, from `make model-grid`.
 
-The other cases of that review held: the new loop of M4, RS, CS and VB1 keeps 97 deg to 134 deg of margin at six corners and both ends of VC1, control steps recover within 1.2 us to 2.1 us, start-up holds at every corner and crossing also with gmin lowered, and a DC photocurrent of 0.5 uA adds at most 0.15 mV at S1.
+The other cases of that review held: the new loop of M4, RS, CS and VB1 keeps 97 deg to 134 deg of margin at six corners and both ends of VC1, control steps recover within 1.2 us to 2.1 us (1.07 us to 2.34 us in the function bench after the work on E2), start-up holds at every corner and crossing also with gmin lowered, and a DC photocurrent of 0.5 uA adds at most 0.15 mV at S1.
 
-The crossing run's results with the extracted core (``make crossings``, run after M27, M28 and the conveyor mirror grew): gain error 10.37 % at ss, 1.32 V, -40 C, 10.51 % at ff, 1.14 V, 85 C, 7.25 % with slow passives and 10.18 % with fast passives, TIA phase margin at least 69.2 deg, core loop phase margin at least 46.3 deg (fast passives), start-up 21.4 us to 38.9 us with every conveyor live. The lowered-gmin start-up at ss_cold (``make low-gmin``, extracted core) reads 26.5 us with every conveyor live.
+The crossing run's results with the extracted core after the work on E1 to E5 (``make crossings``): gain error 8.00 % at ss, 1.32 V, -40 C, 9.60 % at ff, 1.14 V, 85 C, 6.61 % with slow passives and 8.57 % with fast passives, TIA phase margin at least 65.2 deg, core loop phase margin at least 46.3 deg (fast passives), start-up 23.9 us to 42.6 us. The lowered-gmin start-up at ss_cold (``make low-gmin``, extracted core) reads 24.0 us. Before that work, and run after M27, M28 and the conveyor mirror grew: gain error 10.37 % at ss, 1.32 V, -40 C, 10.51 % at ff, 1.14 V, 85 C, 7.25 % with slow passives and 10.18 % with fast passives, TIA phase margin at least 69.2 deg, core loop phase margin at least 46.3 deg (fast passives), start-up 21.4 us to 38.9 us with every conveyor live. The lowered-gmin start-up at ss_cold (``make low-gmin``, extracted core) reads 26.5 us with every conveyor live.

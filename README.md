@@ -2,7 +2,7 @@
 
 rhimir is the receiver channel for the photodiode of an industrial photoelectric sensor, in IHP SG13G2 (sg13_lv devices, rppd, rhigh and cap_cmim) on a 1.2 V supply. A resistive current mirror amplifies the photocurrent by VC2/VC1, set by two control voltages between 10 mV and 100 mV, and a transimpedance stage turns the amplified current into a voltage on a 2 pF load.
 
-The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M1 with the common-gate pair M3 and M4) holds M1's drain S1 at VC1, and a first-generation current conveyor (M27 and M28) holds M2's drain X at VC2, so the signal current is copied in the ratio of the two drain voltages. M3 and M4 each have one cascode, M3c and M4k, whose gates sit at VG0, the rest level of G, so that both drains sit one cascode VGS below it at every corner and M3 stays saturated. M4k's drain N4 takes M4's current I4 and sets their common gate VB1 through RS, which carries a level-shift current that rises with temperature and does not follow the resistor corner. M4 is three times M3 and carries three times its current, at the same current density, which lowers the S1 offset that mismatch leaves. M27 and M28 are equal, 512 um2 each, and carry equal currents. A bias replica sets G to a fixed overdrive for every VC1, a cancellation replica removes the amplified DC current of M2 down to a 6 uA floor Imin, and the conveyor's PMOS mirror delivers M27's current to the TIA.
+The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M1 with the common-gate pair M3 and M4) holds M1's drain S1 at VC1, and a first-generation current conveyor (M27 and M28) holds M2's drain X at VC2, so the signal current is copied in the ratio of the two drain voltages. M3 and M4 each have one cascode, M3c and M4k, whose gates sit at VG0, the rest level of G, so that both drains sit one cascode VGS below it at every corner and M3 stays saturated. M4k's drain N4 takes M4's current I4 and sets their common gate VB1 through RS, whose level-shift current comes from VG0 less one VGS4, so that N4 sits near VG0 plus VC1 at every corner, level with G. M4 equals M3 and carries IG, so the VC1 pin carries only IG, and a copy of the bias replica's triode pair sinks at the pin what the replica returns there. M27 and M28 are equal, 512 um2 each, and carry equal currents; M28's drain sits above its gate VB2 by a follower from DY, so both keep drain room. A bias replica sets G to a fixed overdrive for every VC1, a cancellation replica removes the amplified DC current of M2 down to a 5 uA floor Imin, and the conveyor's PMOS mirror delivers M27's current to the TIA.
 
 ```
                  VDD (photodiode cathode)
@@ -23,26 +23,31 @@ Every figure below comes from `signoff sim signoff/rhimir.toml BENCH --corner C`
 
 | row | limit | worst (extracted core) | where |
 |---|---|---|---|
-| gain within VC2/VC1, ratios 0.3 to 10 | at most 20 % | 10.7 % | ss_cold |
-| bandwidth at +20 dB with 2 pF | at least 1 MHz | 1.04 MHz | ss_hot |
-| THD, 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.29 % | ff_cold |
-| TIA phase margin | at least 55 deg | 69.2 deg | ff_hot_low |
-| core loop phase margin | at least 45 deg | 46.4 deg | ff_cold |
-| supply current at maximum gain | at most 60 uA | 57.5 uA | tt only |
-| gain spread at ratio 10, 30 mismatch samples | sigma/mean at most 0.05 | 0.0304 | tt only |
-| function, tracking across a control step | at most 20 % | 10.4 % | ff_cold |
-| start-up from a supply ramp | at most 50 us | 40.4 us | ss_hot |
-| model against transistors, gain at five ratios | at most 0.5 dB | 0.012 dB | ff_cold |
-| stretch: gain at ratio 0.1 | at most 20 % | 14.9 % | ff_cold |
-| stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 8.63 nA (missed, out of reach) | ff_cold |
-| gain law in every one of 30 mismatch samples | at most 20 % | 15.5 % (13.9 % at tt) | ff_hot_low |
-| X offset sigma at (10, 10) mV, 30 samples | at most 0.35 mV | 0.336 mV (0.289 mV at ff_hot_low) | tt |
-| S1 against the VC1 pin, P1 to P7 | at most 0.25 mV | 0.54 mV (missed, 0.20 mV at VC1 = 10 mV) | ss_hot |
-| current out of the VC1 pin, P1 to P7 | at most 2 uA | 10.3 uA (missed, 5.2 uA at VC1 = 10 mV) | ss_cold |
-| core loop DC gain, least over P1 to P7 | at least 40 dB | 29.8 dB (missed, out of reach) | ss_hot |
-| M27 current in every mismatch sample | at least 2.5 uA | 4.24 uA | tt only |
-| THD in every mismatch sample | at most 1 % | 0.32 % | tt only |
-| stretch: gain within 10 % of VC2/VC1 | at most 10 % | 10.7 % (missed) | ss_cold |
+| gain within VC2/VC1, ratios 0.3 to 10 | at most 20 % | 9.6 % | ff_hot_low |
+| bandwidth at +20 dB with 2 pF | at least 1 MHz | 1.23 MHz | ss_hot |
+| THD, 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.30 % | ff_cold |
+| TIA phase margin | at least 55 deg | 65.2 deg | ff_hot_low |
+| core loop phase margin | at least 45 deg | 47.6 deg | ff_cold |
+| supply current at maximum gain | at most 60 uA | 50.7 uA | tt only |
+| gain spread at ratio 10, 30 mismatch samples | sigma/mean at most 0.05 | 0.0447 | tt only |
+| function, tracking across a control step | at most 20 % | 9.8 % | ff_hot_low |
+| start-up from a supply ramp | at most 50 us | 43.5 us | ss_hot |
+| model against transistors, gain at five ratios | at most 0.5 dB | 0.0122 dB | ff_cold |
+| stretch: gain at ratio 0.1 | at most 20 % | 15.3 % | ff_cold |
+| stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 9.60 nA (missed, out of reach) | ff_cold |
+| gain law in every one of 30 mismatch samples | at most 20 % | 17.7 % (14.8 % at tt) | ff_hot_low |
+| X offset sigma at (10, 10) mV, 30 samples | at most 0.35 mV | 0.322 mV (0.316 mV at tt) | ff_hot_low |
+| S1 against the VC1 pin, P1 to P7 | at most 0.25 mV | 0.418 mV (missed, out of reach; 0.095 mV at the other corners) | ff_hot_low |
+| current out of the VC1 pin, P1 to P7 | at most 2 uA | 1.47 uA | ff_hot_low |
+| core loop DC gain, least over P1 to P7 | at least 40 dB | 29.9 dB (missed, out of reach) | ss_hot |
+| M27 current in every mismatch sample | at least 2.5 uA | 2.87 uA | tt only |
+| THD in every mismatch sample | at most 1 % | 0.334 % | tt only |
+| stretch: gain within 10 % of VC2/VC1 | at most 10 % | 9.6 % | ff_hot_low |
+| settling 5 us after a 1 us step of VC1 or VC2, both ways | at most 2 % | 1.37 % | ff_hot_low |
+| X against the VC2 pin at P3, no mismatch | within 0.5 mV | 0.148 mV | ss_cold |
+| bandwidth margin at +20 dB | at least 1.2 MHz | 1.23 MHz | ss_hot |
+| supply margin at maximum gain | at most 48 uA | 50.7 uA (missed, out of reach) | tt only |
+| model against transistors at four points off its block runs | at most 0.5 dB | 0.0115 dB | ff_cold |
 
 The rows from the gain law in every mismatch sample down are the project's own. The mismatch rows of the gain law and the X offset run at tt and ff_hot_low, the other mismatch rows at tt only. The drawn core has its own sign-off, `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, and the gain law with the extracted core in the channel at the four locked corners. Both configurations carry planted faults, patches in tests/faults that a copy of the project is built with: a Via1 left out of the core's layout (caught by LVS), the conveyor's output mirror doubled (caught by the gain law, and the gain that the model prints doubles with it) and the OTA's Miller capacitor at a quarter of its area (caught by the TIA phase margin). The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.
 
@@ -50,19 +55,19 @@ The gain error is largest at P1 (10, 100) mV. Its terms there, from the gain ben
 
 | term at P1 | tt | ff_hot_low |
 |---|---|---|
-| VC1 pin current across the 100 Ohm source (5.01 uA, 4.88 uA) | -4.8 % | -4.6 % |
-| S1 against the VC1 pin (-0.12 mV, +0.20 mV) | +1.1 % | -1.9 % |
-| VC2 pin current and X against the VC2 pin (+0.75 mV, +1.05 mV at 100 mV) | +0.7 % | +1.1 % |
-| triode compression at VDS2 = 100 mV (rest of the model's mirror ratio) | -3.9 % | -2.3 % |
-| core loop error (model's loop share) | -2.1 % | -3.0 % |
-| conveyor (model's conveyor gain) | -0.04 % | -0.2 % |
-| gain error, gain bench | -8.68 % | -10.51 % |
+| VC1 pin current across the 100 Ohm source (1.43 uA, 1.47 uA) | -1.41 % | -1.45 % |
+| S1 against the VC1 pin (+0.01 mV, +0.42 mV) | -0.11 % | -3.95 % |
+| VC2 pin current and X against the VC2 pin (6.40 uA and -0.06 mV, 7.70 uA and +0.07 mV) | +0.58 % | +0.84 % |
+| triode compression at VDS2 = 100 mV (rest of the model's mirror ratio) | -4.16 % | -2.54 % |
+| core loop error (model's loop share) | -2.04 % | -2.92 % |
+| conveyor (model's conveyor gain) | -0.00 % | +0.07 % |
+| gain error, gain bench | -6.96 % | -9.60 % |
 
-The terms multiply, and their product differs from the bench by the model's 0.003 dB.
+The terms multiply, and their product differs from the bench by the model's 0.0045 dB.
 
 ![rhimir_core layout](doc/rhimir_core_layout.png)
 
-The drawn core is 90.80 um by 53.85 um. From the bottom, M3 and M4, six 10 um fingers each, share one row between dummies with every finger an island of its own, as D B A A B B A A B B A A B D (A is M3, B M4), so that both have the row's centre as centroid and M3's S1 and d3i buses stay the shorter. The middle band holds the conveyor cascodes M27c and M28k as D AA BB BB AA D, M1 and M2 as single-finger islands, and the cascodes M3c and M4k, two 7 um fingers each, as D K C C K D. The top row holds M27 and M28, four 16 um fingers each, as D AA BB BB AA D, with the VB2 port on their gate strap's drop at the left. A substrate tie ring runs around the cell.
+The drawn core is 90.80 um by 55.85 um. From the bottom, M3 and M4, six 12 um fingers each, share one row between dummies with every finger an island of its own, as D B A A B B A A B B A A B D (A is M3, B M4), so that both have the row's centre as centroid and M3's S1 and d3i buses stay the shorter. The middle band holds the conveyor cascodes M27c and M28k as D AA BB BB AA D, M1 and M2 as single-finger islands, and the cascodes M3c and M4k, two 7 um fingers each, as D K C C K D. The top row holds M27 and M28, four 16 um fingers each, as D AA BB BB AA D, with the VB2 port on their gate strap's drop at the left. A substrate tie ring runs around the cell.
 
 ## Ports
 

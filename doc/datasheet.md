@@ -23,14 +23,14 @@ Two triode devices, M1 and M2, share one gate G. The core loop holds M1's drain 
 
 | block | what it does |
 |---|---|
-| rhimir_bias | mirrors IBIAS into IG (M3's current, 1.5 uA), I4 (M4's current, 4.5 uA) and the TIA's bias, makes VG0 and VREF, and makes the level-shift current (40 nA to 100 nA) that sets VB1 below N4 |
-| rhimir_frontend | the input resistor Riso from IN to S1, VB1's decoupling, and RS with CS between N4 and VB1 |
-| rhimir_core (drawn) | M1 and M2, the saturated pair M3 and M4 (M4 three times M3, at three times its current) with one cascode each, both cascode gates at VG0, and the equal conveyor pair M27 and M28 (512 um2 each) with their cascodes |
-| rhimir_replica | the bias replica, which sets G for every VC1, and the cancellation replica, which removes M2's amplified DC current down to a floor Imin of 6 uA |
-| rhimir_conveyor | the PMOS mirror from M27's drain DX to the output Z (41 um2 a device), its cascodes with their gate a level shift below DX, and its start-up currents |
+| rhimir_bias | mirrors IBIAS into IG (M3's current, 1.5 uA), I4 (M4's current, also 1.5 uA) and the TIA's bias, makes VG0 and VREF, and makes the level-shift current, VG0 less one VGS4 across RP, that sets VB1 below N4 |
+| rhimir_frontend | the input resistor Riso from IN to S1, VB1's decoupling (0.1 pF), and RS with CS (0.6 pF) between N4 and VB1 |
+| rhimir_core (drawn) | M1 and M2, the equal saturated pair M3 and M4 (72u/2.5u each, at IG) with one cascode each, both cascode gates at VG0, and the equal conveyor pair M27 and M28 (512 um2 each) with their cascodes, M28's drain d28 lifted above its gate VB2 |
+| rhimir_replica | the bias replica, which sets G for every VC1, the cancellation replica, which removes M2's amplified DC current down to a floor Imin of 5 uA, the copy of the replica's triode pair that sinks the replica's current at the VC1 pin, and the trim of M4's current |
+| rhimir_conveyor | the PMOS mirror from M27's drain DX to the output Z (41 um2 a device), its cascodes with their gate a level shift below DX, its start-up currents, and the follower from DY that sets VB2 |
 | rhimir_ota, rhimir_tia_fb | the two-stage Miller OTA and its feedback, Rf = 50 kOhm with Cf = 0.55 pF |
 
-The drawn core is 90.80 um by 53.85 um. M3 and M4 share a row of six 10 um fingers each, every finger an island, as D B A A B B A A B B A A B D, M1 and M2 are single-finger islands between dummies beside the cascode row D K C C K D of M3c and M4k and the conveyor cascodes M27c and M28k as D AA BB BB AA D, M27 and M28 fill the top row with four 16 um fingers each as D AA BB BB AA D, and a substrate tie ring runs around the cell (`make layout`, doc/rhimir_core_layout.png from scripts/layout_png.py).
+The drawn core is 90.80 um by 55.85 um. M3 and M4 share a row of six 12 um fingers each, every finger an island, as D B A A B B A A B B A A B D, M1 and M2 are single-finger islands between dummies beside the cascode row D K C C K D of M3c and M4k and the conveyor cascodes M27c and M28k as D AA BB BB AA D, M27 and M28 fill the top row with four 16 um fingers each as D AA BB BB AA D, and a substrate tie ring runs around the cell (`make layout`, doc/rhimir_core_layout.png from scripts/layout_png.py).
 
 ![drawn core](rhimir_core_layout.png)
 
@@ -60,18 +60,18 @@ The drawn core is 90.80 um by 53.85 um. M3 and M4 share a row of six 10 um finge
 
 ## Normal operation
 
-You set the gain with VC2/VC1. The table gives the current gain at the plan's control points, from the gain bench, `signoff sim signoff/rhimir.toml gain --corner C` at each corner (extracted core, the sign-off run's deck), as the current into the TIA per ampere of photocurrent at 10 kHz. Its error against VC2/VC1 is largest at the ends of the range, where the device at 100 mV has a transconductance below beta VDS as its drain end nears pinch-off, and where the loop error and S1's offset weigh most, at VC1 = 10 mV (see the model below). Drive the control pins from sources of low resistance: VC1 carries 4.9 uA to 5.2 uA at VC1 = 10 mV (M4's current and the bias replica's), so 100 Ohm moves S1 by about 0.5 mV, 5 % of the gain, and up to 10.3 uA at VC1 = 100 mV. VC2 carries M28's current, 2.4 uA to 9.2 uA over the points and corners (gain bench).
+You set the gain with VC2/VC1. The table gives the current gain at the plan's control points, from the gain bench, `signoff sim signoff/rhimir.toml gain --corner C` at each corner (extracted core, the sign-off run's deck), as the current into the TIA per ampere of photocurrent at 10 kHz. Its error against VC2/VC1 is largest at the ends of the range, where the device at 100 mV has a transconductance below beta VDS as its drain end nears pinch-off, and where the loop error and S1's offset weigh most, at VC1 = 10 mV (see the model below). Drive the control pins from sources of low resistance: VC1 carries 1.38 uA to 1.47 uA, M4's current IG (the bias replica's return is sunk at the pin by a copy of its triode pair), so 100 Ohm moves S1 by about 0.15 mV, 1.5 % of the gain at VC1 = 10 mV. VC2 carries M28's current, 2.4 uA to 9.2 uA over the points and corners (gain bench).
 
 | point | VC1 (mV) | VC2 (mV) | VC2/VC1 | tt | ss_cold | ss_hot | ff_cold | ff_hot_low |
 |---|---|---|---|---|---|---|---|---|
-| P1 | 10 | 100 | 10 | 9.132 | 8.932 | 9.171 | 8.948 | 8.949 |
-| P2 | 10 | 30 | 3 | 2.880 | 2.860 | 2.877 | 2.885 | 2.783 |
-| P3 | 10 | 10 | 1 | 1.006 | 1.006 | 0.978 | 1.025 | 0.955 |
-| P4 | 33.3 | 10 | 0.3 | 0.316 | 0.316 | 0.308 | 0.322 | 0.310 |
-| P5 | 100 | 30 | 0.3 | 0.316 | 0.319 | 0.315 | 0.323 | 0.314 |
-| P6 | 100 | 100 | 1 | 0.998 | 0.995 | 0.998 | 0.998 | 0.992 |
-| P7 | 30 | 100 | 3.33 | 3.158 | 3.097 | 3.186 | 3.094 | 3.151 |
-| (100, 10) | 100 | 10 | 0.1 | 0.111 | 0.112 | 0.107 | 0.115 | 0.109 |
+| P1 | 10 | 100 | 10 | 9.304 | 9.168 | 9.298 | 9.167 | 9.040 |
+| P2 | 10 | 30 | 3 | 2.930 | 2.932 | 2.890 | 2.956 | 2.817 |
+| P3 | 10 | 10 | 1 | 1.024 | 1.031 | 1.000 | 1.051 | 0.979 |
+| P4 | 33.3 | 10 | 0.3 | 0.318 | 0.319 | 0.312 | 0.325 | 0.316 |
+| P5 | 100 | 30 | 0.3 | 0.317 | 0.320 | 0.312 | 0.324 | 0.316 |
+| P6 | 100 | 100 | 1 | 1.002 | 1.000 | 1.000 | 1.003 | 1.003 |
+| P7 | 30 | 100 | 3.33 | 3.183 | 3.133 | 3.204 | 3.126 | 3.198 |
+| (100, 10) | 100 | 10 | 0.1 | 0.111 | 0.112 | 0.108 | 0.115 | 0.110 |
 
 The transimpedance from IN to OUT is this gain times Rf, 456 kOhm at +20 dB and tt (response bench, make plots).
 
@@ -81,26 +81,31 @@ Worst means the worst of the five corners, from `signoff sim signoff/rhimir.toml
 
 | characteristic | condition | limit | worst | where | source and run |
 |---|---|---|---|---|---|
-| gain error against VC2/VC1 | ratios 0.3 to 10, P1 to P7 | at most 20 % | 10.7 % (8.7 % at tt, 10.5 % at ff_hot_low) | ss_cold | extracted core, gain bench |
-| -3 dB bandwidth | +20 dB, 2 pF photodiode | at least 1 MHz | 1.04 MHz (1.36 MHz at tt, 1.86 MHz at ff_cold) | ss_hot | extracted core, bandwidth bench |
-| THD | 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.29 % (0.25 % at tt) | ff_cold | extracted core, thd bench |
-| TIA phase margin | P1 to P7 | at least 55 deg | 69.2 deg | ff_hot_low | extracted core, stability bench |
-| core loop phase margin | P1 to P7 | at least 45 deg | 46.4 deg | ff_cold | extracted core, stability bench |
-| supply current | maximum gain, tt | at most 60 uA | 57.5 uA | tt | extracted core, supply bench |
-| gain spread at ratio 10 | 30 mismatch samples, tt | sigma/mean at most 0.05 | 0.0304 | tt | extracted core, gain10 bench |
-| tracking across a control step | transient | at most 20 % | 10.4 % (8.5 % at tt) | ff_cold | extracted core, function bench |
-| start-up from a supply ramp | 0 V to VDD in 10 us | at most 50 us | 40.4 us | ss_hot | extracted core, startup bench |
-| model against transistors | gain at five ratios | at most 0.5 dB | 0.012 dB | ff_cold | model and extracted core, model bench |
-| gain error at ratio 0.1 (stretch) | (100, 10) mV | at most 20 % | 14.9 % | ff_cold | extracted core, gain bench |
-| input noise, 1 kHz to 1 MHz (stretch) | +20 dB | at most 3 nA | 8.63 nA, missed (8.24 nA at tt) | ff_cold | extracted core, noise bench (.noise) |
-| gain error in every mismatch sample | P1 to P7, 30 samples, tt and ff_hot_low | at most 20 % | 15.5 % (13.9 % at tt) | ff_hot_low sample 13 | extracted core, gain bench |
-| X offset sigma | P3 (10, 10) mV, 30 samples, tt and ff_hot_low | at most 0.35 mV | 0.336 mV (0.289 mV at ff_hot_low) | tt | extracted core, gain bench |
-| S1 against the VC1 pin | P1 to P7 | at most 0.25 mV | 0.54 mV, missed (at most 0.20 mV at VC1 = 10 mV) | ss_hot, VC1 = 100 mV | extracted core, gain bench |
-| current out of the VC1 pin | P1 to P7 | at most 2 uA | 10.3 uA, missed (5.2 uA at VC1 = 10 mV) | ss_cold, VC1 = 100 mV | extracted core, gain bench |
-| core loop DC gain | least over P1 to P7 | at least 40 dB | 29.8 dB, missed (33.5 dB at tt) | ss_hot | extracted core, stability bench |
-| M27 current in every mismatch sample | ratio 10, 30 samples, tt | at least 2.5 uA | 4.24 uA | tt sample 6 | extracted core, gain10 bench |
-| THD in every mismatch sample | +20 dB, 30 samples, tt | at most 1 % | 0.32 % | tt sample 27 | extracted core, thd bench |
-| gain error within 10 % (stretch) | ratios 0.3 to 10, P1 to P7 | at most 10 % | 10.7 %, missed (10.5 % at ff_cold and ff_hot_low) | ss_cold | extracted core, gain bench |
+| gain error against VC2/VC1 | ratios 0.3 to 10, P1 to P7 | at most 20 % | 9.6 % (7.0 % at tt, 8.3 % at the locked corners) | ff_hot_low | extracted core, gain bench |
+| -3 dB bandwidth | +20 dB, 2 pF photodiode | at least 1 MHz | 1.23 MHz (1.65 MHz at tt, 2.31 MHz at ff_cold) | ss_hot | extracted core, bandwidth bench |
+| THD | 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.30 % (0.25 % at tt) | ff_cold | extracted core, thd bench |
+| TIA phase margin | P1 to P7 | at least 55 deg | 65.2 deg | ff_hot_low | extracted core, stability bench |
+| core loop phase margin | P1 to P7 | at least 45 deg | 47.6 deg (50.6 deg at tt) | ff_cold | extracted core, stability bench |
+| supply current | maximum gain, tt | at most 60 uA | 50.7 uA | tt | extracted core, supply bench |
+| gain spread at ratio 10 | 30 mismatch samples, tt | sigma/mean at most 0.05 | 0.0447 | tt | extracted core, gain10 bench |
+| tracking across a control step | transient | at most 20 % | 9.8 % (7.1 % at tt), recovery 1.07 us to 2.34 us | ff_hot_low | extracted core, function bench |
+| start-up from a supply ramp | 0 V to VDD in 10 us | at most 50 us | 43.5 us (28.8 us at tt) | ss_hot | extracted core, startup bench |
+| model against transistors | gain at five ratios | at most 0.5 dB | 0.0122 dB | ff_cold | model and extracted core, model bench |
+| gain error at ratio 0.1 (stretch) | (100, 10) mV | at most 20 % | 15.3 % | ff_cold | extracted core, gain bench |
+| input noise, 1 kHz to 1 MHz (stretch) | +20 dB | at most 3 nA | 9.60 nA, missed (9.18 nA at tt) | ff_cold | extracted core, noise bench |
+| gain error in every mismatch sample | P1 to P7, 30 samples, tt and ff_hot_low | at most 20 % | 17.7 % (14.8 % at tt) | ff_hot_low sample 28 | extracted core, gain bench |
+| X offset sigma | P3 (10, 10) mV, 30 samples, tt and ff_hot_low | at most 0.35 mV | 0.322 mV (0.316 mV at tt) | ff_hot_low | extracted core, gain bench |
+| S1 against the VC1 pin | P1 to P7 | at most 0.25 mV | 0.418 mV, missed (at most 0.095 mV at the other corners) | ff_hot_low, VC1 = 10 mV | extracted core, gain bench |
+| current out of the VC1 pin | P1 to P7 | at most 2 uA | 1.47 uA | ff_hot_low | extracted core, gain bench |
+| core loop DC gain | least over P1 to P7 | at least 40 dB | 29.9 dB, missed (33.7 dB at tt) | ss_hot | extracted core, stability bench |
+| M27 current in every mismatch sample | ratio 10, 30 samples, tt | at least 2.5 uA | 2.87 uA | tt sample 3 | extracted core, gain10 bench |
+| THD in every mismatch sample | +20 dB, 30 samples, tt | at most 1 % | 0.334 % | tt sample 11 | extracted core, thd bench |
+| gain error within 10 % (stretch) | ratios 0.3 to 10, P1 to P7 | at most 10 % | 9.6 % | ff_hot_low | extracted core, gain bench |
+| settling after a control step | 1 us step of VC1 or VC2, both ways, read 5 us after the edge | at most 2 % of the new pin value | 1.37 % (0.46 % at tt), 1 % reached within 9 us | ff_hot_low | extracted core, control_step bench |
+| X against the VC2 pin | P3 (10, 10) mV, no mismatch | within 0.5 mV | 0.148 mV | ss_cold | extracted core, gain bench |
+| bandwidth margin | +20 dB | at least 1.2 MHz | 1.23 MHz | ss_hot | extracted core, bandwidth bench |
+| supply margin | maximum gain, tt | at most 48 uA | 50.7 uA, missed | tt | extracted core, supply bench |
+| model off its block runs | gain at (25, 85), (60, 12), (12, 45), (85, 30) mV | at most 0.5 dB | 0.0115 dB | ff_cold | model and extracted core, model bench |
 
 ### Gain error at P1
 
@@ -108,17 +113,19 @@ P1 (10, 100) mV carries the largest gain error. Its terms, from the gain bench's
 
 | term at P1 | tt | ff_hot_low |
 |---|---|---|
-| VC1 pin current across the 100 Ohm source (5.01 uA, 4.88 uA) | -4.8 % | -4.6 % |
-| S1 against the VC1 pin (-0.12 mV, +0.20 mV) | +1.1 % | -1.9 % |
-| VC2 pin current and X against the VC2 pin (+0.75 mV, +1.05 mV at 100 mV) | +0.7 % | +1.1 % |
-| triode compression at VDS2 = 100 mV (rest of the model's mirror ratio) | -3.9 % | -2.3 % |
-| core loop error (model's loop share) | -2.1 % | -3.0 % |
-| conveyor (model's conveyor gain) | -0.04 % | -0.2 % |
-| gain error, gain bench | -8.68 % | -10.51 % |
+| VC1 pin current across the 100 Ohm source (1.43 uA, 1.47 uA) | -1.41 % | -1.45 % |
+| S1 against the VC1 pin (+0.01 mV, +0.42 mV) | -0.11 % | -3.95 % |
+| VC2 pin current and X against the VC2 pin (6.40 uA and -0.06 mV, 7.70 uA and +0.07 mV) | +0.58 % | +0.84 % |
+| triode compression at VDS2 = 100 mV (rest of the model's mirror ratio) | -4.16 % | -2.54 % |
+| core loop error (model's loop share) | -2.04 % | -2.92 % |
+| conveyor (model's conveyor gain) | -0.00 % | +0.07 % |
+| gain error, gain bench | -6.96 % | -9.60 % |
 
-The terms multiply, and their product differs from the gain bench by the model's 0.003 dB. The VC1 pin term is the one that moves with your source: with a 10 Ohm source it falls to about 0.5 %.
+The terms multiply, and their product differs from the gain bench by the model's 0.0045 dB. The VC1 pin term is the one that moves with your source: with a 10 Ohm source it falls to about 0.5 %.
 
 ## Curves
+
+The figures of this section come from runs made before the margins work (M4 three times M3, Imin at 6 uA, the old VB1 level shift) and were not made again for the present circuit; read them as that circuit's.
 
 The three plots below come from `make plots`, which runs the gain, response and noise_density benches of runs/datasheet.toml at the five corners (extracted core, into build/datasheet/plots) and then scripts/plot_gain.py, scripts/plot_response.py and scripts/plot_noise.py. The gain and response benches repeat the gain and bandwidth benches' figures (10.7 % worst gain error, 1.04 MHz at ss_hot), and the noise_density bench's totals lie within 0.2 % of the noise bench's.
 
@@ -137,6 +144,8 @@ The three plots below come from `make plots`, which runs the gain, response and 
 | ff_hot_low | 1.21 MHz | 406 kOhm | 8.10 nA | 17.6 pA/rtHz |
 
 ## Limits of use
+
+The figures of this section come from runs made before the margins work (M4 three times M3, Imin at 6 uA, the old VB1 level shift) and were not made again for the present circuit; read them as that circuit's.
 
 These come from `make characterise`, which runs the input_range, dc_tolerance, control_pins and no_bias benches of runs/datasheet.toml at the five corners with the extracted core (build/datasheet/characterise). The decks take each operating point from a 100 us transient, because Newton's method at ss_cold can land on a false state with S1 and X off their pins. The gains are at P1 (10, 100) mV, P2 (10, 30) mV, P3 (10, 10) mV and P4 (33.3, 10) mV.
 
@@ -228,15 +237,17 @@ The parameters come from three short block runs under benches/model that the mod
 
 The model bench's figure is the largest difference between the model's gain and the whole channel's on transistors (extracted core) at P1, P2, P3, P4 and (100, 10) mV. Runs: `signoff sim signoff/rhimir.toml model --corner C` at each corner, made by `make model-grid`.
 
-| corner | model against transistors (limit 0.5 dB) |
-|---|---|
-| tt | 0.0033 dB |
-| ss_cold | 0.0062 dB |
-| ss_hot | 0.0023 dB |
-| ff_cold | 0.0116 dB |
-| ff_hot_low | 0.0028 dB |
+| corner | model against transistors at the five block-run points (limit 0.5 dB) | at the four points off the block runs (limit 0.5 dB) |
+|---|---|---|
+| tt | 0.0045 dB | 0.0065 dB |
+| ss_cold | 0.0070 dB | 0.0063 dB |
+| ss_hot | 0.0022 dB | 0.0037 dB |
+| ff_cold | 0.0122 dB | 0.0115 dB |
+| ff_hot_low | 0.0024 dB | 0.0043 dB |
 
 ### Fine control grid
+
+The table below is from the model-grid run before the margins work. `make model-grid` on the present circuit reads no point over 20 % at any corner, with a worst gain error over the whole grid of 10.7 % at tt, 12.4 % at ss_cold, 8.1 % at ss_hot, 15.3 % at ff_cold and 10.0 % at ff_hot_low, all at VC1 = 100 mV and VC2 near 10 mV, and a least bandwidth of 0.81 MHz, 1.14 MHz, 0.54 MHz, 1.26 MHz and 0.53 MHz at (10, 10) mV (model, extracted core in the block runs).
 
 `make model-grid` runs the model bench at each corner and then the model over VC1 and VC2 from 10 mV to 100 mV in 1 mV steps, 8281 points a corner, writing build/model/grid_CORNER.csv. The figures below are the model's; the core loop's terms are interpolated in VC1 between its seven block-run points, and the conveyor's in VC2 between its seven points at VC1 = 10 mV.
 
@@ -255,6 +266,8 @@ The model's bandwidth at +20 dB reads 5 % to 8 % above the bandwidth bench's (1.
 The map is doc/model_grid_error.png, made by `scripts/plot_model_grid.py doc/model_grid_error.png build/model/grid_*.csv` from the model-grid run. Blue is gain below VC2/VC1. The band at VC1 = 10 mV is where the VC1 pin's current, S1's offset and the core loop's error weigh most (terms at P1 above), and red at (100, 10) mV is the conveyor and X's offset at VC2 = 10 mV.
 
 ### Signal-to-noise ratio
+
+The figures of this section come from runs made before the margins work (M4 three times M3, Imin at 6 uA, the old VB1 level shift) and were not made again for the present circuit; read them as that circuit's.
 
 `make model-snr` runs the model bench at each corner, then the whole channel's .noise at five gains (benches/model/noise_density.sp, extracted core), and the model integrates the input-referred density over 1 kHz to 1 MHz (model/noise.py, 0.2 % to 3.7 % below ngspice's own total, which sums each device's part). The SNR is that of a photocurrent of amplitude Ip with a mean of Ip, as a modulated emitter gives, with its own shot noise: 20 log10((Ip/sqrt(2)) / sqrt(In^2 + 2 q Ip B)). The largest amplitude is taken as the one that puts a 2 uA peak into the TIA, M27's signal margin. Results are in build/model/snr_CORNER.csv.
 
@@ -285,9 +298,8 @@ The open items stand in signoff/pending, which CI prints on every run. As they s
 
 | item | figure | status |
 |---|---|---|
-| core loop DC gain, at least 40 dB (project's row) | 29.8 dB at ss_hot, 30.3 dB at ff_hot_low, 38.6 dB at ff_cold (stability bench, extracted core) | out of reach after three recorded attempts (doc/records): with one cascode under 1.14 V the resistance at G is set by M3 and M3c. The gain law that it protects holds |
-| S1 within 0.25 mV of the VC1 pin (project's row) | 0.54 mV at ss_hot, 0.38 mV at ff_hot_low, 0.32 mV at tt, all at VC1 = 100 mV, and at most 0.20 mV at VC1 = 10 mV (gain bench, extracted core) | open: N4 rises with VC1 and moves M4's drain and current; 0.3 % to 0.5 % of gain at VC1 = 100 mV |
-| VC1 pin current at most 2 uA (project's row) | 4.9 uA to 5.2 uA at VC1 = 10 mV, up to 10.3 uA at VC1 = 100 mV (gain bench, extracted core) | open: M4 carries three times IG for the S1 offset spread, and a series-composite M4 left S1 1.88 mV off |
-| gain within 10 % (stretch) | 10.7 % at ss_cold, 10.5 % at ff_cold and ff_hot_low (gain bench, extracted core) | open, mostly the VC1 pin term at P1. It gates nothing |
-| saturation margin of 50 mV for every biased device of the six leaves (project's item) | worst MX1c -101.9 mV and M42 -112.7 mV at ss_hot, MNX2 -81.9 mV, MPXC -48.9 mV and M27 -32.4 mV at ff, 1.14 V, 85 C. The full list is in signoff/pending (`make headroom`, schematic) | open: the level shift's sink and copies and the I4 cascode lack room where N4 rises with VB1 |
-| input noise, at most 3 nA (stretch) | 7.78 nA to 8.63 nA (noise bench, extracted core) | out of reach after three recorded attempts: M1, M3 and M4 alone give about 4.4 nA. It gates nothing |
+| core loop DC gain, at least 40 dB (project's row) | 29.9 dB at ss_hot, 30.4 dB at ff_hot_low, 38.7 dB at ff_cold (stability bench, extracted core) | out of reach after three recorded attempts (doc/records): with one cascode under 1.14 V the resistance at G is set by M3 and M3c |
+| S1 within 0.25 mV of the VC1 pin (project's row) | 0.418 mV at ff_hot_low with VC1 = 10 mV, at most 0.095 mV at the other corners (gain bench, extracted core) | out of reach after three recorded attempts (doc/records): the level shift sink at VB1, about 45 mV there, takes less than its copy adds at N4 |
+| supply at most 48 uA (project's row) | 50.7 uA at tt (supply bench, extracted core) | out of reach after three recorded attempts (doc/records): less I1 and I2 costs the core loop margin that the specification sets |
+| saturation margin of 50 mV for every biased device of the six leaves (project's item) | worst MNX2 -90.0 mV, M4k -78.3 mV and MF2S -68.8 mV at ff, 1.14 V, 85 C. The full list is in signoff/pending (`make headroom`, schematic) | open: the sinks at VB1 and VB2 and M4k's drain at the hot fast corner |
+| input noise, at most 3 nA (stretch) | 8.70 nA to 9.60 nA (noise bench, extracted core) | out of reach after three recorded attempts: M1, M3 and M4 alone give about 4.4 nA. It gates nothing |

@@ -100,11 +100,11 @@ The gain law at ff, 1.14 V, 85 C moved from 18.7 % to 19.9 % at P1, so that row 
 
 ## Drawn core
 
-The core is drawn by layout/rhimir_core.tcl (`make layout`) and measured by `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match of 12 devices and 14 ports, 90.80 um by 53.85 um, 265.7 fF of extracted wiring in all (the sum of every capacitor in the extraction, coupling included), and the gain law within 8.8 % at the four locked corners (6.5 % tt, 7.2 % ss_cold, 5.8 % ss_hot, 8.8 % ff_cold, extracted core with the other cells as schematics). Rows, bottom to top, with A and B the first and second device of each row:
+The core is drawn by layout/rhimir_core.tcl (`make layout`) and measured by `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match of 12 devices and 14 ports, 90.80 um by 53.85 um with 10 um fingers on M3 and M4 (90.80 um by 55.85 um since they went to 12 um, below), 265.7 fF of extracted wiring in all (the sum of every capacitor in the extraction, coupling included), and the gain law within 8.8 % at the four locked corners (6.5 % tt, 7.2 % ss_cold, 5.8 % ss_hot, 8.8 % ff_cold, extracted core with the other cells as schematics). Rows, bottom to top, with A and B the first and second device of each row:
 
 | row | devices | order |
 |---|---|---|
-| common-gate | M3 (A), M4 (B), six 10 um fingers each | D B A A B B A A B B A A B D, every finger an island |
+| common-gate | M3 (A), M4 (B), six 12 um fingers each | D B A A B B A A B B A A B D, every finger an island |
 | middle band, left | M27c (A), M28k (B), four 10 um fingers each | D AA BB BB AA D |
 | middle band, centre | M1 (A), M2 (B), two 1.4 um fingers each | D A B B A D, every finger an island |
 | middle band, right | M3c (C), M4k (K), two 7 um fingers each | D K C C K D, every finger an island |
@@ -129,6 +129,8 @@ M3 and M4 share no net, so no finger of one can share diffusion with the other, 
 The extracted figures come from `signoff extract signoff/rhimir_core.toml` (run after M4 went to M3's size and d28 and VB2 came into the cell) and count the coupling to other nets in the total. VB2 and VB1 carry most of the wiring to VSS because the kit's Magic extraction rules give area capacitance to every poly type, transistor gates included (allpoly, 87 aF/um2): M27's and M28's 1024 um2 of gate make about 90 fF of VB2's 104 fF, and M3's and M4's 300 um2 about 26 fF of VB1's 33 fF. The device models hold their own gate capacitance, so for these gate nets the table overstates the wiring. S1 carries 15.5 fF against 9.1 fF when M3's fingers sat together at the row's centre, and D4 19.6 fF against 27.0 fF with M4 a third of its former size. d27i carries more than d28 because M27's pairs sit at the ends of the top row and its bus spans the row, while d28's spans only the middle pairs. The wiring from the core to the blocks that are still schematics stays as an estimate in rhimir_amp (10 fF on G, S1 and X, 5 fF on VB1, D4, DX and DY).
 
 **Core loop margin with the redrawn core.** The stability bench with this extracted core reads a core loop margin of 49.6 deg at tt, 49.5 deg at ss_cold, 51.7 deg at ss_hot, 45.8 deg at ff_cold and 47.3 deg at ff_hot_low (`signoff sim signoff/rhimir.toml stability`, one corner each, the other cells as their schematics at this commit). On the schematic ff_cold reads 49.0 deg, so the drawn core costs 3.2 deg there, against 2.1 deg before the redraw. A build with M3's six fingers together at the row's centre (D B B B A A A A A A B B B D, not kept) read 46.2 deg, so the interleaving costs 0.5 deg, and a narrow S1 bus beyond the M1 straps took S1 from 15.5 fF to 14.8 fF and left the margin at 45.8 deg (not kept). The row holds with 0.8 deg to spare at ff_cold.
+
+**M3 and M4 at 12 um fingers.** For the gain spread M3 and M4 went from 60u/2.5u to 72u/2.5u (Margins and control steps, below), which the script draws by its finger width alone: the common-gate row grows by 2 um and the cell to 90.80 um by 55.85 um, with zero DRC errors and an LVS match (`signoff run signoff/rhimir_core.toml --only drc,lvs`). The wiring table and the margin figures above were measured with the 10 um fingers and were not extracted again.
 
 **Strap resistance of M1 and M2.** The sign-off extracts capacitance only, so the straps were summed by hand from the drawn geometry and the kit's typical sheet and via resistances (Metal1 0.110 Ohm/sq, Metal2 and Metal3 0.088 Ohm/sq, 9 Ohm a Via1 or Via2 cut, 17 Ohm a contact). Each finger's drain path, with its contacts and vias, is 10.3 Ohm for M1 and 11.1 Ohm for M2, and its source path 4.9 Ohm and 4.7 Ohm. With two fingers in parallel M1 sees 7.6 Ohm and M2 7.9 Ohm, about 0.22 % of 1/gds1 (3.5 kOhm at VC1 = 10 mV), and 12.2 Ohm and 12.6 Ohm at the kit's high-resistance corner. The difference between M1 and M2 moves the current ratio by about 0.01 %. Each finger of M1 and M2 is an island of its own, so no source contact carries current of both devices, and the only shared path is 0.35 um of the substrate strip, about 0.03 Ohm.
 
@@ -290,6 +292,8 @@ These notes come from the review of the gain budget (cases E1 to E5 of the desig
 **Level shift from VG0.** With RS and its temperature-rising current the shift was 0.68 V at ss_hot, and N4 rose one for one with VB1, so M4k's drain sat up to 0.36 V above M3c's and S1 read 0.66 mV below its pin at VC1 = 100 mV (ss_hot, schematic). A small copy of the replica's current into VB1 to cut the shift with VC1 held S1 within 0.25 mV but left a 50 us tail after VC1 fell, because CS then recharges through RS at each step (3.3 % at 5 us, ss_hot). Fix: MB, the level shift's source, is a follower from VG0 at about M4's current density with RP of the same rhigh as RS, so the shift is VG0 less one VGS4 and N4 sits near VG0 plus VC1 at every corner, and the copy of the replica's current (MIK, 1u/60u) goes into N4 and adds to M4's current instead. No charge on CS changes with VC1.
 
 **Replica port shorted to an internal node.** The first MIK took its drain from a new replica port named N4, and the replica's M2r chain already had an internal node n4. SPICE names are not case sensitive, so the port joined the cancellation replica's chain to the level shift node, and the operating point settled with G at 1.2 V and S1 8.7 mV below its pin (gain bench, schematic). Fix: the port is named I4.
+
+**Start-up with a large CS.** CS at 44u by 44u (about 2.9 pF) and CB at 1.9 pF settled every control step within 1.4 %, but the level shift's 13 nA then needed about 100 us to charge CS at power-up, and N4, G and OUT crept for that long: the start-up read 76.8 us at tt, 102.6 us at ss_hot and 112.8 us at ff_hot_low (startup bench). With CS smaller alone, VB1 lagged N4 after a step of VC1 (5.0 % at ss_hot with 26u by 26u). Fix: CB at 8u by 8u (about 0.1 pF), since M3's and M4's gate-to-bulk capacitance already holds VB1 at the core loop's frequencies, and CS at 20u by 20u (about 0.6 pF). The start-up then reads 16.5 us to 43.5 us and the control step 0.12 % to 1.37 % over the five corners, and the core loop margin 47.6 deg at ff_cold (startup, control_step and stability benches, one corner at a time).
 
 **Cancellation after VC2 falls.** After VC2 fell from 100 mV to 10 mV at VC1 = 10 mV, X sat 67 % to 76 % of the new pin value off its settled value 5 us after the edge (control_step bench, tt, ss_cold, ss_hot). At (10, 10) mV I2 is below Imin, so the cancellation must turn off, and its diode MP2 could only charge the 396 um2 gate of MO2 and a 0.6 pF filter with the 0.31 uA of MJ1. While MO2 still returned current, M27 cut off, VB2 fell to 56 mV and X fell past its pin. Fix: MO2, MP2 and MQ2 at 2 um length and half width, 74 um2 for MO2, on the diode's gate with no filter. X then settles within 0.04 % at 5 us (ss_hot). A sink of 0.5 uA for VB2's follower instead of 1 uA took that to 2.3 %, so it stays at 1 uA.
 
