@@ -190,7 +190,7 @@ T {follower from VG0 at about M4's current density, so RP carries VG0 less one V
 C {sg13g2_pr/rhigh.sym} 1560 630 0 0 {name=RP w=0.5u l=140u model=rhigh body=VSS spiceprefix=X b=14 m=1}
 C {devices/lab_pin.sym} 1560 600 0 0 {name=l_RP_a sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 1560 660 0 0 {name=l_RP_b sig_type=std_logic lab=VSS}
-T {about a quarter of RS, of the same type, and MX1 and MX2 carry a third of MB's current: the shift is a little more than VG0 less VGS4, for the sink's shortfall at low VB1, and follows neither the resistor corner nor VC1} 1680 620 0 0 0.2 0.2 {}
+T {about a quarter of RS, of the same type, and MX1 and MX2 carry a third of MB's current, so the shift is set by VG0 less VGS4 and the ratio of two resistors of one type; a little more than that, for the sink's shortfall at low VB1} 1680 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 760 0 0 {name=MS l=12u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 730 0 1 {name=l_MS_t sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1540 760 0 0 {name=l_MS_g sig_type=std_logic lab=ptp}
