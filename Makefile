@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := rhimir_bias rhimir_frontend rhimir_core rhimir_replica rhimir_conveyor rhimir_ota
+CELLS := rhimir_bias rhimir_frontend rhimir_core rhimir_replica rhimir_conveyor rhimir_ota rhimir_ambient
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

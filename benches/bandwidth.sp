@@ -9,7 +9,7 @@ VDD vdd 0 {vdd}
 IPD vdd in dc 0 ac 1
 
 * channel and load
-Xdut vdd 0 ibias in vc1 vc2 out rhimir
+Xdut vdd 0 ibias in vc1 vc2 out 0 rhimir
 COUT out 0 2p
 
 * operating point guide, see the gain bench

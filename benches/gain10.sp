@@ -8,7 +8,7 @@ VDD vdd 0 {vdd}
 IPD vdd in dc 0 ac 1
 
 * amplifier, gain probe, TIA and load
-Xamp vdd 0 ibias in vc1 vc2 z vref iota rhimir_amp
+Xamp vdd 0 ibias in vc1 vc2 z vref iota 0 rhimir_amp
 VPROBE z zin 0
 Xtia vdd 0 zin vref out iota rhimir_tia
 COUT out 0 2p

@@ -9,7 +9,7 @@ VDD vdd 0 pwl(0 0 10u {vdd})
 IPD vdd in dc 0 sin(0 20n 10k)
 
 * amplifier, gain probe, TIA and load
-Xamp vdd 0 ibias in vc1 vc2 z vref iota rhimir_amp
+Xamp vdd 0 ibias in vc1 vc2 z vref iota 0 rhimir_amp
 VPROBE z zin 0
 Xtia vdd 0 zin vref out iota rhimir_tia
 COUT out 0 2p

@@ -13,6 +13,7 @@ Xfront IN S1 VB1 I4 VSS rhimir_frontend
 Xcore S1 G D3 VB1 VG0 D4 VC1 X VC2 DX DY VSS I4 VB2 rhimir_core
 Xrep VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC VBPF I4 rhimir_replica
 Xconv VDD VSS DX DY Z IBIAS VBPC VB2 rhimir_conveyor
+Xamb VDD VSS VSS G VG0 S1 IBIAS rhimir_ambient
 * estimated wiring from the drawn core to the blocks still in schematic form
 CwG G VSS 10f
 CwS1 S1 VSS 10f

@@ -9,7 +9,7 @@ VDD vdd 0 pwl(0 0 10u {vdd})
 IPD vdd in dc 0
 
 * channel and load
-Xdut vdd 0 ibias in vc1 vc2 out rhimir
+Xdut vdd 0 ibias in vc1 vc2 out 0 rhimir
 COUT out 0 2p
 
 

@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 IPD vdd in dc 0 sin(0 0.2u 10k)
 
 * channel and load
-Xdut vdd 0 ibias in vc1 vc2 out rhimir
+Xdut vdd 0 ibias in vc1 vc2 out 0 rhimir
 COUT out 0 2p
 
 * operating point guide, see the gain bench

@@ -1,7 +1,7 @@
 * Resistive mirror current amplifier
 * Z sources the amplified photocurrent. The core's D3 and G ports are joined here, so a bench can open the loop between them.
 
-.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA
+.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA AMB
 * bias and reference
 Xbias VDD VSS IBIAS VG0 VREF G I4 IOTA VBPC VB1 VBPF rhimir_bias
 * input and VB1 decoupling
@@ -12,6 +12,8 @@ Xcore S1 G G VB1 VG0 D4 VC1 X VC2 DX DY VSS I4 VB2 rhimir_core
 Xrep VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC VBPF I4 rhimir_replica
 * conveyor mirror
 Xconv VDD VSS DX DY Z IBIAS VBPC VB2 rhimir_conveyor
+* ambient light servo, on with AMB at VDD
+Xamb VDD VSS AMB G VG0 S1 IBIAS rhimir_ambient
 * estimated wiring from the drawn core to the blocks still in schematic form
 CwG G VSS 10f
 CwS1 S1 VSS 10f

@@ -14,6 +14,7 @@ Xfront in s1 vb1 i4 0 rhimir_frontend
 Xcore s1 g g vb1 vg0 d4 vc1 x vc2 dx dy 0 i4 vb2 rhimir_core
 Xrep vdd 0 vg0 vc1 vc2 s1 x ibias vbpc vbpf i4 rhimir_replica
 Xconv vdd 0 dx dy z ibias vbpc vb2 rhimir_conveyor
+Xamb vdd 0 0 g vg0 s1 ibias rhimir_ambient
 CwG g 0 10f
 CwS1 s1 0 10f
 CwX x 0 10f

@@ -39,7 +39,7 @@ BSR1 sr1 VSS v = v(VC1,VSS) + {bias_replica_offset}
 BSR2 sr2 VSS v = v(VC2,VSS) + {cancel_offset_now}
 .ends replica_drains
 
-.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA
+.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA AMB
 * input held at S1, current sensed
 VSENSE IN S1 0
 BS1 S1 VSS v = v(VC1,VSS) + {s1_offset_gain}*v(VC2,VSS) + {s1_spike_now}

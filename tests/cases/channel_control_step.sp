@@ -7,7 +7,7 @@
 * dev_vc1_down on S1, dev_vc2_down and dev_vc2_up on X. The edges' times come
 * from the bench's step_lead and step_phase. The pins carry no current.
 
-.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2
+.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 AMB
 * S1: lag of VC1, then offset and deviations
 ES1 NS1 VSS VC1 VSS 1
 RS1 NS1 LS1 {s1_tau/1e-9}
@@ -38,7 +38,7 @@ RIN IN VSS 1meg
 RIBIAS IBIAS VSS 1meg
 .ends rhimir_amp
 
-.subckt rhimir VDD VSS IBIAS IN VC1 VC2 OUT
-Xamp VDD VSS IBIAS IN VC1 VC2 rhimir_amp
+.subckt rhimir VDD VSS IBIAS IN VC1 VC2 OUT AMB
+Xamp VDD VSS IBIAS IN VC1 VC2 AMB rhimir_amp
 ROUT OUT VSS 1meg
 .ends rhimir

@@ -9,7 +9,7 @@
 
 .param twopi = 6.283185307179586
 
-.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA
+.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA AMB
 * input held at VC1, current sensed
 VSENSE IN S1 0
 ES1 S1 VSS VC1 VSS 1
@@ -47,7 +47,7 @@ RN NN VSS {noise_r}
 BOUT OUT VSS v = v(NC,VSS) + v(NN,VSS)
 .ends rhimir_tia
 
-.subckt rhimir VDD VSS IBIAS IN VC1 VC2 OUT
-Xamp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA rhimir_amp
+.subckt rhimir VDD VSS IBIAS IN VC1 VC2 OUT AMB
+Xamp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA AMB rhimir_amp
 Xtia VDD VSS Z VREF OUT IOTA rhimir_tia
 .ends rhimir

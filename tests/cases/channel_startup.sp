@@ -18,7 +18,7 @@ BSR1 SR1 VSS v = v(VC1,VSS) + {offset_bias_now}
 BSR2 SR2 VSS v = v(VC2,VSS) + {offset_cancel_now}
 .ends rhimir_replica
 
-.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA
+.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA AMB
 RIN IN VSS 1meg
 EVREF VREF VSS VDD VSS 0.5
 * conveyor input node X
@@ -41,7 +41,7 @@ CT NL VSS 1e-9
 EOUT OUT VSS NL VSS 1
 .ends rhimir_tia
 
-.subckt rhimir VDD VSS IBIAS IN VC1 VC2 OUT
-Xamp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA rhimir_amp
+.subckt rhimir VDD VSS IBIAS IN VC1 VC2 OUT AMB
+Xamp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA AMB rhimir_amp
 Xtia VDD VSS Z VREF OUT IOTA rhimir_tia
 .ends rhimir

@@ -5,7 +5,7 @@
 * s1_tau seconds, plus a PWL bump of bump_mv from bump_start to bump_end
 * (1 us edges). The TIA gives OUT = REF - tia_rt times its input current.
 
-.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA
+.subckt rhimir_amp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA AMB
 * input held at VC1, current sensed
 VSENSE IN NI 0
 ENI NI VSS VC1 VSS 1
@@ -30,7 +30,7 @@ ENI NI VSS REF VSS 1
 HOUT OUT REF VSENSE {-tia_rt}
 .ends rhimir_tia
 
-.subckt rhimir VDD VSS IBIAS IN VC1 VC2 OUT
-Xamp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA rhimir_amp
+.subckt rhimir VDD VSS IBIAS IN VC1 VC2 OUT AMB
+Xamp VDD VSS IBIAS IN VC1 VC2 Z VREF IOTA AMB rhimir_amp
 Xtia VDD VSS Z VREF OUT IOTA rhimir_tia
 .ends rhimir

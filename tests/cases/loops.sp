@@ -60,6 +60,9 @@ RD4 D4 VSS 1meg
 .subckt rhimir_replica VDD VSS VG0 VC1 VC2 S1 X IBIAS VBPC VBPF I4
 .ends rhimir_replica
 
+.subckt rhimir_ambient VDD VSS AMB G VG0 S1 IBIAS
+.ends rhimir_ambient
+
 .subckt rhimir_conveyor VDD VSS DX DY Z IBIAS VBPC VB2
 * source impedance at Z
 RZ Z VSS 50k
