@@ -95,12 +95,17 @@ def save(figure, path, script, source):
         raise RunError(f"{path}: {size_kb:.0f} kB, over 100 kB")
 
 
-def plot_options(arguments, description, output):
-    """The run configuration, the signoff sim out folder and the PNG, with their defaults."""
+def plot_options(arguments, description, output, corner=False):
+    """The run configuration, the signoff sim out folder and the PNG, with their defaults.
+
+    A plot of one corner also takes --corner, tt unless told.
+    """
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--config", default="runs/datasheet.toml")
     parser.add_argument("--run", default="build/datasheet/plots", help="out folder of the signoff sim")
     parser.add_argument("--output", default=output)
+    if corner:
+        parser.add_argument("--corner", default="tt")
     return parser.parse_args(arguments)
 
 
