@@ -106,7 +106,7 @@ layout-png: layout
 # Each make runs its benches in one signoff sim on two cores, into its own out folder.
 DATASHEET := runs/datasheet.toml
 DATASHEET_BENCHES := input_range dc_tolerance control_pins no_bias
-PLOT_BENCHES := gain response noise_density ambient_rest ambient_response
+PLOT_BENCHES := gain response noise_density ambient_rest ambient_curve
 
 # figure lines of a run, from the deck's log and the post script's
 FIGURE_LINE := '^[a-z][a-z0-9_]* = [-+0-9.eE]+$$'

@@ -1,7 +1,7 @@
 """Frequency response with the ambient light mode
 
-Generates doc/ambient_response.png from the ambient_response bench's figures and
-its files ambient_response_CASE.txt at one corner (default tt) of a run of
+Generates doc/ambient_response.png from the ambient_curve bench's figures and
+its files ambient_curve_CASE.txt at one corner (default tt) of a run of
 runs/datasheet.toml (default build/datasheet/plots). Do not edit the PNG.
 """
 
@@ -25,16 +25,16 @@ def response_figures(found):
     for case, (_, servo) in CASES.items():
         held = found.get(f"held_{case}")
         if held is None:
-            raise RunError(f"ambient_response: no held_{case}")
+            raise RunError(f"ambient_curve: no held_{case}")
         if held != 1:
-            raise RunError(f"ambient_response: {case} is not held, S1 is off the VC1 pin")
+            raise RunError(f"ambient_curve: {case} is not held, S1 is off the VC1 pin")
         names = [f"zt_100k_kohm_{case}"] + ([f"highpass_hz_{case}"] if servo else [])
         missing = [name for name in names if name not in found]
         if missing:
-            raise RunError(f"ambient_response: no {', '.join(missing)}")
+            raise RunError(f"ambient_curve: no {', '.join(missing)}")
         values = [found[name] for name in names]
         if not all(math.isfinite(value) and value > 0 for value in values):
-            raise RunError(f"ambient_response: {case} has a figure that is not a positive number")
+            raise RunError(f"ambient_curve: {case} has a figure that is not a positive number")
         result[case] = (values[0], values[1] if servo else None)
     return result
 
@@ -43,11 +43,11 @@ def response_curves(folder):
     """Frequency and transimpedance in dB Ohm of each case, on one frequency grid."""
     curves = {}
     for case in CASES:
-        frequency, (magnitude_db,) = wrdata_columns(folder / f"ambient_response_{case}.txt", 1)
+        frequency, (magnitude_db,) = wrdata_columns(folder / f"ambient_curve_{case}.txt", 1)
         curves[case] = (frequency, magnitude_db)
     grids = {tuple(frequency) for frequency, _ in curves.values()}
     if len(grids) != 1:
-        raise RunError("ambient_response: the cases were swept at different frequencies")
+        raise RunError("ambient_curve: the cases were swept at different frequencies")
     return curves
 
 
@@ -61,7 +61,7 @@ def main(arguments):
     try:
         if options.corner not in corners(options.config):
             raise RunError(f"{options.config}: no corner {options.corner}")
-        folder = run_folder(options.run, "ambient_response", options.corner)
+        folder = run_folder(options.run, "ambient_curve", options.corner)
         summary = response_figures(figures(folder))
         curves = response_curves(folder)
     except RunError as error:
@@ -91,7 +91,7 @@ def main(arguments):
     figure.tight_layout()
     try:
         save(figure, PROJECT / options.output, "plot_ambient_response.py",
-             f"signoff sim {options.config} ambient_response --out {options.run}, corner {options.corner}, extracted core")
+             f"signoff sim {options.config} ambient_curve --out {options.run}, corner {options.corner}, extracted core")
     except RunError as error:
         print(f"plot_ambient_response: {error}", file=sys.stderr)
         return 1

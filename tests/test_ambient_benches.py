@@ -56,7 +56,7 @@ def lowpass(f, pole):
 @pytest.mark.parametrize("corner", [300.0, 2000.0])
 def test_response_corners_and_levels(run_bench, corner):
     pole = 2e6
-    run = run_bench("ambient_response.sp", "channel_ambient.sp", **knobs(hp_hz=corner, tia_pole=pole))
+    run = run_bench("ambient_curve.sp", "channel_ambient.sp", **knobs(hp_hz=corner, tia_pole=pole))
     run.report(f"high-pass at {corner:g} Hz")
     assert_clean(run)
     reference = highpass(1e5, corner) * lowpass(1e5, pole)
@@ -81,7 +81,7 @@ def test_response_corners_and_levels(run_bench, corner):
 
 def test_response_marks_a_loose_s1(run_bench):
     # 10 uA with the mode on puts S1 6 mV off its pin
-    run = run_bench("ambient_response.sp", "channel_ambient.sp", **knobs(s1_slope_on=600))
+    run = run_bench("ambient_curve.sp", "channel_ambient.sp", **knobs(s1_slope_on=600))
     run.report("S1 off with the mode on")
     assert run.figure("held_on_p1") == 0
     assert run.figure("held_on_p6") == 0

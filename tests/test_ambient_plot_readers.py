@@ -102,7 +102,7 @@ def test_response_figures_broken_logs_fail(tmp_path, case, old, new):
 
 def write_cases(folder, texts):
     for case, text in texts.items():
-        (folder / f"ambient_response_{case}.txt").write_text(text)
+        (folder / f"ambient_curve_{case}.txt").write_text(text)
 
 
 def test_response_curves_known_files(tmp_path):

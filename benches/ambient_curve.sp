@@ -49,7 +49,7 @@ foreach name on_p1 on_p6 off_p1
   ac dec 20 10 10meg
   * transimpedance in dB Ohm, written for the plot
   let zt_db = db(v(out))
-  wrdata ambient_response_{$name}.txt zt_db
+  wrdata ambient_curve_{$name}.txt zt_db
   * mid-band transimpedance at 100 kHz and the corners on either side
   let zt = mag(v(out))
   let zt_100k = -1
