@@ -2,7 +2,7 @@
 
 rhimir is the receiver channel for the photodiode of an industrial photoelectric sensor, in IHP SG13G2 (sg13_lv devices, rppd, rhigh and cap_cmim) on a 1.2 V supply. A resistive current mirror amplifies the photocurrent by VC2/VC1, set by two control voltages between 10 mV and 100 mV, and a transimpedance stage turns the amplified current into a voltage on a 2 pF load.
 
-The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M1 with the common-gate pair M3 and M4) holds M1's drain S1 at VC1, and a first-generation current conveyor (M27 and M28) holds M2's drain X at VC2, so the signal current is copied in the ratio of the two drain voltages. M3 and M4 each have one cascode, M3c and M4k, whose gates sit at VG0, the rest level of G, so that both drains sit one cascode VGS below it at every corner and M3 stays saturated. M4k's drain N4 takes M4's current I4 and sets their common gate VB1 through RS, whose level-shift current comes from VG0 less one VGS4, so that N4 sits near VG0 plus VC1 at every corner, level with G. M4 equals M3 and carries IG, so the VC1 pin carries only IG, and a copy of the bias replica's triode pair sinks at the pin what the replica returns there. M27 and M28 are equal, 512 um2 each, and carry equal currents; M28's drain sits above its gate VB2 by a follower from DY, so both keep drain room. A bias replica sets G to a fixed overdrive for every VC1, a cancellation replica removes the amplified DC current of M2 down to a 5 uA floor Imin, and the conveyor's PMOS mirror delivers M27's current to the TIA.
+The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M1 with the common-gate pair M3 and M4) holds M1's drain S1 at VC1, and a first-generation current conveyor (M27 and M28) holds M2's drain X at VC2, so the signal current is copied in the ratio of the two drain voltages. M3 and M4 each have one cascode, M3c and M4k, whose gates sit at VG0, the rest level of G, so that both drains sit one cascode VGS below it at every corner and M3 stays saturated. M4k's drain N4 takes M4's current I4 and sets their common gate VB1 through RS, whose level-shift current comes from VG0 less one VGS4, so that N4 sits near VG0 plus VC1 at every corner, level with G. M4 equals M3 and carries IG, so the VC1 pin carries only IG, and a copy of the bias replica's triode pair sinks at the pin what the replica returns there. M27 and M28 are equal, 512 um2 each, and carry equal currents; M28's drain sits above its gate VB2 by a follower from DY, so both keep drain room. A bias replica sets G to a fixed overdrive for every VC1, a cancellation replica removes the amplified DC current of M2 down to a 5 uA floor Imin, and the conveyor's PMOS mirror delivers M27's current to the TIA. With AMB at VDD, the ambient light servo rhimir_ambient removes DC photocurrent up to 20 uA: a third triode device MA on S1 beside M1 sinks it, its gate driven by a slow integrator that holds G near VG0.
 
 ```
                  VDD (photodiode cathode)
@@ -15,11 +15,13 @@ The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M
                                    M1 ---- G ---- M2 --- X --M27--> DX --[rhimir_conveyor]--> Z
                                    |                                                          |
                                   VSS           VC1 (M4 stack), VC2 (M28)    [rhimir_ota + rhimir_tia_fb] --> OUT (2 pF)
+                                   |
+  AMB --> [rhimir_ambient: integrator, G against VG0] --VA--> MA (drain S1, source VSS)
 ```
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, which runs the same decks on the same netlists with the same seeds as the sign-off run `signoff run signoff/rhimir.toml` that CI makes, with the extracted rhimir_core in the channel and the other five leaf cells as transistor schematics with estimated wire loads. Worst means the worst of the five corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot_low (ff, 1.14 V, 85 C), with the matching resistor and capacitor corners. The model row compares the Python model with the same transistors. The full table, with each corner, the characterisation runs, the model's records and the changes from the original design, is in the datasheet, doc/datasheet.md.
+Every figure below comes from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, which runs the same decks on the same netlists with the same seeds as the sign-off run `signoff run signoff/rhimir.toml` that CI makes, with the extracted rhimir_core in the channel and the other six leaf cells as transistor schematics with estimated wire loads. Worst means the worst of the five corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot_low (ff, 1.14 V, 85 C), with the matching resistor and capacitor corners. The model row compares the Python model with the same transistors. The full table, with each corner, the characterisation runs, the model's records and the changes from the original design, is in the datasheet, doc/datasheet.md.
 
 | row | limit | worst (extracted core) | where |
 |---|---|---|---|
@@ -48,6 +50,22 @@ Every figure below comes from `signoff sim signoff/rhimir.toml BENCH --corner C`
 | bandwidth margin at +20 dB | at least 1.2 MHz | 1.23 MHz | ss_hot |
 | supply margin at maximum gain | at most 48 uA | 50.7 uA (missed, out of reach) | tt only |
 | model against transistors at four points off its block runs | at most 0.5 dB | 0.0115 dB | ff_cold |
+
+The ambient light mode's rows, with AMB at VDD (benches ambient_*, same runs):
+
+| row | limit | worst (extracted core) | where |
+|---|---|---|---|
+| gain within VC2/VC1, P1 to P7, no light and 10 uA | at most 20 % | 23.9 % (missed, out of reach) | ff_hot_low |
+| OUT's rest at 20 uA against no light, P1 and P3 | within 50 mV | 25.1 mV | ff_hot_low |
+| THD, 0.2 uA at 10 kHz on 10 uA, +20 dB | at most 1 % | 1.14 % (missed, out of reach) | ff_hot_low |
+| 100 Hz against 10 kHz on 10 uA, P1 and P6 | at most -20 dB | -10.8 dB at P6 (missed, out of reach; -21.1 dB at P1) | ss_cold |
+| 10 kHz gain, mode on against off, no light | within 1 % | 2.72 % (missed, out of reach) | ff_hot_low |
+| settling after 0 to 10 uA | at most 2 ms | 1.19 ms | ss_cold |
+| S1 and X held after steps to 10 uA and 20 uA | within 5 mV | 0.37 mV | ff_hot_low |
+| S1 and X held under 10 uA after start-up and AMB off and on | within 5 mV | 0.37 mV | ff_hot_low |
+| supply current at maximum gain, no light | at most 60 uA | 47.3 uA | tt only |
+| stretch: bandwidth at +20 dB on 10 uA | at least 1 MHz | 0.26 MHz (missed) | ss_hot |
+| stretch: input noise on 10 uA | at most 12 nA | 42.3 nA (missed) | ss_hot |
 
 The rows from the gain law in every mismatch sample down are the project's own. The mismatch rows of the gain law and the X offset run at tt and ff_hot_low, the other mismatch rows at tt only. The drawn core has its own sign-off, `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, and the gain law with the extracted core in the channel at the four locked corners. Both configurations carry planted faults, patches in tests/faults that a copy of the project is built with: a Via1 left out of the core's layout (caught by LVS), the conveyor's output mirror doubled (caught by the gain law, and the gain that the model prints doubles with it) and the OTA's Miller capacitor at a quarter of its area (caught by the TIA phase margin). The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.
 
@@ -78,6 +96,7 @@ The drawn core is 90.80 um by 55.85 um. From the bottom, M3 and M4, six 12 um fi
 | VC1, VC2 | input | 10 mV to 100 mV from a source of at most 100 Ohm |
 | IN | input | photodiode anode, 2 pF, cathode at VDD |
 | OUT | output | VREF - Rf Iz into 2 pF, near 0.3 V at rest with Iz = Imin |
+| AMB | input | ambient light mode, on at VDD, off at VSS |
 
 The channel tolerates only a small DC photocurrent at high gain, because the cancellation is open loop: at ratio 10, 0.32 uA to 0.91 uA of DC photocurrent over the corners moves the gain by 1 dB (datasheet, limits of use).
 
@@ -97,7 +116,7 @@ You need the kit under PDK_ROOT, xschem, ngspice 45, Magic, netgen, KLayout with
 | `make low-gmin` | the start-up bench at ss_cold with gmin = 1e-15 and the extracted core, run outside CI |
 | `make tia-block` | the TIA block bench (OTA and feedback network alone) at the four corners |
 | `make characterise` | the input range, DC photocurrent, control pin and no-bias benches of runs/datasheet.toml at the five corners with the extracted core, run outside CI |
-| `make plots` | the gain, response and noise density runs of runs/datasheet.toml and the datasheet's three plots |
+| `make plots` | the gain, response, noise density, ambient rest and ambient curve runs of runs/datasheet.toml at the five corners and the datasheet's five plots, drawn at tt |
 | `make model-grid` | the model bench at each corner, then the model's gain error and bandwidth over VC1 and VC2 in 1 mV steps, written to build/model/grid_CORNER.csv, run outside CI |
 | `make model-snr` | the model bench at each corner, then the channel's .noise at five gains and the model's SNR over the photocurrent range, written to build/model/snr_CORNER.csv, run outside CI |
 

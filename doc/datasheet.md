@@ -29,6 +29,7 @@ Two triode devices, M1 and M2, share one gate G. The core loop holds M1's drain 
 | rhimir_replica | the bias replica, which sets G for every VC1, the cancellation replica, which removes M2's amplified DC current down to a floor Imin of 5 uA, the copy of the replica's triode pair that sinks the replica's current at the VC1 pin, and the trim of M4's current |
 | rhimir_conveyor | the PMOS mirror from M27's drain DX to the output Z (41 um2 a device), its cascodes with their gate a level shift below DX, its start-up currents, and the follower from DY that sets VB2 |
 | rhimir_ota, rhimir_tia_fb | the two-stage Miller OTA and its feedback, Rf = 50 kOhm with Cf = 0.55 pF |
+| rhimir_ambient | the ambient light servo: MA, a triode sink on S1 beside M1, and the slow integrator that drives its gate from G against VG0 (section Ambient light mode) |
 
 The drawn core is 90.80 um by 55.85 um. M3 and M4 share a row of six 12 um fingers each, every finger an island, as D B A A B B A A B B A A B D, M1 and M2 are single-finger islands between dummies beside the cascode row D K C C K D of M3c and M4k and the conveyor cascodes M27c and M28k as D AA BB BB AA D, M27 and M28 fill the top row with four 16 um fingers each as D AA BB BB AA D, and a substrate tie ring runs around the cell (`make layout`, doc/rhimir_core_layout.png from scripts/layout_png.py).
 
@@ -45,6 +46,7 @@ The drawn core is 90.80 um by 55.85 um. M3 and M4 share a row of six 12 um finge
 | VC2 | input | 10 mV to 100 mV, from a source of at most 100 Ohm |
 | IN | input | photodiode anode, up to 2 pF, cathode at VDD |
 | OUT | output | VREF - Rf Iz into 2 pF, near 0.3 V at rest |
+| AMB | input | ambient light mode, on at VDD, off at VSS |
 
 ## Operating conditions
 
@@ -281,6 +283,59 @@ The figures of this section come from runs made before the margins work (M4 thre
 
 At low gain the TIA's own noise, referred through the small current gain, sets the floor. Use the highest gain that the signal allows.
 
+## Ambient light mode
+
+Under daylight or lamps the photodiode carries microamperes of DC photocurrent beneath the signal. With the mode off the channel amplifies that DC like the signal: at +20 dB, 0.6 uA takes OUT to ground. With AMB at VDD, rhimir_ambient removes the DC photocurrent before it is amplified, so OUT keeps its rest and the gain law holds up to 20 uA.
+
+The servo is a third triode device, MA (24u/1u), on S1 beside M1. Ambient current lifts G above VG0, the gate level that the bias replica sets. A slow integrator compares G with VG0 and raises MA's gate VA until MA carries the ambient current and G is back near VG0, so M2's current, M27's rest and OUT return to their no-light values. For the signal, the servo is a high-pass, near 1.6 kHz with 10 uA of ambient at VC1 = 10 mV and lower with less ambient. The integrator is a degenerated NMOS pair whose current is divided by 45 into a two-stage Miller integrator with about 10 pF. It draws about 0.4 uA. With AMB at VSS its bias is switched off and VA is held at VSS, and the channel is the one of the other sections.
+
+The servo holds G a few millivolts below VG0, so that MA carries a little current with no light and the integrator never winds to its rail. OUT's rest with the mode on and no light is therefore not the rest with the mode off: 0.414 V against 0.350 V at P1, tt.
+
+### Operation
+
+Leave AMB at VDD wherever ambient light reaches the photodiode. After a step of ambient from 0 to 10 uA OUT is back within 5 mV of its rest in at most 1.2 ms. After AMB is switched on under 10 uA, S1 and X are held again within 2.5 ms (the ambient_switch bench checks the held state then, and did not measure a settling time). With the mode off, keep the DC photocurrent within the limits of section Limits of use, DC photocurrent.
+
+### Characteristics with the mode on
+
+Each figure is the worst over the five corners of a one-bench run at each corner, `signoff sim signoff/rhimir.toml BENCH --corner C --samples 0`, extracted core, unless the row says otherwise.
+
+| figure | limit | worst | where | bench |
+|---|---|---|---|---|
+| gain within VC2/VC1, P1 to P7, no light and 10 uA | at most 20 % | 23.9 % (missed; 14.7 % to 20.0 % at the other corners) | ff_hot_low, P1, 10 uA | ambient_gain |
+| OUT's rest at 20 uA against no light, P1 and P3, S1 and X held | within 50 mV | 25.1 mV | ff_hot_low | ambient_gain |
+| THD, 0.2 uA at 10 kHz on 10 uA, +20 dB | at most 1 % | 1.14 % (missed; 0.31 % to 0.39 % at the other corners) | ff_hot_low | ambient_thd |
+| 100 Hz against 10 kHz on 10 uA, P1 and P6 | at most -20 dB | -10.8 dB at P6 (missed); at P1 -21.1 dB | ss_cold | ambient_response |
+| 10 kHz gain, mode on against off, no light, P1 and P6 | within 1 % | 2.72 % (missed; 0.52 % to 0.94 % at the other corners) | ff_hot_low, P1 | ambient_response |
+| OUT within 5 mV of its rest after 0 to 10 uA, P1 | at most 2 ms | 1.19 ms | ss_cold | ambient_step |
+| S1 and X held 3 ms after 0 to 10 uA and 0 to 20 uA, P1 | within 5 mV | 0.37 mV | ff_hot_low | ambient_step |
+| S1 and X held under 10 uA after a supply ramp and after AMB off and on, P1 | within 5 mV | 0.37 mV | ff_hot_low | ambient_switch |
+| supply current at maximum gain, no light | at most 60 uA | 47.3 uA | tt only | ambient_supply |
+| stretch: bandwidth at +20 dB on 10 uA, against 30 kHz | at least 1 MHz | 0.26 MHz (missed) | ss_hot | ambient_response |
+| stretch: input noise, 1 kHz to 1 MHz, +20 dB, 10 uA, without the photocurrent's own shot noise | at most 12 nA | 42.3 nA (missed) | ss_hot | ambient_noise |
+
+The four missed rows stand in signoff/pending with three recorded attempts each (doc/records, ambient_*). They share one cause. Anything that sinks a current IA from a node held at VC1 is a conductance of about IA / VC1 there, 1 mS at 10 uA and VC1 = 10 mV against M1's 0.15 mS, and the core loop, with about 30 dB of gain, loses that share of the signal: the gain at P1 falls 8 % at tt and 12 % at ff_hot_low with 10 uA, and S1 and X follow the signal more. At VC1 = 100 mV every cost is about ten times smaller. At P6 the servo's corner is about three times lower than at P1, because MA needs little overdrive there and sits near weak inversion, so 100 Hz lamp flicker is taken down by only 11 dB to 20 dB. With no light the servo pulls G down by the channel's own offset, 22.5 mV at ff_hot_low, which costs 2.7 % of gain at P1 there.
+
+### Curves
+
+OUT's rest against DC photocurrent at VC1 = 10 mV, VC2 = 100 mV, with the mode on and off, run ambient_rest of runs/datasheet.toml at tt, extracted core (`signoff sim runs/datasheet.toml ambient_rest --corner tt --out build/datasheet/plots`, scripts/plot_ambient_rest.py). With the mode on OUT stays between 0.414 V and 0.407 V from 0 to 20 uA with S1 held at all 39 points. With the mode off OUT reaches ground near 0.8 uA.
+
+![OUT's rest against DC photocurrent](ambient_rest.png)
+
+Transimpedance from 10 Hz to 10 MHz with the mode on at 10 uA at P1 and P6, and with the mode off and no light at P1, run ambient_curve of runs/datasheet.toml at tt, extracted core (`signoff sim runs/datasheet.toml ambient_curve --corner tt --out build/datasheet/plots`, scripts/plot_ambient_response.py). The high-pass sits at 1.65 kHz at P1 and 0.54 kHz at P6, and the -3 dB bandwidth at P1 falls from 1.53 MHz to 0.44 MHz with 10 uA.
+
+![transimpedance with the ambient light mode](ambient_response.png)
+
+### Limits of the mode
+
+| figure | value | run |
+|---|---|---|
+| largest DC photocurrent held, P1 | 20 uA at every corner, S1 and X within 0.4 mV of their pins (ambient_gain at 20 uA, ambient_step), VA at most 0.50 V (ss_cold, scratch operating point) | ambient_gain, ambient_step, extracted core |
+| input noise added at VC1 = 10 mV, +20 dB, 10 uA | 31.6 nA to 42.3 nA in all against 8.7 nA to 9.6 nA with the mode off and no light | ambient_noise and noise benches, extracted core |
+| input noise at VC1 = 100 mV | not run | |
+| high-pass corner against ambient, P1, tt | 93 Hz with no light, 581 Hz at 1 uA, 1.65 kHz at 10 uA | ambient_curve runs at tt, extracted core |
+
+The largest ambient at each corner was not searched beyond 20 uA, and the noise at VC1 = 100 mV was not run.
+
 ## Changes from the original 0.35 um design
 
 rhimir takes its technique from "Voltage-controlled current amplifier based on a resistive mirror in CMOS technology" (master's thesis, University of Montenegro, 2016; the original 0.35 um design). These are the changes and their reasons.
@@ -303,3 +358,5 @@ The open items stand in signoff/pending, which CI prints on every run. As they s
 | supply at most 48 uA (project's row) | 50.7 uA at tt (supply bench, extracted core) | out of reach after three recorded attempts (doc/records): less I1 and I2 costs the core loop margin that the specification sets |
 | saturation margin of 50 mV for every biased device of the six leaves (project's item) | worst MNX2 -90.0 mV, M4k -78.3 mV and MF2S -68.8 mV at ff, 1.14 V, 85 C. The full list is in signoff/pending (`make headroom`, schematic) | open: the sinks at VB1 and VB2 and M4k's drain at the hot fast corner |
 | input noise, at most 3 nA (stretch) | 8.70 nA to 9.60 nA (noise bench, extracted core) | out of reach after three recorded attempts: M1, M3 and M4 alone give about 4.4 nA. It gates nothing |
+| ambient gain law, THD, flicker at P6 and passband (project's rows) | 23.9 %, 1.14 %, -10.8 dB and 2.72 % (section Ambient light mode) | out of reach after three recorded attempts each (doc/records): the conductance of MA at S1 against the core loop's gain |
+| ambient bandwidth and noise (stretch) | 0.26 MHz and 42.3 nA (section Ambient light mode) | missed, as the plan foresees for a sink on a node held at 10 mV. They gate nothing |

@@ -304,3 +304,25 @@ These notes come from the review of the gain budget (cases E1 to E5 of the desig
 **Supply current.** Three attempts are recorded in doc/records (supply_margin_1.md to _3.md). M4 at IG, Imin at 5 uA and the VREF divider at 0.4 uA gave 51.3 uA, the OTA's output source at 3 uA 50.3 uA, and G's overdrive 15 % lower 47.4 uA but 43.3 deg of core loop margin at ff_cold, or 44.8 deg and 1.16 MHz with a larger CC. The supply_margin row stays out of reach at 50.3 uA.
 
 **Schematic edits that joined nets.** Devices added by text to a schematic joined other devices' nets where their label pins landed on existing pin positions (xschem connects coincident pins), and the PMOS symbol has its source pin at the top, so a first MIK was drawn with drain and source swapped. Fix: new devices sit apart from the old ones, and each netlist was read after the edit.
+
+## Ambient light servo
+
+These notes cover rhimir_ambient, the servo that removes DC photocurrent with AMB at VDD. Figures are from the benches named, one bench at one corner, with the extracted core and the other cells as schematics, unless a note says scratch. Scratch runs are operating points and AC runs of the gain bench's deck with the servo added, on the schematic core.
+
+**Form.** The plan's form is kept: MA, a triode NMOS on S1 beside M1, whose gate VA comes from an integrator comparing G with VG0. MA is 24u/1u, about 8.6 times M1's beta, so that it sinks 20 uA at VC1 = 10 mV with VA under 0.75 V at every corner (20 uA held at ss_cold with VA at 0.50 V, scratch). The integrator is a two-stage Miller integrator: a degenerated NMOS pair, a current division by 45 into node v1, and a second stage MN2 with CM (about 10 pF) and RZ from v1 to VA. It adds about 0.4 uA with the mode on, and with no light the channel then draws 47.3 uA at tt (ambient_supply), less than the 50.7 uA with the mode off, because G sits a few millivolts lower and M2 carries less.
+
+**Integrator transconductance.** The corner is (gm_A / gm_1) gm_i / (2 pi CM), and gm_A / gm_1 is near 8.6 at P1, so a corner near 1.5 kHz with 10 pF needs gm_i of about 10 nS. A plain pair at tens of nA gives 0.3 uS to 1 uS and a linear range of 70 mV, which makes the servo slew for milliseconds after a step of 10 uA. Fix: RDEG, about 2.6 MOhm between the pair's sources, for a linear range near 0.3 V and a transconductance set by a resistor, and the division by 45 in the PMOS mirrors. The step from 0 to 10 uA settles in 0.51 ms to 1.19 ms (ambient_step, five corners).
+
+**Single-stage integrator (not kept).** With VA as the integrator's capacitor node, every leakage on VA became an offset at G of leakage over gm_i: MOFF at 1u/1u leaked about 100 nA at ff and 85 C, VA stuck at 0.43 V with 20 uA at ff_hot_low, and a 1 nA change in the output devices' current between no light and 20 uA moved G by 90 mV (scratch). Fix: the Miller second stage. VA is driven by MN2 at 100 nA, so the leakage there is absorbed, and v1 moves only by VA's swing over the second stage's gain.
+
+**Drain voltages in the division.** With a PMOS second stage, v1 sat near 0.82 V while the NMOS mirror's diode sat near 0.25 V, and MCA and MCB saw different drain voltages: G held 50 mV to 75 mV below VG0, and X left its pin by 100 mV (scratch, tt). Fix: an NMOS second stage, MN2, at the mirror diode MMD's current density, so v1 and pm sit alike.
+
+**Second stage leakage at 85 C.** MN2 at 9u/2u leaked more than its 100 nA load with v1 near VSS at ff_hot_low, so VA could not rise above 0.43 V (scratch). Fix: MN2 at 2u/2u and MMD and MMC at 0.5u/20u, which keeps the current densities matched.
+
+**Wind-up with no light.** Where the channel's own G is below the servo's hold point with no light, the servo would wind VA to VSS and v1 towards VDD, and a later ambient step would wait for CM to discharge. Fix: MMC 2 % wider than MMD holds G about 7 mV below VG0 (7.5 mV at tt, 12 mV at ss_cold, scratch), below the channel's own offset at P1 to P7 at every corner, so MA carries a little current in the dark and the servo stays in its linear range, and MCP clamps v1 when VA has fallen to VSS. The cost is the dark gain: 0.52 % to 0.94 % below the mode off at 10 kHz, and 2.72 % at ff_hot_low, where the channel's own offset puts G 22.5 mV above VG0 and the servo pulls it down with about 0.3 uA through MA (ambient_response). Holding G at VG0 instead gave 2.55 % there and a slower step at ss_cold, and holding it 15 mV above VG0 gave 1.74 % but left the servo unheld in the dark at ss_cold, where OUT's rest at 20 uA then moved by 348 mV (records ambient_passband_1.md to _3.md).
+
+**The cost of MA at S1.** MA is a conductance of about IA / VC1 at S1, 1 mS at 10 uA and VC1 = 10 mV. The core loop, with its 30 dB, loses that share of the signal and of its bandwidth: with 10 uA the gain at P1 falls 8 % at tt and 12 % at ff_hot_low, so the ambient gain law reads 23.9 % there (20 % allowed); the THD reads 1.14 % at ff_hot_low (1 % allowed); the bandwidth at +20 dB falls to 0.26 MHz to 0.79 MHz and the input noise rises to 31.6 nA to 42.3 nA (ambient_gain, ambient_thd, ambient_response and ambient_noise). M3 and M4 at twice the current brought the THD to 0.76 % and the gain law to 22.6 %, but the channel then left its operating point at tt (87.2 uA) and the stability bench found no TIA crossover at ff_cold, since the bias and the trims are set for the present IG (records ambient_gain_law_3.md and ambient_thd_3.md). Raising IG only with the ambient, as the plan suggests, needs VB1 to follow through I4 and was not built.
+
+**Corner at P6.** At VC1 = 100 mV MA needs little overdrive for 10 uA and sits near weak inversion, so the servo's loop gain is about three times lower than at P1: 100 Hz lies 21.1 dB to 28.0 dB below 10 kHz at P1 but only 10.8 dB to 19.7 dB at P6 (ambient_response). A corner twice as high met P6 at tt (20.6 dB) but not at ss_cold, and one four times as high met it at ss_cold but took the gain law at ff_hot_low to 43.5 % (records ambient_flicker_1.md to _3.md). A second-order servo, or a corner that follows VC1, was not built.
+
+**Mode off.** With AMB at VSS, VA is held at VSS by MOFF, the bias and the second stage's load are switched off, and MA leaks about 0.1 uA from S1 at ff and 85 C (less than 5 nA at tt). The gain law at ff_hot_low then reads 9.87 % against 9.65 % before the servo was added (gain bench, extracted core), and the core loop margin at ff_cold 48.4 deg (stability bench).
