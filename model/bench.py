@@ -8,6 +8,11 @@ the whole channel on transistors, in dB:
     gain_error_max_db     at the five comparison points, where the conveyor run measures
     offgrid_error_max_db  at four points that no block run measures, where the model interpolates
 
+and the servo's figure, the larger error of the model's high-pass corner against
+the whole channel's with the servo on and 10 uA of ambient current, at P1 and P6:
+
+    servo_corner_error_pct  100 |predicted / measured - 1|
+
 The whole channel runs only here, after the parameters are saved, so no figure
 that the model is compared with enters them. Any failed run exits non-zero.
 """
@@ -17,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, gain, loop, response, spice
+from . import blocks, gain, loop, response, servo, spice
 
 
 def environment():
@@ -88,9 +93,39 @@ def compare(parameters, points, measured, label):
     return errors
 
 
+def compare_servo(parameters, measured):
+    """Prints the servo's predicted and measured corners and noise terms at P1 and P6, and returns the errors in %."""
+    if len(measured) != len(servo.POINTS):
+        raise ValueError("the servo run gave another number of corners than points")
+    errors = []
+    for (label, (vc1, _)), transistor in zip(servo.POINTS.items(), measured):
+        predicted = servo.predict(parameters, vc1)
+        error = servo.error_pct(predicted["corner_hz"], transistor)
+        errors.append(error)
+        figures = {"ma_current_ua": f"{predicted['ma_current'] * 1e6:.5g}",
+                   "integrator_per_s": f"{predicted['wi']:.5g}",
+                   "gm_a_us": f"{predicted['gm_a'] * 1e6:.5g}",
+                   "gm1_us": f"{predicted['gm1'] * 1e6:.5g}",
+                   "core_share": f"{predicted['share']:.5g}",
+                   "loop_k": f"{predicted['k']:.5g}",
+                   "model_corner_hz": f"{predicted['corner_hz']:.5g}",
+                   "transistor_corner_hz": f"{transistor:.5g}",
+                   "corner_error_pct": f"{error:.3f}",
+                   "gds_a_us": f"{predicted['gds_a'] * 1e6:.5g}",
+                   "gds1_us": f"{predicted['gds1'] * 1e6:.5g}",
+                   "ma_noise_pa_rthz": f"{predicted['ma_density'] * 1e12:.4g}",
+                   "va_noise_nv_rthz": f"{predicted['va_noise'] * 1e9:.4g}",
+                   "servo_noise_pa_rthz": f"{predicted['servo_density'] * 1e12:.4g}",
+                   "noise_gain_rise": f"{predicted['noise_rise']:.4g}"}
+        for name, value in figures.items():
+            print(f"servo_{label}_{name} = {value}")
+    return errors
+
+
 def main():
     folder, header, netlist, temp_c = environment()
     parameters = blocks.measure(folder, header, netlist, temp_c)
+    parameters["servo"] = servo.measure(folder, header, netlist)
     blocks.save(parameters, folder / "parameters.json")
     points = blocks.COMPARISON + blocks.OFFGRID
     measured = transistor_gains(folder, header, netlist, points)
@@ -99,6 +134,8 @@ def main():
     off_grid = compare(parameters, blocks.OFFGRID, measured[count:], "offgrid")
     print(f"gain_error_max_db = {worst_abs_db(on_grid):.4f}")
     print(f"offgrid_error_max_db = {worst_abs_db(off_grid):.4f}")
+    corners = servo.transistor_corners(folder, header, netlist, list(servo.POINTS.values()))
+    print(f"servo_corner_error_pct = {servo.worst_pct(compare_servo(parameters, corners)):.3f}")
     return 0
 
 

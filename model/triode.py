@@ -61,6 +61,14 @@ def at_gate(gates, drains, currents, vg):
     return gm, current
 
 
+def drain_conductance(gates, drains, currents, vg, vds):
+    """gds = dI/dVDS at the gate voltage vg and the drain voltage vds, from the swept currents."""
+    _, current = at_gate(gates, drains, currents, vg)
+    if not drains[0] <= vds <= drains[-1]:
+        raise ValueError(f"drain voltage {vds * 1e3:.3g} mV is outside the triode sweep")
+    return float(np.interp(vds, drains, np.gradient(current, drains)))
+
+
 def fit_transconductance(vds, gm):
     """Fits beta, VK and m of gm = beta VDS (1 - (VDS/VK)^m) to measured points."""
     vds, gm = np.asarray(vds, dtype=float), np.asarray(gm, dtype=float)

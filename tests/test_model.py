@@ -1,11 +1,12 @@
 """Model fits and measurements on signals whose answers are known in closed form."""
 
 import json
+import re
 
 import numpy as np
 import pytest
 
-from model import bench, blocks, gain, loop, noise, response, spice, triode
+from model import bench, blocks, gain, loop, noise, response, servo, spice, triode
 
 FREQUENCIES = np.logspace(2, 9, 141)
 
@@ -387,3 +388,270 @@ def test_channel_gains_missing_or_garbled_fail():
     for bad in ("0", "-2.88", "nan", "inf"):
         with pytest.raises(spice.SimulationError):
             bench.read_gains(log.replace("2.88e+00", bad), 2)
+
+
+# Ambient light servo: integrator constant, MA's transconductance, the corner and the noise
+
+SERVO_BAND = np.logspace(2, 3, 11)
+CORNER_SWEEP = np.logspace(1, 5, 81)
+
+
+def _integrator(f, wi, dc_gain):
+    return dc_gain / (1 + 1j * 2 * np.pi * f * dc_gain / wi)
+
+
+def _high_pass(f, corner, low_pass=1e6):
+    s = 1j * f
+    return 8.5 * (s / (s + corner)) / (1 + s / low_pass)
+
+
+def test_integrator_constant_of_known_integrators():
+    print("servo: integrator constant, ideal and with a finite DC gain")
+    for dc_gain in (1e3, 1e5, 1e9):
+        h = _integrator(SERVO_BAND, 1600.0, dc_gain)
+        assert servo.integrator_constant(SERVO_BAND, h) == pytest.approx(1600.0, rel=1e-9)
+    h = _integrator(SERVO_BAND, 1600.0, 1e5)
+    assert servo.integrator_constant(SERVO_BAND, 2 * h) == pytest.approx(3200.0, rel=1e-9)
+    # VA falling as G rises is a loop of the wrong sign
+    with pytest.raises(ValueError):
+        servo.integrator_constant(SERVO_BAND, -h)
+    # a flat amplifier and a response with a pole in the band are not integrators
+    with pytest.raises(ValueError):
+        servo.integrator_constant(SERVO_BAND, np.full(SERVO_BAND.shape, 100.0 + 0j))
+    with pytest.raises(ValueError):
+        servo.integrator_constant(SERVO_BAND, h / (1 + 1j * SERVO_BAND / 300.0))
+    # a sweep beside the band, a short one and a garbled one
+    with pytest.raises(ValueError):
+        servo.integrator_constant(SERVO_BAND * 10, h)
+    with pytest.raises(ValueError):
+        servo.integrator_constant(SERVO_BAND, h[:5])
+    garbled = h.copy()
+    garbled[4] = np.nan
+    with pytest.raises(ValueError):
+        servo.integrator_constant(SERVO_BAND, garbled)
+
+
+def test_transconductance_from_va_and_current():
+    print("servo: MA's current per volt of VA")
+    h = _integrator(SERVO_BAND, 1600.0, 1e5)
+    assert servo.transconductance(h, 85e-6 * h) == pytest.approx(85e-6, rel=1e-12)
+    assert servo.transconductance(h, 170e-6 * h) == pytest.approx(170e-6, rel=1e-12)
+    with pytest.raises(ValueError):
+        servo.transconductance(h, -85e-6 * h)
+    with pytest.raises(ValueError):
+        servo.transconductance(h, 85e-6 * h[:3])
+    with pytest.raises(ValueError):
+        servo.transconductance(np.array([]), np.array([]))
+
+
+def test_loop_constant_and_corner_formulas():
+    print("servo: loaded share, k and the corner in closed form")
+    assert servo.loaded_share(48.0, 250e-6, 0.0) == pytest.approx(48.0 / 49.0, rel=1e-12)
+    # MA's conductance equal to M1's halves the core loop's gain
+    assert servo.loaded_share(48.0, 250e-6, 250e-6) == pytest.approx(24.0 / 25.0, rel=1e-12)
+    assert servo.loaded_share(48.0, 250e-6, 750e-6) == pytest.approx(12.0 / 13.0, rel=1e-12)
+    k = servo.loop_constant(85e-6, 11.5e-6, 0.9)
+    assert k == pytest.approx(85 * 0.9 / 11.5, rel=1e-12)
+    assert servo.corner_hz(k, 1600.0) == pytest.approx(k * 1600.0 / (2 * np.pi), rel=1e-12)
+    assert servo.corner_hz(2 * k, 1600.0) == pytest.approx(2 * servo.corner_hz(k, 1600.0), rel=1e-12)
+    with pytest.raises(ValueError):
+        servo.loaded_share(-1.0, 250e-6, 0.0)
+    with pytest.raises(ValueError):
+        servo.loop_constant(85e-6, 0.0, 0.9)
+    with pytest.raises(ValueError):
+        servo.loop_constant(85e-6, 11.5e-6, 1.2)
+
+
+def test_channel_noise_limits_and_servo_noise():
+    print("servo: MA's channel noise at small VDS and in saturation, VA's noise through gm_A")
+    kt = servo.BOLTZMANN * 300.15
+    # at small VDS, 4 k T I / VDS, which is 4 k T gds
+    assert servo.channel_density(10e-6, 1e-4, 27.0) == pytest.approx(np.sqrt(4 * kt * 10e-6 / 1e-4), rel=1e-5)
+    # in saturation, the shot noise 2 q I
+    assert servo.channel_density(10e-6, 0.5, 27.0) == pytest.approx(np.sqrt(2 * servo.ELEMENTARY_CHARGE * 10e-6), rel=1e-6)
+    # at VC1 = 10 mV the noise is 2.4 % above 4 k T I / VDS in power
+    assert servo.channel_density(10e-6, 0.01, 27.0) ** 2 / (4 * kt * 10e-6 / 0.01) == pytest.approx(1.0125, abs=5e-4)
+    assert servo.channel_density(40e-6, 0.01, 27.0) == pytest.approx(2 * servo.channel_density(10e-6, 0.01, 27.0), rel=1e-12)
+    assert servo.servo_density(3e-12, 100e-6, 40e-9) == pytest.approx(5e-12, rel=1e-12)
+    assert servo.noise_gain_rise(250e-6, 1e-3) == pytest.approx(5.0, rel=1e-12)
+    assert servo.noise_gain_rise(1e-3, 250e-6) == pytest.approx(1.25, rel=1e-12)
+    assert servo.ambient_density(7e-12, 4e-12, 5.0, 12e-12) == pytest.approx(np.sqrt(16 + 35**2 + 144) * 1e-12, rel=1e-12)
+    with pytest.raises(ValueError):
+        servo.channel_density(10e-6, 0.0, 27.0)
+    with pytest.raises(ValueError):
+        servo.noise_gain_rise(0.0, 1e-3)
+
+
+def test_high_pass_corner_of_known_responses():
+    print("servo: -3 dB corner of sampled first-order high-passes")
+    for corner in (300.0, 537.6, 1500.0, 1725.1, 2500.0):
+        found = servo.high_pass_corner(CORNER_SWEEP, _high_pass(CORNER_SWEEP, corner))
+        assert found == pytest.approx(corner, rel=0.01)
+    assert servo.high_pass_corner(CORNER_SWEEP, 3 * _high_pass(CORNER_SWEEP, 1500.0)) == pytest.approx(1500.0, rel=0.01)
+    # a corner below the sweep, a low-pass, a sweep that ends below the flat frequency, a garbled point
+    with pytest.raises(ValueError):
+        servo.high_pass_corner(CORNER_SWEEP, _high_pass(CORNER_SWEEP, 5.0))
+    with pytest.raises(ValueError):
+        servo.high_pass_corner(CORNER_SWEEP, 1 / (1 + 1j * CORNER_SWEEP / 1e3))
+    with pytest.raises(ValueError):
+        servo.high_pass_corner(CORNER_SWEEP[:60], _high_pass(CORNER_SWEEP[:60], 1500.0))
+    garbled = _high_pass(CORNER_SWEEP, 1500.0)
+    garbled[30] = np.nan
+    with pytest.raises(ValueError):
+        servo.high_pass_corner(CORNER_SWEEP, garbled)
+
+
+def test_corner_error_and_worst_in_both_orders():
+    print("servo: corner error and the worst of P1 and P6")
+    assert servo.error_pct(110.0, 100.0) == pytest.approx(10.0, rel=1e-12)
+    assert servo.error_pct(90.0, 100.0) == pytest.approx(10.0, rel=1e-12)
+    assert servo.error_pct(100.0, 110.0) == pytest.approx(100 / 11, rel=1e-12)
+    assert servo.error_pct(200.0, 100.0) == pytest.approx(100.0, rel=1e-12)
+    assert servo.worst_pct([1.2, 3.4]) == 3.4
+    assert servo.worst_pct([3.4, 1.2]) == 3.4
+    for bad in ((0.0, 100.0), (100.0, -5.0), (np.nan, 100.0)):
+        with pytest.raises(ValueError):
+            servo.error_pct(*bad)
+    with pytest.raises(ValueError):
+        servo.worst_pct([])
+    with pytest.raises(ValueError):
+        servo.worst_pct([1.0, np.nan])
+
+
+def _servo_parameters(gate_drop=0.0):
+    """Synthetic block-run parameters with ambient runs whose terms are power laws of the current,
+    and G gate_drop below its dark level with the servo on."""
+    parameters = _synthetic_parameters()
+    parameters["temp_c"] = 27.0
+    dark_gate = {entry["vc1"]: entry["gate"] for entry in parameters["loop"]}
+    parameters["servo"] = [{"vc1": vc1, "ambient": ambient, "gate": dark_gate[vc1] - gate_drop,
+                            "wi": 1600.0 * (ambient / 1e-5) ** 0.01,
+                            "gm_a": (85e-6 if vc1 == 0.01 else 220e-6) * (ambient / 1e-5) ** 0.5,
+                            "gds_a": ambient / vc1 * (0.95 if vc1 == 0.01 else 0.02), "va_noise": 116e-9}
+                           for vc1 in servo.SERVO_VC1 for ambient in servo.SERVO_AMBIENT]
+    return parameters
+
+
+def _known_corner(vc1, ambient):
+    """The corner of _servo_parameters in closed form."""
+    beta = 1e-3
+    loop_entry = next(entry for entry in _synthetic_parameters()["loop"] if entry["vc1"] == vc1)
+    vds1 = vc1 + loop_entry["s1_offset"]
+    gm1 = beta * vds1
+    gds1 = beta * (loop_entry["gate"] - 0.3 - vds1)
+    t0 = vc1 / 2e-4 - 1.0
+    gds_a = ambient / vc1 * (0.95 if vc1 == 0.01 else 0.02)
+    loaded = t0 * gds1 / (gds1 + gds_a)
+    gm_a = (85e-6 if vc1 == 0.01 else 220e-6) * (ambient / 1e-5) ** 0.5
+    wi = 1600.0 * (ambient / 1e-5) ** 0.01
+    return gm_a * loaded / (1 + loaded) / gm1 * wi / (2 * np.pi)
+
+
+def test_servo_prediction_on_known_parameters():
+    print("servo: predicted corner at P1 and P6, at and between the ambient runs")
+    parameters = _servo_parameters()
+    for vc1 in servo.SERVO_VC1:
+        for ambient in (10e-6, 7e-6, 2e-6, 20e-6):
+            predicted = servo.predict(parameters, vc1, ambient)
+            assert predicted["corner_hz"] == pytest.approx(_known_corner(vc1, ambient), rel=1e-4)
+    p1 = servo.predict(parameters, 0.01)
+    assert p1["ma_current"] == pytest.approx(10e-6, rel=1e-12)
+    # G 10 mV below its dark level: M1 gives up beta 10 mV VDS1, and MA sinks it too
+    lowered = _servo_parameters(gate_drop=0.01)
+    for vc1 in servo.SERVO_VC1:
+        predicted = servo.predict(lowered, vc1)
+        vds1 = vc1 + next(entry for entry in lowered["loop"] if entry["vc1"] == vc1)["s1_offset"]
+        sunk = 10e-6 + 1e-3 * 0.01 * vds1
+        assert predicted["ma_current"] == pytest.approx(sunk, rel=1e-9)
+        assert predicted["corner_hz"] == pytest.approx(_known_corner(vc1, sunk), rel=1e-4)
+        assert predicted["corner_hz"] > servo.predict(parameters, vc1)["corner_hz"]
+    assert p1["noise_rise"] == pytest.approx(1 + p1["gds_a"] / p1["gds1"], rel=1e-12)
+    assert p1["servo_density"] == pytest.approx(np.hypot(p1["ma_density"], p1["gm_a"] * 116e-9), rel=1e-12)
+    # a doubled integrator doubles the corner
+    doubled = _servo_parameters()
+    for entry in doubled["servo"]:
+        entry["wi"] *= 2
+    assert servo.predict(doubled, 0.01)["corner_hz"] == pytest.approx(2 * p1["corner_hz"], rel=1e-12)
+    # no ambient runs, a VC1 without runs, an ambient current outside the runs
+    with pytest.raises(ValueError):
+        servo.predict(_synthetic_parameters(), 0.01)
+    with pytest.raises(KeyError):
+        servo.predict(parameters, 0.05)
+    with pytest.raises(KeyError):
+        servo.predict(parameters, 0.01, 40e-6)
+
+
+def _corner_files(tmp_path, corners, vc1s=(0.01, 0.1)):
+    data = tmp_path / "servo_corner.dat"
+    lines = []
+    for corner in corners:
+        h = _high_pass(CORNER_SWEEP, corner)
+        lines.append(" frequency gain_re gain_im")
+        lines += [f" {f:.10e} {value.real:.10e} {value.imag:.10e}" for f, value in zip(CORNER_SWEEP, h)]
+    data.write_text("\n".join(lines) + "\n")
+    log = "".join(f"corner_vc1_{index} = {vc1:g}\n" for index, vc1 in enumerate(vc1s, 1))
+    return log, data
+
+
+def test_channel_corners_read_and_fail(tmp_path):
+    print("servo: the whole channel's corners from its log and response file")
+    log, data = _corner_files(tmp_path, [1725.1, 537.6])
+    assert servo.read_corners(log, data, [0.01, 0.1]) == pytest.approx([1725.1, 537.6], rel=0.01)
+    with pytest.raises(spice.SimulationError):
+        servo.read_corners(log, data, [0.01, 0.1, 0.05])
+    with pytest.raises(spice.SimulationError):
+        servo.read_corners(log, data, [0.1, 0.01])
+    with pytest.raises(spice.SimulationError):
+        servo.read_corners(log.replace("0.1\n", "0.1.0\n"), data, [0.01, 0.1])
+    data.write_text(data.read_text().replace("e+01 ", "x+01 ", 1))
+    with pytest.raises(spice.SimulationError):
+        servo.read_corners(log, data, [0.01, 0.1])
+
+
+def _ambient_run(folder, sunk_scale=1.0, drop=None):
+    """A stand-in for the ambient deck's run: its log and response file, with known wi and gm_A."""
+    pairs = [(vc1, ambient) for vc1 in servo.SERVO_VC1 for ambient in servo.SERVO_AMBIENT]
+    log, lines = [], []
+    for index, (vc1, ambient) in enumerate(pairs, 1):
+        wi, gm = 1500.0 + index, 1e-6 * index
+        figures = {"vc1": vc1, "ambient": ambient, "va": 0.3, "ima": ambient * sunk_scale,
+                   "gate_offset": -0.007, "vg0": 0.5, "gds_a": ambient / vc1, "va_noise": 1.16e-7}
+        log += [f"servo_{name}_{index} = {value:g}" for name, value in figures.items() if name != drop]
+        h = _integrator(SERVO_BAND, wi, 1e5)
+        lines.append(" frequency va_re va_im ia_re ia_im")
+        lines += [f" {f:.10e} {v.real:.10e} {v.imag:.10e} {(gm * v).real:.10e} {(gm * v).imag:.10e}"
+                  for f, v in zip(SERVO_BAND, h)]
+    (folder / "ambient.dat").write_text("\n".join(lines) + "\n")
+    return "\n".join(log) + "\n"
+
+
+def test_ambient_run_read_and_fail(tmp_path, monkeypatch):
+    print("servo: the ambient block run's entries, whole, wrong and short")
+    runs = {}
+    monkeypatch.setattr(servo.spice, "run", lambda deck: runs["log"](deck.parent))
+    runs["log"] = lambda folder: _ambient_run(folder)
+    entries = servo.measure(tmp_path, "h.spice", "c.spice")
+    assert len(entries) == len(servo.SERVO_VC1) * len(servo.SERVO_AMBIENT)
+    for index, entry in enumerate(entries, 1):
+        assert entry["wi"] == pytest.approx(1500.0 + index, rel=1e-6)
+        assert entry["gm_a"] == pytest.approx(1e-6 * index, rel=1e-6)
+        assert entry["gate"] == pytest.approx(0.493, rel=1e-12)
+    assert not re.search(r"@\w+@", (tmp_path / "ambient.sp").read_text())
+    # MA short of the ambient current, a missing figure
+    runs["log"] = lambda folder: _ambient_run(folder, sunk_scale=0.5)
+    with pytest.raises(spice.SimulationError):
+        servo.measure(tmp_path, "h.spice", "c.spice")
+    runs["log"] = lambda folder: _ambient_run(folder, drop="va_noise")
+    with pytest.raises(spice.SimulationError):
+        servo.measure(tmp_path, "h.spice", "c.spice")
+
+
+def test_servo_comparison_catches_a_factor_of_two():
+    print("bench: a channel whose corner is half the model's at P6")
+    parameters = _servo_parameters()
+    model = [servo.predict(parameters, vc1)["corner_hz"] for vc1, _ in servo.POINTS.values()]
+    assert servo.worst_pct(bench.compare_servo(parameters, model)) == pytest.approx(0.0, abs=1e-9)
+    assert servo.worst_pct(bench.compare_servo(parameters, [model[0], model[1] / 2])) == pytest.approx(100.0, rel=1e-9)
+    assert servo.worst_pct(bench.compare_servo(parameters, [model[0] / 2, model[1]])) == pytest.approx(100.0, rel=1e-9)
+    with pytest.raises(ValueError):
+        bench.compare_servo(parameters, model[:1])

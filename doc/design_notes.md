@@ -304,3 +304,46 @@ These notes come from the review of the gain budget (cases E1 to E5 of the desig
 **Supply current.** Three attempts are recorded in doc/records (supply_margin_1.md to _3.md). M4 at IG, Imin at 5 uA and the VREF divider at 0.4 uA gave 51.3 uA, the OTA's output source at 3 uA 50.3 uA, and G's overdrive 15 % lower 47.4 uA but 43.3 deg of core loop margin at ff_cold, or 44.8 deg and 1.16 MHz with a larger CC. The supply_margin row stays out of reach at 50.3 uA.
 
 **Schematic edits that joined nets.** Devices added by text to a schematic joined other devices' nets where their label pins landed on existing pin positions (xschem connects coincident pins), and the PMOS symbol has its source pin at the top, so a first MIK was drawn with drain and source swapped. Fix: new devices sit apart from the old ones, and each netlist was read after the edit.
+
+## Model of the ambient light servo
+
+The model bench (`signoff sim signoff/rhimir.toml model --corner C`) now also runs rhimir_ambient alone and the whole channel with the servo on, and prints servo_corner_error_pct for the row model_servo_corner (at most 10 %). Figures here are from the model bench at tt and at ff_hot_low, extracted core in the channel and the other leaves as schematics, unless a note names a scratch run. Scratch runs fed nothing.
+
+**What the model predicts.** The servo closes L(s) = k wi / s around the core loop, so a signal reaches G through a first-order high-pass with the corner fc = k wi / (2 pi). model/servo.py takes wi, the integrator's constant, and MA's gm_A, drain conductance gds_A and gate noise from the block run benches/model/ambient.sp, and gm1, gds1 and the core loop's gain T0 from the triode and core loop runs. k = gm_A S0' / gm1, where S0' is the core loop's share with MA's gds_A beside M1's gds1 at S1, T0' = T0 gds1 / (gds1 + gds_A). MA's terms are taken at the current it sinks in the channel, the ambient current and what M1 gives up because the integrator holds G a few mV below VG0 rather than at G's dark level. The block run holds S1 at VC1 with a source, takes IBIAS from an instance of rhimir_bias on the channel's 2 uA, and connects the bias cell's VG0. G comes from a DC loop, VG0 plus 10 MOhm times the current that MA lacks, through a filter at 0.16 uHz, so the operating point has MA at the ambient current (within 0.7 nA of 10 uA) while the .ac drives G alone. wi is 2 pi f / Im(1/H) from VA per volt of G over 100 Hz to 1 kHz, which is exact for an integrator with a finite DC gain. gm_A is MA's current over VA in the same .ac, gds_A comes from a second .ac with 1 V on S1, and VA's noise from a .noise at 316 kHz. The runs cover VC1 = 10 mV and 100 mV at 2, 5, 10 and 20 uA of ambient. The whole channel runs rhimir with AMB at VDD and 10 uA into IN at P1 and P6 (benches/model/servo_corner.sp), and its corner is the -3 dB point against the gain at 30 kHz. The two decks add about 25 s to the bench.
+
+| 10 uA of ambient | P1, tt | P6, tt | P1, ff_hot_low | P6, ff_hot_low |
+|---|---|---|---|---|
+| MA's current | 10.12 uA | 10.37 uA | 10.29 uA | 10.79 uA |
+| wi | 1589 /s | 1584 /s | 2345 /s | 2350 /s |
+| gm_A | 85.3 uS | 227.7 uS | 65.4 uS | 196.4 uS |
+| gm1 | 11.45 uS | 107.3 uS | 8.69 uS | 78.4 uS |
+| gds_A, gds1 | 964 uS, 245 uS | 21.2 uS, 126 uS | 992 uS, 211 uS | 29.9 uS, 109 uS |
+| core loop share S0' | 0.907 | 0.997 | 0.852 | 0.997 |
+| k | 6.75 | 2.12 | 6.41 | 2.50 |
+| model's corner | 1708 Hz | 534 Hz | 2394 Hz | 934 Hz |
+| transistors' corner | 1725 Hz | 538 Hz | 2508 Hz | 971 Hz |
+| error | 0.97 % | 0.75 % | 4.56 % | 3.90 % |
+
+servo_corner_error_pct reads 0.973 % at tt and 4.555 % at ff_hot_low. The model bench took 320 s at tt and 192 s at ff_hot_low, against 302 s at tt before. model_agreement reads 0.0049 dB at tt and 0.0027 dB at ff_hot_low, and model_offgrid 0.0065 dB and 0.0045 dB. At tt both are the figures of a run of the bench before the servo's decks were added. The other three corners were not run. The model reads low at both points of ff_hot_low, and no run split the rest of the 4.6 % at P1, where the loaded share (0.852) weighs most.
+
+At P1 MA sits near weak inversion (VA 0.366 V at tt), and k is 6.8 where beta_A/beta_1, about 8.6, would give more. At P6 MA is in saturation (VA 0.253 V), so its drain conductance is a fifth of I_A/VC1.
+
+**What the model leaves out.** The integrator's own input noise and VG0's noise, which the loop shapes below a few times fc, the integrator's finite DC gain beyond its effect on wi, and MA's drain capacitance on S1. It predicts the corner only at a VC1 of the core loop and ambient runs, 10 mV and 100 mV, and between 2 uA and 20 uA. The channel's gain and bandwidth with ambient current are not in the model. In the scratch .noise run below, the current gain at 10 kHz at P1 fell from 463.9 kV/A to 419.8 kV/A of transimpedance (9.5 %) with 10 uA of ambient, where S0'/S0 accounts for 7.4 % and the high-pass for 1.4 %, and at 1 MHz it fell to 38 % of the dark gain, because gds_A takes most of the core loop's gain at S1. At P6 the gain did not move.
+
+**Noise.** The servo adds MA's channel noise, 2 q I_A coth(VDS / 2 UT), and VA's noise through gm_A, and the noise of IG, M3 and M4, which reaches the input through S1's conductance, rises by (gds1 + gds_A) / gds1. At tt and 10 uA of ambient the model gives 4.09 pA/rtHz from MA and 116 nV/rtHz at VA, 10.7 pA/rtHz together at P1 and 26.6 pA/rtHz at P6, and a rise of 4.94 at P1 and 1.17 at P6 (model bench). A scratch .noise of the servo alone with MA at exactly 10 uA, with the current into S1's source as output, read 10.7 pA/rtHz and 25.9 pA/rtHz at 316 kHz, where the model, at 10 uA, gave 10.7 pA/rtHz and 25.9 pA/rtHz. A scratch copy of benches/model/noise_density.sp with AMB at VDD and 10 uA into IN read 37.2 nA from 1 kHz to 1 MHz at P1 and 36.9 nA at P6, against 9.19 nA and 23.0 nA with the servo off and no ambient (tt). At P1 and 1 MHz the density rose from 7.75 pA/rtHz to 35.3 pA/rtHz. If the whole dark floor passed through S1's conductance, the model would give 39.4 pA/rtHz. No run split the floor by device. Below about 10 kHz the input density rises further, because the high-pass takes gain away there.
+
+**Operating point of the block run at a false state.** The first block run set G to VG0 plus 10 MOhm times the missing current with no bound. Newton's method settled with G at -776 V and VA at VDD, MA carrying 80 uA, a state that the loop's sign forbids but the devices' gate currents at that voltage allow. Fix: G stays within 50 mV of VG0 through a tanh of the same expression, and the run checks that MA sinks the ambient current within 1 %.
+
+**MA's current taken as the ambient current.** With gm_A, gds_A and wi at 10 uA, the model read 3.41 % low at P6 at tt and 9.19 % low at P6 at ff_hot_low (model bench), 0.8 % from the row's limit. The integrator holds G about 7 mV to 12 mV below VG0, while the core loop's G in the dark sits elsewhere, 22 mV above VG0 at VC1 = 10 mV at ff_hot_low. At P6 M1 then gives up 0.8 uA of its dark current at ff_hot_low, and MA sinks 10.8 uA. In saturation MA's gm_A follows its current. Fix: the ambient run prints VG0 and G, and the model takes MA's terms at I_A = I_amb + I1(G dark) - I1(G servo), with M1's currents from the triode run. P6 then reads 0.75 % at tt and 3.90 % at ff_hot_low. Taking gm1 and gds1 at G's servo level as well moved P6 at ff_hot_low to 3.0 % but P1 from 4.6 % to 5.4 % (scratch, same parameters), so gm1 stays at the core loop's operating point.
+
+**Corner without MA's conductance.** With k = gm_A S0 / gm1 from the dark core loop, the model put the corner at 1841 Hz at P1 against the transistors' 1725 Hz (+6.7 %, tt, MA at 10 uA). MA's 952 uS at S1 is four times gds1 and cuts the core loop's gain from 48 to 9.8. Fix: the share S0' with gds_A beside gds1, 1704 Hz, and 1708 Hz with MA's current as above.
+
+**MA's noise as 4 k T gds_A.** At P6 MA is in saturation, and 4 k T gds_A gave 0.58 pA/rtHz, where the shot noise is 1.8 pA/rtHz. Fix: the weak-inversion form 2 q I_A coth(VDS / 2 UT), which is 4 k T I_A / VDS at small VDS. At P1 it gives 4.07 pA/rtHz against 3.97 pA/rtHz from 4 k T gds_A.
+
+**MA's noise alone.** The first noise model held only MA's own noise, 4.1 pA/rtHz at P1 and 1.8 pA/rtHz at P6, while the scratch .noise of the servo alone gave 10.7 pA/rtHz and 25.9 pA/rtHz. VA carries about 116 nV/rtHz from the integrator's output stage, and gm_A passes it to S1. Fix: the block run measures VA's noise, and the model adds gm_A times it.
+
+**Integrator constant blind to a second pole.** Im(1/H) does not see a real pole in the band, which goes into the real part, so a response with a pole at 300 Hz passed as an integrator (unit test). Fix: the phase of VA per volt of G must lie within 10 deg of -90 deg over the band. The block run reads -89.4 deg to -89.8 deg.
+
+**Run index lost after an analysis.** ngspice keeps a vector made by let in the plot that was current, so after the .ac and .noise the printed names lost their index. Fix: the deck sets the index again after each analysis, and the .noise takes its value from the spectrum plot at 316 kHz, since a sweep of one point made no spectrum.
+
+Tests in tests/test_model.py cover MA's current with G below its dark level, the integrator constant on known integrators (a factor of 2, the wrong sign, a flat amplifier, a pole in the band, a short or garbled sweep), MA's transconductance, the loaded share and the corner in closed form, the noise's limits, the -3 dB corner of sampled first-order high-passes within 1 %, the error and the worse of P1 and P6 in both orders, the prediction on synthetic parameters at and between the ambient runs, and the readers of both runs with missing, short and garbled input.
