@@ -66,6 +66,7 @@ The ambient light mode's rows, with AMB at VDD (benches ambient_*, same runs):
 | supply current at maximum gain, no light | at most 60 uA | 47.3 uA | tt only |
 | stretch: bandwidth at +20 dB on 10 uA | at least 1 MHz | 0.26 MHz (missed) | ss_hot |
 | stretch: input noise on 10 uA | at most 12 nA | 42.3 nA (missed) | ss_hot |
+| model against transistors, servo corner at P1 and P6 with 10 uA | at most 10 % | 4.56 % (tt and ff_hot_low run; the other corners in CI) | ff_hot_low |
 
 The rows from the gain law in every mismatch sample down are the project's own. The mismatch rows of the gain law and the X offset run at tt and ff_hot_low, the other mismatch rows at tt only. The drawn core has its own sign-off, `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, and the gain law with the extracted core in the channel at the four locked corners. Both configurations carry planted faults, patches in tests/faults that a copy of the project is built with: a Via1 left out of the core's layout (caught by LVS), the conveyor's output mirror doubled (caught by the gain law, and the gain that the model prints doubles with it) and the OTA's Miller capacitor at a quarter of its area (caught by the TIA phase margin). The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.
 

@@ -232,8 +232,11 @@ model/ is a Python model (numpy, scipy) of the channel. It reads like its equati
 | model/noise.py | the input noise integrated from .noise's density over 1 kHz to 1 MHz, and the SNR of a photocurrent with its own shot noise |
 | model/blocks.py | the block runs that give the parameters, and the parameter file |
 | model/grid.py, model/snr.py | the fine control grid and the SNR over the photocurrent range |
+| model/servo.py | the ambient light servo's high-pass corner fc = k wi / (2 pi), with k = gm_A S0' / gm1 and the integrator's constant wi, and the noise that MA and VA add at S1 |
 
 The parameters come from three short block runs under benches/model that the model bench makes at the same corner, on the corner's models and cells: the triode pair alone (benches/model/triode.sp, gm and current against VG and VDS), the core loop with a test current into S1 (benches/model/core_loop.sp, G's operating point, S1's offset and the gate's response at seven values of VC1), and the conveyor with a test current into X (benches/model/conveyor.sp, X's offset, its impedance, M27's share, the mirror's gain and the TIA's transimpedance). No block run drives the photodiode input. The bench then runs the whole channel's gain at P1, P2, P3, P4 and (100, 10) mV on transistors and prints model.gain_error_max_db.
+
+For the ambient light mode the bench also runs rhimir_ambient alone (benches/model/ambient.sp, with S1 held at VC1 and G set so that MA sinks the ambient current, at VC1 = 10 mV and 100 mV and 2 uA to 20 uA), predicts the servo's corner with 10 uA at P1 and P6, and compares it with the -3 dB point of the whole channel with AMB at VDD (benches/model/servo_corner.sp). It prints model.servo_corner_error_pct, judged by the project's row model_servo_corner at most 10 %: 0.97 % at tt (1708 Hz against 1725 Hz at P1, 534 Hz against 538 Hz at P6) and 4.56 % at ff_hot_low (2394 Hz against 2508 Hz at P1), model bench, extracted core, run at those two corners while the model was built. The model also gives the noise that the mode adds at tt with 10 uA: 10.7 pA/rtHz from MA and VA at P1 and 26.6 pA/rtHz at P6, and a rise of the IG, M3 and M4 noise by 4.94 at P1 and 1.17 at P6. At P6 most of the added noise is VA's 116 nV/rtHz passed on by MA's transconductance (design notes, model of the ambient light servo).
 
 ### Agreement with the transistors
 
