@@ -334,7 +334,7 @@ Transimpedance from 10 Hz to 10 MHz with the mode on at 10 uA at P1 and P6, and 
 |---|---|---|
 | largest DC photocurrent held, P1 | 20 uA at every corner, S1 and X within 0.4 mV of their pins (ambient_gain at 20 uA, ambient_step), VA at most 0.50 V (ss_cold, scratch operating point) | ambient_gain, ambient_step, extracted core |
 | input noise added at VC1 = 10 mV, +20 dB, 10 uA | 31.6 nA to 42.3 nA in all against 8.7 nA to 9.6 nA with the mode off and no light | ambient_noise and noise benches, extracted core |
-| input noise at VC1 = 100 mV (P6), 10 uA | 36.9 nA against 23.0 nA with the mode off and no light, at tt; the model puts most of the added noise on VA's 116 nV/rtHz passed on by MA | a scratch copy of benches/model/noise_density.sp with AMB at VDD, schematic cells with the extracted core, tt only; model bench |
+| input noise at VC1 = 100 mV (P6), 10 uA | 36.9 nA against 23.0 nA with the mode off and no light, at tt; the model puts most of the added noise on VA's 116 nV/rtHz passed on by MA | a scratch copy of benches/model/noise_density.sp with AMB at VDD, tt only, made while the model was built; model bench |
 | high-pass corner against ambient, P1, tt | 93 Hz with no light, 581 Hz at 1 uA, 1.65 kHz at 10 uA | ambient_curve runs at tt, extracted core |
 
 The largest ambient at each corner was not searched beyond 20 uA, and the noise at VC1 = 100 mV was run at tt only, outside the sign-off.
