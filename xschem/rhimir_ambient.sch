@@ -63,13 +63,13 @@ C {devices/lab_pin.sym} -20 620 0 0 {name=l_MTB_g sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l_MTB_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 620 0 1 {name=l_MTB_b sig_type=std_logic lab=VSS}
 T {100 nA sink, VG0 side} 120 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MNA l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MNA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l_MNA_d sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l_MNA_g sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l_MNA_s sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l_MNA_b sig_type=std_logic lab=VSS}
-T {input from G; NMOS, since G sits 0.44 V to 0.58 V above VSS} 120 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MNR l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input from G; NMOS, since G sits 0.44 V to 0.58 V above VSS; 2 um2 of gate, since its capacitance loads the core loop at G} 120 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MNR l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l_MNR_d sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l_MNR_g sig_type=std_logic lab=VG0}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l_MNR_s sig_type=std_logic lab=sb}

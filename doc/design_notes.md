@@ -325,6 +325,8 @@ These notes cover rhimir_ambient, the servo that removes DC photocurrent with AM
 
 **Corner at P6.** At VC1 = 100 mV MA needs little overdrive for 10 uA and sits near weak inversion, so the servo's loop gain is about three times lower than at P1: 100 Hz lies 21.1 dB to 28.0 dB below 10 kHz at P1 but only 10.8 dB to 19.7 dB at P6 (ambient_response). A corner twice as high met P6 at tt (20.6 dB) but not at ss_cold, and one four times as high met it at ss_cold but took the gain law at ff_hot_low to 43.5 % (records ambient_flicker_1.md to _3.md). A second-order servo, or a corner that follows VC1, was not built.
 
+**Pair's gate on G.** With the integrator's input pair at 8u/2u, the sign-off run put the bandwidth at +20 dB at 1.128 MHz at ss_hot with the mode off, against 1.23 MHz before the servo was added, and the row bandwidth_margin (at least 1.2 MHz) failed. MNA's 16 um2 of gate sat on G, the core loop's slow node, beside CC's 75 fF; the same run without MA read 1.129 MHz, so MA's drain on S1 was not the cause. Fix: MNA and MNR at 2u/1u, 1.21 MHz at ss_hot and 47.5 deg of core loop margin at ff_cold (bandwidth and stability benches on a copy of the project), at the price of about twice the pair's random offset, which the hold point 7 mV below VG0 still covers in the typical case; no mismatch run of the servo was made.
+
 **Mode off.** With AMB at VSS, VA is held at VSS by MOFF, the bias and the second stage's load are switched off, and MA leaks about 0.1 uA from S1 at ff and 85 C (less than 5 nA at tt). The gain law at ff_hot_low then reads 9.87 % against 9.65 % before the servo was added (gain bench, extracted core), and the core loop margin at ff_cold 48.4 deg (stability bench).
 
 ## Model of the ambient light servo
