@@ -21,33 +21,33 @@ The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, which runs the same decks on the same netlists with the same seeds as the sign-off run `signoff run signoff/rhimir.toml` that CI makes, with the extracted rhimir_core in the channel and the other six leaf cells as transistor schematics with estimated wire loads. Worst means the worst of the five corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot_low (ff, 1.14 V, 85 C), with the matching resistor and capacitor corners. The model row compares the Python model with the same transistors. The full table, with each corner, the characterisation runs, the model's records and the changes from the original design, is in the datasheet, doc/datasheet.md.
+Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml` that CI makes, run on a clean clone at the commit that cut the servo's input pair to 2u/1u, or from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, which runs the same decks on the same netlists with the same seeds as the sign-off run `signoff run signoff/rhimir.toml` that CI makes, with the extracted rhimir_core in the channel and the other six leaf cells as transistor schematics with estimated wire loads. Worst means the worst of the five corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot_low (ff, 1.14 V, 85 C), with the matching resistor and capacitor corners. The model row compares the Python model with the same transistors. The full table, with each corner, the characterisation runs, the model's records and the changes from the original design, is in the datasheet, doc/datasheet.md.
 
 | row | limit | worst (extracted core) | where |
 |---|---|---|---|
-| gain within VC2/VC1, ratios 0.3 to 10 | at most 20 % | 9.6 % | ff_hot_low |
-| bandwidth at +20 dB with 2 pF | at least 1 MHz | 1.23 MHz | ss_hot |
+| gain within VC2/VC1, ratios 0.3 to 10 | at most 20 % | 9.87 % | ff_hot_low |
+| bandwidth at +20 dB with 2 pF | at least 1 MHz | 1.21 MHz | ss_hot |
 | THD, 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.30 % | ff_cold |
-| TIA phase margin | at least 55 deg | 65.2 deg | ff_hot_low |
-| core loop phase margin | at least 45 deg | 47.6 deg | ff_cold |
+| TIA phase margin | at least 55 deg | 65.1 deg | ff_hot_low |
+| core loop phase margin | at least 45 deg | 47.5 deg | ff_cold |
 | supply current at maximum gain | at most 60 uA | 50.7 uA | tt only |
 | gain spread at ratio 10, 30 mismatch samples | sigma/mean at most 0.05 | 0.0447 | tt only |
-| function, tracking across a control step | at most 20 % | 9.8 % | ff_hot_low |
-| start-up from a supply ramp | at most 50 us | 43.5 us | ss_hot |
+| function, tracking across a control step | at most 20 % | 10.0 % | ff_hot_low |
+| start-up from a supply ramp | at most 50 us | 42.9 us | ss_hot |
 | model against transistors, gain at five ratios | at most 0.5 dB | 0.0122 dB | ff_cold |
 | stretch: gain at ratio 0.1 | at most 20 % | 15.3 % | ff_cold |
 | stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 9.60 nA (missed, out of reach) | ff_cold |
-| gain law in every one of 30 mismatch samples | at most 20 % | 17.7 % (14.8 % at tt) | ff_hot_low |
+| gain law in every one of 30 mismatch samples | at most 20 % | 18.0 % | ff_hot_low |
 | X offset sigma at (10, 10) mV, 30 samples | at most 0.35 mV | 0.322 mV (0.316 mV at tt) | ff_hot_low |
-| S1 against the VC1 pin, P1 to P7 | at most 0.25 mV | 0.418 mV (missed, out of reach; 0.095 mV at the other corners) | ff_hot_low |
+| S1 against the VC1 pin, P1 to P7 | at most 0.25 mV | 0.412 mV (missed, out of reach; 0.095 mV at the other corners) | ff_hot_low |
 | current out of the VC1 pin, P1 to P7 | at most 2 uA | 1.47 uA | ff_hot_low |
 | core loop DC gain, least over P1 to P7 | at least 40 dB | 29.9 dB (missed, out of reach) | ss_hot |
-| M27 current in every mismatch sample | at least 2.5 uA | 2.87 uA | tt only |
-| THD in every mismatch sample | at most 1 % | 0.334 % | tt only |
-| stretch: gain within 10 % of VC2/VC1 | at most 10 % | 9.6 % | ff_hot_low |
+| M27 current in every mismatch sample | at least 2.5 uA | 2.85 uA | tt only |
+| THD in every mismatch sample | at most 1 % | 0.335 % | tt only |
+| stretch: gain within 10 % of VC2/VC1 | at most 10 % | 9.87 % | ff_hot_low |
 | settling 5 us after a 1 us step of VC1 or VC2, both ways | at most 2 % | 1.37 % | ff_hot_low |
 | X against the VC2 pin at P3, no mismatch | within 0.5 mV | 0.148 mV | ss_cold |
-| bandwidth margin at +20 dB | at least 1.2 MHz | 1.23 MHz | ss_hot |
+| bandwidth margin at +20 dB | at least 1.2 MHz | 1.21 MHz | ss_hot |
 | supply margin at maximum gain | at most 48 uA | 50.7 uA (missed, out of reach) | tt only |
 | model against transistors at four points off its block runs | at most 0.5 dB | 0.0115 dB | ff_cold |
 
@@ -55,20 +55,20 @@ The ambient light mode's rows, with AMB at VDD (benches ambient_*, same runs):
 
 | row | limit | worst (extracted core) | where |
 |---|---|---|---|
-| gain within VC2/VC1, P1 to P7, no light and 10 uA | at most 20 % | 23.9 % (missed, out of reach) | ff_hot_low |
-| OUT's rest at 20 uA against no light, P1 and P3 | within 50 mV | 25.1 mV | ff_hot_low |
-| THD, 0.2 uA at 10 kHz on 10 uA, +20 dB | at most 1 % | 1.14 % (missed, out of reach) | ff_hot_low |
-| 100 Hz against 10 kHz on 10 uA, P1 and P6 | at most -20 dB | -10.8 dB at P6 (missed, out of reach; -21.1 dB at P1) | ss_cold |
-| 10 kHz gain, mode on against off, no light | within 1 % | 2.72 % (missed, out of reach) | ff_hot_low |
-| settling after 0 to 10 uA | at most 2 ms | 1.19 ms | ss_cold |
+| gain within VC2/VC1, P1 to P7, no light and 10 uA | at most 20 % | 24.0 % (missed, out of reach; 20.0 % at ss_hot) | ff_hot_low |
+| OUT's rest at 20 uA against no light, P1 and P3 | within 50 mV | 24.9 mV | ff_hot_low |
+| THD, 0.2 uA at 10 kHz on 10 uA, +20 dB | at most 1 % | 1.16 % (missed, out of reach) | ff_hot_low |
+| 100 Hz against 10 kHz on 10 uA, P1 and P6 | at most -20 dB | -10.7 dB at P6 (missed, out of reach; -21.0 dB at P1) | ss_cold |
+| 10 kHz gain, mode on against off, no light | within 1 % | 2.79 % (missed, out of reach) | ff_hot_low |
+| settling after 0 to 10 uA | at most 2 ms | 1.20 ms | ss_cold |
 | S1 and X held after steps to 10 uA and 20 uA | within 5 mV | 0.37 mV | ff_hot_low |
-| S1 and X held under 10 uA after start-up and AMB off and on | within 5 mV | 0.37 mV | ff_hot_low |
-| supply current at maximum gain, no light | at most 60 uA | 47.3 uA | tt only |
-| stretch: bandwidth at +20 dB on 10 uA | at least 1 MHz | 0.26 MHz (missed) | ss_hot |
-| stretch: input noise on 10 uA | at most 12 nA | 42.3 nA (missed) | ss_hot |
-| model against transistors, servo corner at P1 and P6 with 10 uA | at most 10 % | 4.56 % (tt and ff_hot_low run; the other corners in CI) | ff_hot_low |
+| S1 and X held under 10 uA after start-up and AMB off and on | within 5 mV | 0.36 mV | ff_hot_low |
+| supply current at maximum gain, no light | at most 60 uA | 47.2 uA | tt only |
+| stretch: bandwidth at +20 dB on 10 uA | at least 1 MHz | 0.29 MHz (missed) | ss_hot |
+| stretch: input noise on 10 uA | at most 12 nA | 42.2 nA (missed) | ss_hot |
+| model against transistors, servo corner at P1 and P6 with 10 uA | at most 10 % | 4.65 % | ff_hot_low |
 
-The rows from the gain law in every mismatch sample down are the project's own. The mismatch rows of the gain law and the X offset run at tt and ff_hot_low, the other mismatch rows at tt only. The drawn core has its own sign-off, `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, and the gain law with the extracted core in the channel at the four locked corners. Both configurations carry planted faults, patches in tests/faults that a copy of the project is built with: a Via1 left out of the core's layout (caught by LVS), the conveyor's output mirror doubled (caught by the gain law, and the gain that the model prints doubles with it) and the OTA's Miller capacitor at a quarter of its area (caught by the TIA phase margin). The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.
+The rows from the gain law in every mismatch sample down are the project's own. The mismatch rows of the gain law and the X offset run at tt and ff_hot_low, the other mismatch rows at tt only. The drawn core has its own sign-off, `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, and the gain law with the extracted core in the channel at the four locked corners. Both configurations carry planted faults, patches in tests/faults that a copy of the project is built with: a Via1 left out of the core's layout (caught by LVS), the conveyor's output mirror doubled (caught by the gain law, and the gain that the model prints doubles with it), the OTA's Miller capacitor at a quarter of its area (caught by the TIA phase margin) and the servo integrator's inputs swapped (caught by the ambient rest row, where no held operating point is found). The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.
 
 The gain error is largest at P1 (10, 100) mV. Its terms there, from the gain bench's pin and offset figures and the model bench's split (extracted core):
 

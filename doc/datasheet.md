@@ -79,33 +79,33 @@ The transimpedance from IN to OUT is this gain times Rf, 456 kOhm at +20 dB and 
 
 ## Electrical characteristics
 
-Worst means the worst of the five corners, from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, with the sign-off run's decks, netlists and seeds (extracted core). The rows from the gain error in every mismatch sample down are the project's own, and the rows above them are the specification's.
+Worst means the worst of the five corners, with the ambient light mode off, from the sign-off run that CI makes (`signoff run signoff/rhimir.toml` on a clean clone at the commit that cut the servo's input pair to 2u/1u) or, where the row gives a figure at tt, from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, with the same decks, netlists and seeds (extracted core). Adding the servo moved the figures with the mode off by a few percent: the gain error at ff_hot_low from 9.6 % to 9.87 %, the bandwidth at ss_hot from 1.23 MHz to 1.21 MHz, the core loop margin at ff_cold from 47.6 deg to 47.5 deg. The in-brackets figures at tt are from the runs before the servo was added. The rows from the gain error in every mismatch sample down are the project's own, and the rows above them are the specification's.
 
 | characteristic | condition | limit | worst | where | source and run |
 |---|---|---|---|---|---|
-| gain error against VC2/VC1 | ratios 0.3 to 10, P1 to P7 | at most 20 % | 9.6 % (7.0 % at tt, 8.3 % at the locked corners) | ff_hot_low | extracted core, gain bench |
-| -3 dB bandwidth | +20 dB, 2 pF photodiode | at least 1 MHz | 1.23 MHz (1.65 MHz at tt, 2.31 MHz at ff_cold) | ss_hot | extracted core, bandwidth bench |
+| gain error against VC2/VC1 | ratios 0.3 to 10, P1 to P7 | at most 20 % | 9.87 % (7.0 % at tt, 8.3 % at the locked corners) | ff_hot_low | extracted core, gain bench |
+| -3 dB bandwidth | +20 dB, 2 pF photodiode | at least 1 MHz | 1.21 MHz (1.63 MHz at tt, 2.29 MHz at ff_cold) | ss_hot | extracted core, bandwidth bench |
 | THD | 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.30 % (0.25 % at tt) | ff_cold | extracted core, thd bench |
-| TIA phase margin | P1 to P7 | at least 55 deg | 65.2 deg | ff_hot_low | extracted core, stability bench |
-| core loop phase margin | P1 to P7 | at least 45 deg | 47.6 deg (50.6 deg at tt) | ff_cold | extracted core, stability bench |
+| TIA phase margin | P1 to P7 | at least 55 deg | 65.1 deg | ff_hot_low | extracted core, stability bench |
+| core loop phase margin | P1 to P7 | at least 45 deg | 47.5 deg (50.6 deg at tt) | ff_cold | extracted core, stability bench |
 | supply current | maximum gain, tt | at most 60 uA | 50.7 uA | tt | extracted core, supply bench |
 | gain spread at ratio 10 | 30 mismatch samples, tt | sigma/mean at most 0.05 | 0.0447 | tt | extracted core, gain10 bench |
-| tracking across a control step | transient | at most 20 % | 9.8 % (7.1 % at tt), recovery 1.07 us to 2.34 us | ff_hot_low | extracted core, function bench |
-| start-up from a supply ramp | 0 V to VDD in 10 us | at most 50 us | 43.5 us (28.8 us at tt) | ss_hot | extracted core, startup bench |
+| tracking across a control step | transient | at most 20 % | 10.0 % (7.1 % at tt), recovery 1.07 us to 2.34 us before the servo was added | ff_hot_low | extracted core, function bench |
+| start-up from a supply ramp | 0 V to VDD in 10 us | at most 50 us | 42.9 us (28.4 us at tt) | ss_hot | extracted core, startup bench |
 | model against transistors | gain at five ratios | at most 0.5 dB | 0.0122 dB | ff_cold | model and extracted core, model bench |
 | gain error at ratio 0.1 (stretch) | (100, 10) mV | at most 20 % | 15.3 % | ff_cold | extracted core, gain bench |
 | input noise, 1 kHz to 1 MHz (stretch) | +20 dB | at most 3 nA | 9.60 nA, missed (9.18 nA at tt) | ff_cold | extracted core, noise bench |
-| gain error in every mismatch sample | P1 to P7, 30 samples, tt and ff_hot_low | at most 20 % | 17.7 % (14.8 % at tt) | ff_hot_low sample 28 | extracted core, gain bench |
+| gain error in every mismatch sample | P1 to P7, 30 samples, tt and ff_hot_low | at most 20 % | 18.0 % | ff_hot_low sample 28 | extracted core, gain bench |
 | X offset sigma | P3 (10, 10) mV, 30 samples, tt and ff_hot_low | at most 0.35 mV | 0.322 mV (0.316 mV at tt) | ff_hot_low | extracted core, gain bench |
-| S1 against the VC1 pin | P1 to P7 | at most 0.25 mV | 0.418 mV, missed (at most 0.095 mV at the other corners) | ff_hot_low, VC1 = 10 mV | extracted core, gain bench |
+| S1 against the VC1 pin | P1 to P7 | at most 0.25 mV | 0.412 mV, missed (at most 0.095 mV at the other corners) | ff_hot_low, VC1 = 10 mV | extracted core, gain bench |
 | current out of the VC1 pin | P1 to P7 | at most 2 uA | 1.47 uA | ff_hot_low | extracted core, gain bench |
 | core loop DC gain | least over P1 to P7 | at least 40 dB | 29.9 dB, missed (33.7 dB at tt) | ss_hot | extracted core, stability bench |
-| M27 current in every mismatch sample | ratio 10, 30 samples, tt | at least 2.5 uA | 2.87 uA | tt sample 3 | extracted core, gain10 bench |
-| THD in every mismatch sample | +20 dB, 30 samples, tt | at most 1 % | 0.334 % | tt sample 11 | extracted core, thd bench |
-| gain error within 10 % (stretch) | ratios 0.3 to 10, P1 to P7 | at most 10 % | 9.6 % | ff_hot_low | extracted core, gain bench |
+| M27 current in every mismatch sample | ratio 10, 30 samples, tt | at least 2.5 uA | 2.85 uA | tt sample 3 | extracted core, gain10 bench |
+| THD in every mismatch sample | +20 dB, 30 samples, tt | at most 1 % | 0.335 % | tt sample 11 | extracted core, thd bench |
+| gain error within 10 % (stretch) | ratios 0.3 to 10, P1 to P7 | at most 10 % | 9.87 % | ff_hot_low | extracted core, gain bench |
 | settling after a control step | 1 us step of VC1 or VC2, both ways, read 5 us after the edge | at most 2 % of the new pin value | 1.37 % (0.46 % at tt), 1 % reached within 9 us | ff_hot_low | extracted core, control_step bench |
 | X against the VC2 pin | P3 (10, 10) mV, no mismatch | within 0.5 mV | 0.148 mV | ss_cold | extracted core, gain bench |
-| bandwidth margin | +20 dB | at least 1.2 MHz | 1.23 MHz | ss_hot | extracted core, bandwidth bench |
+| bandwidth margin | +20 dB | at least 1.2 MHz | 1.21 MHz | ss_hot | extracted core, bandwidth bench |
 | supply margin | maximum gain, tt | at most 48 uA | 50.7 uA, missed | tt | extracted core, supply bench |
 | model off its block runs | gain at (25, 85), (60, 12), (12, 45), (85, 30) mV | at most 0.5 dB | 0.0115 dB | ff_cold | model and extracted core, model bench |
 
@@ -236,7 +236,7 @@ model/ is a Python model (numpy, scipy) of the channel. It reads like its equati
 
 The parameters come from three short block runs under benches/model that the model bench makes at the same corner, on the corner's models and cells: the triode pair alone (benches/model/triode.sp, gm and current against VG and VDS), the core loop with a test current into S1 (benches/model/core_loop.sp, G's operating point, S1's offset and the gate's response at seven values of VC1), and the conveyor with a test current into X (benches/model/conveyor.sp, X's offset, its impedance, M27's share, the mirror's gain and the TIA's transimpedance). No block run drives the photodiode input. The bench then runs the whole channel's gain at P1, P2, P3, P4 and (100, 10) mV on transistors and prints model.gain_error_max_db.
 
-For the ambient light mode the bench also runs rhimir_ambient alone (benches/model/ambient.sp, with S1 held at VC1 and G set so that MA sinks the ambient current, at VC1 = 10 mV and 100 mV and 2 uA to 20 uA), predicts the servo's corner with 10 uA at P1 and P6, and compares it with the -3 dB point of the whole channel with AMB at VDD (benches/model/servo_corner.sp). It prints model.servo_corner_error_pct, judged by the project's row model_servo_corner at most 10 %: 0.97 % at tt (1708 Hz against 1725 Hz at P1, 534 Hz against 538 Hz at P6) and 4.56 % at ff_hot_low (2394 Hz against 2508 Hz at P1), model bench, extracted core, run at those two corners while the model was built. The model also gives the noise that the mode adds at tt with 10 uA: 10.7 pA/rtHz from MA and VA at P1 and 26.6 pA/rtHz at P6, and a rise of the IG, M3 and M4 noise by 4.94 at P1 and 1.17 at P6. At P6 most of the added noise is VA's 116 nV/rtHz passed on by MA's transconductance (design notes, model of the ambient light servo).
+For the ambient light mode the bench also runs rhimir_ambient alone (benches/model/ambient.sp, with S1 held at VC1 and G set so that MA sinks the ambient current, at VC1 = 10 mV and 100 mV and 2 uA to 20 uA), predicts the servo's corner with 10 uA at P1 and P6, and compares it with the -3 dB point of the whole channel with AMB at VDD (benches/model/servo_corner.sp). It prints model.servo_corner_error_pct, judged by the project's row model_servo_corner at most 10 %: 0.43 % to 4.65 % over the five corners, worst at ff_hot_low, in the sign-off run. While the model was built, the bench read 0.97 % at tt (1708 Hz against 1725 Hz at P1, 534 Hz against 538 Hz at P6) and 4.56 % at ff_hot_low (2394 Hz against 2508 Hz at P1), with the servo's input pair at 8u/2u. The model also gives the noise that the mode adds at tt with 10 uA: 10.7 pA/rtHz from MA and VA at P1 and 26.6 pA/rtHz at P6, and a rise of the IG, M3 and M4 noise by 4.94 at P1 and 1.17 at P6. At P6 most of the added noise is VA's 116 nV/rtHz passed on by MA's transconductance (design notes, model of the ambient light servo).
 
 ### Agreement with the transistors
 
@@ -300,27 +300,27 @@ Leave AMB at VDD wherever ambient light reaches the photodiode. After a step of 
 
 ### Characteristics with the mode on
 
-Each figure is the worst over the five corners of a one-bench run at each corner, `signoff sim signoff/rhimir.toml BENCH --corner C --samples 0`, extracted core, unless the row says otherwise.
+Each figure is the worst over the five corners in the sign-off run that CI makes (`signoff run signoff/rhimir.toml`, extracted core), unless the row says otherwise.
 
 | figure | limit | worst | where | bench |
 |---|---|---|---|---|
-| gain within VC2/VC1, P1 to P7, no light and 10 uA | at most 20 % | 23.9 % (missed; 14.7 % to 20.0 % at the other corners) | ff_hot_low, P1, 10 uA | ambient_gain |
-| OUT's rest at 20 uA against no light, P1 and P3, S1 and X held | within 50 mV | 25.1 mV | ff_hot_low | ambient_gain |
-| THD, 0.2 uA at 10 kHz on 10 uA, +20 dB | at most 1 % | 1.14 % (missed; 0.31 % to 0.39 % at the other corners) | ff_hot_low | ambient_thd |
-| 100 Hz against 10 kHz on 10 uA, P1 and P6 | at most -20 dB | -10.8 dB at P6 (missed); at P1 -21.1 dB | ss_cold | ambient_response |
-| 10 kHz gain, mode on against off, no light, P1 and P6 | within 1 % | 2.72 % (missed; 0.52 % to 0.94 % at the other corners) | ff_hot_low, P1 | ambient_response |
-| OUT within 5 mV of its rest after 0 to 10 uA, P1 | at most 2 ms | 1.19 ms | ss_cold | ambient_step |
+| gain within VC2/VC1, P1 to P7, no light and 10 uA | at most 20 % | 24.0 % (missed; 20.0 % at ss_hot, also missed, and 14.6 % to 15.8 % at the other corners) | ff_hot_low, P1, 10 uA | ambient_gain |
+| OUT's rest at 20 uA against no light, P1 and P3, S1 and X held | within 50 mV | 24.9 mV | ff_hot_low | ambient_gain |
+| THD, 0.2 uA at 10 kHz on 10 uA, +20 dB | at most 1 % | 1.16 % (missed; 0.31 % to 0.39 % at the other corners) | ff_hot_low | ambient_thd |
+| 100 Hz against 10 kHz on 10 uA, P1 and P6 | at most -20 dB | -10.7 dB at P6 (missed; -19.6 dB at best, ff_hot_low); at P1 -21.0 dB to -27.9 dB | ss_cold | ambient_response |
+| 10 kHz gain, mode on against off, no light, P1 and P6 | within 1 % | 2.79 % (missed; 0.52 % to 0.94 % at the other corners) | ff_hot_low, P1 | ambient_response |
+| OUT within 5 mV of its rest after 0 to 10 uA, P1 | at most 2 ms | 1.20 ms (0.52 ms to 1.20 ms) | ss_cold | ambient_step |
 | S1 and X held 3 ms after 0 to 10 uA and 0 to 20 uA, P1 | within 5 mV | 0.37 mV | ff_hot_low | ambient_step |
-| S1 and X held under 10 uA after a supply ramp and after AMB off and on, P1 | within 5 mV | 0.37 mV | ff_hot_low | ambient_switch |
-| supply current at maximum gain, no light | at most 60 uA | 47.3 uA | tt only | ambient_supply |
-| stretch: bandwidth at +20 dB on 10 uA, against 30 kHz | at least 1 MHz | 0.26 MHz (missed) | ss_hot | ambient_response |
-| stretch: input noise, 1 kHz to 1 MHz, +20 dB, 10 uA, without the photocurrent's own shot noise | at most 12 nA | 42.3 nA (missed) | ss_hot | ambient_noise |
+| S1 and X held under 10 uA after a supply ramp and after AMB off and on, P1 | within 5 mV | 0.36 mV | ff_hot_low | ambient_switch |
+| supply current at maximum gain, no light | at most 60 uA | 47.2 uA | tt only | ambient_supply |
+| stretch: bandwidth at +20 dB on 10 uA, against 30 kHz | at least 1 MHz | 0.29 MHz (missed; 0.29 MHz to 0.89 MHz) | ss_hot | ambient_response |
+| stretch: input noise, 1 kHz to 1 MHz, +20 dB, 10 uA, without the photocurrent's own shot noise | at most 12 nA | 42.2 nA (missed; 31.5 nA to 42.2 nA) | ss_hot | ambient_noise |
 
-The four missed rows stand in signoff/pending with three recorded attempts each (doc/records, ambient_*). They share one cause. Anything that sinks a current IA from a node held at VC1 is a conductance of about IA / VC1 there, 1 mS at 10 uA and VC1 = 10 mV against M1's 0.15 mS, and the core loop, with about 30 dB of gain, loses that share of the signal: the gain at P1 falls 8 % at tt and 12 % at ff_hot_low with 10 uA, and S1 and X follow the signal more. At VC1 = 100 mV every cost is about ten times smaller. At P6 the servo's corner is about three times lower than at P1, because MA needs little overdrive there and sits near weak inversion, so 100 Hz lamp flicker is taken down by only 11 dB to 20 dB. With no light the servo pulls G down by the channel's own offset, 22.5 mV at ff_hot_low, which costs 2.7 % of gain at P1 there.
+The four missed rows stand in signoff/pending with three recorded attempts each (doc/records, ambient_*). They share one cause. Anything that sinks a current IA from a node held at VC1 is a conductance of about IA / VC1 there, 1 mS at 10 uA and VC1 = 10 mV against M1's 0.15 mS, and the core loop, with about 30 dB of gain, loses that share of the signal: the gain at P1 falls 8 % at tt and 12 % at ff_hot_low with 10 uA (ambient_gain, -7.7 % to -15.8 % at tt and -12.1 % to -24.0 % at ff_hot_low), and S1 and X follow the signal more. At VC1 = 100 mV every cost is about ten times smaller. At P6 the servo's corner is about three times lower than at P1, because MA needs little overdrive there and sits near weak inversion, so 100 Hz lamp flicker is taken down by only 11 dB to 20 dB. With no light the servo pulls G down by the channel's own offset, 22.5 mV at ff_hot_low, which costs 2.8 % of gain at P1 there.
 
 ### Curves
 
-OUT's rest against DC photocurrent at VC1 = 10 mV, VC2 = 100 mV, with the mode on and off, run ambient_rest of runs/datasheet.toml at tt, extracted core (`signoff sim runs/datasheet.toml ambient_rest --corner tt --out build/datasheet/plots`, scripts/plot_ambient_rest.py). With the mode on OUT stays between 0.414 V and 0.407 V from 0 to 20 uA with S1 held at all 39 points. With the mode off OUT reaches ground near 0.8 uA.
+Both curves were made with the servo's input pair at 8u/2u, before it went to 2u/1u, which moves neither OUT's rest nor the servo's corner to first order. OUT's rest against DC photocurrent at VC1 = 10 mV, VC2 = 100 mV, with the mode on and off, run ambient_rest of runs/datasheet.toml at tt, extracted core (`signoff sim runs/datasheet.toml ambient_rest --corner tt --out build/datasheet/plots`, scripts/plot_ambient_rest.py). With the mode on OUT stays between 0.414 V and 0.407 V from 0 to 20 uA with S1 held at all 39 points. With the mode off OUT reaches ground near 0.8 uA.
 
 ![OUT's rest against DC photocurrent](ambient_rest.png)
 
@@ -333,7 +333,7 @@ Transimpedance from 10 Hz to 10 MHz with the mode on at 10 uA at P1 and P6, and 
 | figure | value | run |
 |---|---|---|
 | largest DC photocurrent held, P1 | 20 uA at every corner, S1 and X within 0.4 mV of their pins (ambient_gain at 20 uA, ambient_step), VA at most 0.50 V (ss_cold, scratch operating point) | ambient_gain, ambient_step, extracted core |
-| input noise added at VC1 = 10 mV, +20 dB, 10 uA | 31.6 nA to 42.3 nA in all against 8.7 nA to 9.6 nA with the mode off and no light | ambient_noise and noise benches, extracted core |
+| input noise added at VC1 = 10 mV, +20 dB, 10 uA | 31.5 nA to 42.2 nA in all against 8.7 nA to 9.6 nA with the mode off and no light | ambient_noise and noise benches, extracted core |
 | input noise at VC1 = 100 mV (P6), 10 uA | 36.9 nA against 23.0 nA with the mode off and no light, at tt; the model puts most of the added noise on VA's 116 nV/rtHz passed on by MA | a scratch copy of benches/model/noise_density.sp with AMB at VDD, tt only, made while the model was built; model bench |
 | high-pass corner against ambient, P1, tt | 93 Hz with no light, 581 Hz at 1 uA, 1.65 kHz at 10 uA | ambient_curve runs at tt, extracted core |
 
@@ -361,5 +361,5 @@ The open items stand in signoff/pending, which CI prints on every run. As they s
 | supply at most 48 uA (project's row) | 50.7 uA at tt (supply bench, extracted core) | out of reach after three recorded attempts (doc/records): less I1 and I2 costs the core loop margin that the specification sets |
 | saturation margin of 50 mV for every biased device of the six leaves (project's item) | worst MNX2 -90.0 mV, M4k -78.3 mV and MF2S -68.8 mV at ff, 1.14 V, 85 C. The full list is in signoff/pending (`make headroom`, schematic) | open: the sinks at VB1 and VB2 and M4k's drain at the hot fast corner |
 | input noise, at most 3 nA (stretch) | 8.70 nA to 9.60 nA (noise bench, extracted core) | out of reach after three recorded attempts: M1, M3 and M4 alone give about 4.4 nA. It gates nothing |
-| ambient gain law, THD, flicker at P6 and passband (project's rows) | 23.9 %, 1.14 %, -10.8 dB and 2.72 % (section Ambient light mode) | out of reach after three recorded attempts each (doc/records): the conductance of MA at S1 against the core loop's gain |
-| ambient bandwidth and noise (stretch) | 0.26 MHz and 42.3 nA (section Ambient light mode) | missed, as the plan foresees for a sink on a node held at 10 mV. They gate nothing |
+| ambient gain law, THD, flicker at P6 and passband (project's rows) | 24.0 %, 1.16 %, -10.7 dB and 2.79 % (section Ambient light mode) | out of reach after three recorded attempts each (doc/records): the conductance of MA at S1 against the core loop's gain |
+| ambient bandwidth and noise (stretch) | 0.29 MHz and 42.2 nA (section Ambient light mode) | missed, as the plan foresees for a sink on a node held at 10 mV. They gate nothing |

@@ -307,7 +307,7 @@ These notes come from the review of the gain budget (cases E1 to E5 of the desig
 
 ## Ambient light servo
 
-These notes cover rhimir_ambient, the servo that removes DC photocurrent with AMB at VDD. Figures are from the benches named, one bench at one corner, with the extracted core and the other cells as schematics, unless a note says scratch. Scratch runs are operating points and AC runs of the gain bench's deck with the servo added, on the schematic core.
+These notes cover rhimir_ambient, the servo that removes DC photocurrent with AMB at VDD. Figures are from the benches named, one bench at one corner, with the extracted core and the other cells as schematics, unless a note says scratch. Until the note on the pair's gate, the runs had the integrator's input pair at 8u/2u; the sign-off run with the pair at 2u/1u reads within a few percent of them (datasheet, section Ambient light mode). Scratch runs are operating points and AC runs of the gain bench's deck with the servo added, on the schematic core.
 
 **Form.** The plan's form is kept: MA, a triode NMOS on S1 beside M1, whose gate VA comes from an integrator comparing G with VG0. MA is 24u/1u, about 8.6 times M1's beta, so that it sinks 20 uA at VC1 = 10 mV with VA under 0.75 V at every corner (20 uA held at ss_cold with VA at 0.50 V, scratch). The integrator is a two-stage Miller integrator: a degenerated NMOS pair, a current division by 45 into node v1, and a second stage MN2 with CM (about 10 pF) and RZ from v1 to VA. It adds about 0.4 uA with the mode on, and with no light the channel then draws 47.3 uA at tt (ambient_supply), less than the 50.7 uA with the mode off, because G sits a few millivolts lower and M2 carries less.
 
