@@ -288,7 +288,7 @@ At low gain the TIA's own noise, referred through the small current gain, sets t
 
 ## Ambient light mode
 
-Under daylight or lamps the photodiode carries microamperes of DC photocurrent beneath the signal. With the mode off the channel amplifies that DC like the signal: at +20 dB, 0.6 uA takes OUT to ground. With AMB at VDD, rhimir_ambient removes the DC photocurrent before it is amplified, so OUT keeps its rest and the gain law holds up to 20 uA.
+Under daylight or lamps the photodiode carries microamperes of DC photocurrent beneath the signal. With the mode off the channel amplifies that DC like the signal: at +20 dB, 0.6 uA takes OUT to ground. With AMB at VDD, rhimir_ambient removes the DC photocurrent before it is amplified, so OUT keeps its rest up to 20 uA. The gain law under 10 uA holds at tt, ss_cold and ff_cold and is missed at ss_hot and ff_hot_low (below).
 
 The servo is a third triode device, MA (24u/1u), on S1 beside M1. Ambient current lifts G above VG0, the gate level that the bias replica sets. A slow integrator compares G with VG0 and raises MA's gate VA until MA carries the ambient current and G is back near VG0, so M2's current, M27's rest and OUT return to their no-light values. For the signal, the servo is a high-pass, near 1.6 kHz with 10 uA of ambient at VC1 = 10 mV and lower with less ambient. The integrator is a degenerated NMOS pair whose current is divided by 45 into a two-stage Miller integrator with about 10 pF. It draws about 0.4 uA. With AMB at VSS its bias is switched off and VA is held at VSS, and the channel is the one of the other sections.
 
