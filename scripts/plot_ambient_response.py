@@ -8,8 +8,7 @@ runs/datasheet.toml (default build/datasheet/plots). Do not edit the PNG.
 import math
 import sys
 
-from plot_common import (PROJECT, SIZE_INCHES, RunError, corners, figures, plot_options, run_folder,
-                         save, wrdata_columns)
+from plot_common import (PROJECT, RunError, SIZE_INCHES, corner_folder, figures, plot_options, save, wrdata_columns)
 
 # the bench's cases, with the mode on the servo's high-pass must show
 CASES = {
@@ -59,9 +58,7 @@ def main(arguments):
     import matplotlib.pyplot as plt
 
     try:
-        if options.corner not in corners(options.config):
-            raise RunError(f"{options.config}: no corner {options.corner}")
-        folder = run_folder(options.run, "ambient_curve", options.corner)
+        folder = corner_folder(options, "ambient_curve")
         summary = response_figures(figures(folder))
         curves = response_curves(folder)
     except RunError as error:

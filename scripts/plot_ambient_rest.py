@@ -8,7 +8,7 @@ Do not edit the PNG.
 import math
 import sys
 
-from plot_common import PROJECT, SIZE_INCHES, RunError, corners, figures, plot_options, run_folder, save
+from plot_common import PROJECT, SIZE_INCHES, RunError, corner_folder, figures, plot_options, save
 
 MODES = ("on", "off")
 
@@ -54,9 +54,7 @@ def main(arguments):
     import matplotlib.pyplot as plt
 
     try:
-        if options.corner not in corners(options.config):
-            raise RunError(f"{options.config}: no corner {options.corner}")
-        curves = rest_curves(figures(run_folder(options.run, "ambient_rest", options.corner)))
+        curves = rest_curves(figures(corner_folder(options, "ambient_rest")))
     except RunError as error:
         print(f"plot_ambient_rest: {error}", file=sys.stderr)
         return 1

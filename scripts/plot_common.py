@@ -109,6 +109,13 @@ def plot_options(arguments, description, output, corner=False):
     return parser.parse_args(arguments)
 
 
+def corner_folder(options, bench):
+    """Folder of BENCH's run at the one corner a plot draws, a corner of the run configuration."""
+    if options.corner not in corners(options.config):
+        raise RunError(f"{options.config}: no corner {options.corner}")
+    return run_folder(options.run, bench, options.corner)
+
+
 def corner_curves(options, bench, required, count, script):
     """The wrdata columns of BENCH.txt at every corner; a run whose log lacks the required figure is void."""
     curves = {}
