@@ -327,6 +327,8 @@ These notes cover rhimir_ambient, the servo that removes DC photocurrent with AM
 
 **Pair's gate on G.** With the integrator's input pair at 8u/2u, the sign-off run put the bandwidth at +20 dB at 1.128 MHz at ss_hot with the mode off, against 1.23 MHz before the servo was added, and the row bandwidth_margin (at least 1.2 MHz) failed. MNA's 16 um2 of gate sat on G, the core loop's slow node, beside CC's 75 fF; the same run without MA read 1.129 MHz, so MA's drain on S1 was not the cause. Fix: MNA and MNR at 2u/1u, 1.21 MHz at ss_hot and 47.5 deg of core loop margin at ff_cold (bandwidth and stability benches on a copy of the project), at the price of about twice the pair's random offset, which the hold point 7 mV below VG0 still covers in the typical case; no mismatch run of the servo was made.
 
+**Benches of the mode.** The first ambient_gain deck made its lists after the first operating point, and each later .op opened a plot that hid them, so the rest figures came out empty. Fix: every vector the loops share is made in the constant plot before the first analysis. The held offsets of ambient_step and ambient_switch read tenths of a millivolt against a 5 mV bar, and the sign-off took them for a unit slip. Fix: the benches name them in as_printed. The core's own configuration includes the leaf netlists by hand, and without rhimir_ambient's its gain run found no subcircuit for the servo (second CI run). Fix: the netlist is in its include list.
+
 **Mode off.** With AMB at VSS, VA is held at VSS by MOFF, the bias and the second stage's load are switched off, and MA leaks about 0.1 uA from S1 at ff and 85 C (less than 5 nA at tt). The gain law at ff_hot_low then reads 9.87 % against 9.65 % before the servo was added (gain bench, extracted core), and the core loop margin at ff_cold 48.4 deg (stability bench).
 
 ## Model of the ambient light servo
