@@ -2,7 +2,10 @@
 * The deck sets vc1 and vc2, drives VDD, and adds the photocurrent source IPD from vdd to in.
 
 * bias current drawn out of IBIAS
-IBIAS ibias 0 2u
+* The reference is a sink that cannot pull the pin below VSS, as an ideal
+* source would at power-up. It takes exactly ibias_ua at the operating point.
+.param ibias_ua=2
+BIBIAS ibias 0 i={ibias_ua*1e-6}*(1-exp(-v(ibias)/30m))
 RBIAS ibias 0 100meg
 CBIAS ibias 0 1p
 

@@ -29,12 +29,12 @@ let t_end = 0
 
 * the bias current as it should be, the reference off with its 100 MOhm, and the pin open
 foreach number 1 2 3
-  reset
   set case = bias
   if $number > 1
     set case = reference_off
-    alter @ibias[dc] = 0
+    alterparam ibias_ua = 0
   end
+  reset
   if $number > 2
     set case = open
     alter @rbias[resistance] = 1e12

@@ -204,6 +204,11 @@ Unless a row says otherwise, the result is from the sign-off run ``signoff run s
      - serious
      - The model bench also predicts the gain at (25, 85), (60, 12), (12, 45) and (85, 30) mV, which no block run measures, and compares it with the channel on transistors. The conveyor block run covers a grid of VC1 and VC2, and the model interpolates between the runs.
      - model bench: model_offgrid 0.0037 dB to 0.0115 dB (ff_cold) and model_agreement 0.0022 dB to 0.0122 dB (ff_cold) at the five corners, from `make model-grid`.
+   * - F1
+     - Start-up 62.9 us at ss_cold once the bias sink cannot pull IBIAS below VSS.
+     - serious
+     - RF on VBPF cut to about 150 kOhm.
+     - startup bench: 41.7 us at worst (ss_hot), 26.6 us at ss_cold.
 
 The other cases of that review held: the new loop of M4, RS, CS and VB1 keeps 97 deg to 134 deg of margin at six corners and both ends of VC1, control steps recover within 1.2 us to 2.1 us (1.07 us to 2.34 us in the function bench after the work on E2), start-up holds at every corner and crossing also with gmin lowered, and a DC photocurrent of 0.5 uA adds at most 0.15 mV at S1.
 

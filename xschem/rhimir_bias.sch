@@ -56,10 +56,10 @@ C {devices/lab_pin.sym} 20 280 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {one NMOS unit} 120 240 0 0 0.2 0.2 {}
 T {Filter for IG and I4} -60 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 380 0 0 {name=RF w=0.5u l=25u model=rhigh body=VDD spiceprefix=X b=14 m=1}
+C {sg13g2_pr/rhigh.sym} 0 380 0 0 {name=RF w=0.5u l=50u model=rhigh body=VDD spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l25 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l26 sig_type=std_logic lab=VBPF}
-T {about 1.1 MOhm, with CF a 2 us low-pass on the source gates, short enough for start-up} 120 370 0 0 0.2 0.2 {}
+T {about 150 kOhm, with CF and the gates on VBPF a 1.4 us low-pass (2.1 us at ss, -40 C), short because VBPF rides up with VDD at power-up; the diode's noise through VBPF adds about 0.1 % to the input noise even with RF shorted} 120 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 510 0 0 {name=CF model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 480 0 0 {name=l27 sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 0 540 0 0 {name=l28 sig_type=std_logic lab=VDD}

@@ -21,7 +21,7 @@ The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml` that CI makes, run on a clean clone at the commit that cut the servo's input pair to 2u/1u, or from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, which runs the same decks on the same netlists with the same seeds as the sign-off run `signoff run signoff/rhimir.toml` that CI makes, with the extracted rhimir_core in the channel and the other six leaf cells as transistor schematics with estimated wire loads. Worst means the worst of the five corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot_low (ff, 1.14 V, 85 C), with the matching resistor and capacitor corners. The model row compares the Python model with the same transistors. The full table, with each corner, the characterisation runs, the model's records and the changes from the original design, is in the datasheet, doc/datasheet.md.
+Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml` that CI makes, run on a clean clone at the commit that cut the servo's input pair to 2u/1u, or from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, which runs the same decks on the same netlists with the same seeds as the sign-off run `signoff run signoff/rhimir.toml` that CI makes, with the extracted rhimir_core in the channel and the other six leaf cells as transistor schematics with estimated wire loads. The start-up and noise figures come from such runs after the gate filter of the IG and I4 sources was shortened. Worst means the worst of the five corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot_low (ff, 1.14 V, 85 C), with the matching resistor and capacitor corners. The model row compares the Python model with the same transistors. The full table, with each corner, the characterisation runs, the model's records and the changes from the original design, is in the datasheet, doc/datasheet.md.
 
 | row | limit | worst (extracted core) | where |
 |---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml`
 | supply current at maximum gain | at most 60 uA | 50.7 uA | tt only |
 | gain spread at ratio 10, 30 mismatch samples | sigma/mean at most 0.05 | 0.0447 | tt only |
 | function, tracking across a control step | at most 20 % | 10.0 % | ff_hot_low |
-| start-up from a supply ramp | at most 50 us | 42.9 us | ss_hot |
+| start-up from a supply ramp | at most 50 us | 41.7 us | ss_hot |
 | model against transistors, gain at five ratios | at most 0.5 dB | 0.0122 dB | ff_cold |
 | stretch: gain at ratio 0.1 | at most 20 % | 15.3 % | ff_cold |
 | stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 9.60 nA (missed, out of reach) | ff_cold |
@@ -50,6 +50,7 @@ Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml`
 | bandwidth margin at +20 dB | at least 1.2 MHz | 1.21 MHz | ss_hot |
 | supply margin at maximum gain | at most 48 uA | 50.7 uA (missed, out of reach) | tt only |
 | model against transistors at four points off its block runs | at most 0.5 dB | 0.0115 dB | ff_cold |
+| start-up at ss and -40 C, 1.14 V and 1.32 V | at most 50 us | 26.6 us | ss_cold, 1.14 V |
 
 The ambient light mode's rows, with AMB at VDD (benches ambient_*, same runs):
 
@@ -65,7 +66,7 @@ The ambient light mode's rows, with AMB at VDD (benches ambient_*, same runs):
 | S1 and X held under 10 uA after start-up and AMB off and on | within 5 mV | 0.36 mV | ff_hot_low |
 | supply current at maximum gain, no light | at most 60 uA | 47.2 uA | tt only |
 | stretch: bandwidth at +20 dB on 10 uA | at least 1 MHz | 0.29 MHz (missed) | ss_hot |
-| stretch: input noise on 10 uA | at most 12 nA | 42.2 nA (missed) | ss_hot |
+| stretch: input noise on 10 uA | at most 12 nA | 42.3 nA (missed) | ss_hot |
 | model against transistors, servo corner at P1 and P6 with 10 uA | at most 10 % | 4.65 % | ff_hot_low |
 
 The rows from the gain law in every mismatch sample down are the project's own. The mismatch rows of the gain law and the X offset run at tt and ff_hot_low, the other mismatch rows at tt only. The drawn core has its own sign-off, `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, and the gain law with the extracted core in the channel at the four locked corners. Both configurations carry planted faults, patches in tests/faults that a copy of the project is built with: a Via1 left out of the core's layout (caught by LVS), the conveyor's output mirror doubled (caught by the gain law, and the gain that the model prints doubles with it), the OTA's Miller capacitor at a quarter of its area (caught by the TIA phase margin) and the servo integrator's inputs swapped (caught by the ambient rest row, where no held operating point is found). The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.

@@ -91,10 +91,10 @@ Worst means the worst of the five corners, with the ambient light mode off, from
 | supply current | maximum gain, tt | at most 60 uA | 50.7 uA | tt | extracted core, supply bench |
 | gain spread at ratio 10 | 30 mismatch samples, tt | sigma/mean at most 0.05 | 0.0447 | tt | extracted core, gain10 bench |
 | tracking across a control step | transient | at most 20 % | 10.0 % (7.1 % at tt), recovery 1.07 us to 2.34 us before the servo was added | ff_hot_low | extracted core, function bench |
-| start-up from a supply ramp | 0 V to VDD in 10 us | at most 50 us | 42.9 us (28.4 us at tt) | ss_hot | extracted core, startup bench |
+| start-up from a supply ramp | 0 V to VDD in 10 us | at most 50 us | 41.7 us (28.3 us at tt) | ss_hot | extracted core, startup bench after the gate filter change |
 | model against transistors | gain at five ratios | at most 0.5 dB | 0.0122 dB | ff_cold | model and extracted core, model bench |
 | gain error at ratio 0.1 (stretch) | (100, 10) mV | at most 20 % | 15.3 % | ff_cold | extracted core, gain bench |
-| input noise, 1 kHz to 1 MHz (stretch) | +20 dB | at most 3 nA | 9.60 nA, missed (9.18 nA at tt) | ff_cold | extracted core, noise bench |
+| input noise, 1 kHz to 1 MHz (stretch) | +20 dB | at most 3 nA | 9.60 nA, missed (9.19 nA at tt) | ff_cold | extracted core, noise bench after the gate filter change |
 | gain error in every mismatch sample | P1 to P7, 30 samples, tt and ff_hot_low | at most 20 % | 18.0 % | ff_hot_low sample 28 | extracted core, gain bench |
 | X offset sigma | P3 (10, 10) mV, 30 samples, tt and ff_hot_low | at most 0.35 mV | 0.322 mV (0.316 mV at tt) | ff_hot_low | extracted core, gain bench |
 | S1 against the VC1 pin | P1 to P7 | at most 0.25 mV | 0.412 mV, missed (at most 0.095 mV at the other corners) | ff_hot_low, VC1 = 10 mV | extracted core, gain bench |
@@ -108,6 +108,7 @@ Worst means the worst of the five corners, with the ambient light mode off, from
 | bandwidth margin | +20 dB | at least 1.2 MHz | 1.21 MHz | ss_hot | extracted core, bandwidth bench |
 | supply margin | maximum gain, tt | at most 48 uA | 50.7 uA, missed | tt | extracted core, supply bench |
 | model off its block runs | gain at (25, 85), (60, 12), (12, 45), (85, 30) mV | at most 0.5 dB | 0.0115 dB | ff_cold | model and extracted core, model bench |
+| start-up at ss and -40 C | 0 V to 1.14 V and to 1.32 V in 10 us | at most 50 us | 26.6 us (25.7 us at 1.32 V) | ss_cold, 1.14 V | extracted core, startup bench after the gate filter change |
 
 ### Gain error at P1
 
@@ -314,7 +315,7 @@ Each figure is the worst over the five corners in the sign-off run that CI makes
 | S1 and X held under 10 uA after a supply ramp and after AMB off and on, P1 | within 5 mV | 0.36 mV | ff_hot_low | ambient_switch |
 | supply current at maximum gain, no light | at most 60 uA | 47.2 uA | tt only | ambient_supply |
 | stretch: bandwidth at +20 dB on 10 uA, against 30 kHz | at least 1 MHz | 0.29 MHz (missed; 0.29 MHz to 0.89 MHz) | ss_hot | ambient_response |
-| stretch: input noise, 1 kHz to 1 MHz, +20 dB, 10 uA, without the photocurrent's own shot noise | at most 12 nA | 42.2 nA (missed; 31.5 nA to 42.2 nA) | ss_hot | ambient_noise |
+| stretch: input noise, 1 kHz to 1 MHz, +20 dB, 10 uA, without the photocurrent's own shot noise | at most 12 nA | 42.3 nA (missed; 31.6 nA to 42.3 nA) | ss_hot | ambient_noise |
 
 The four missed rows stand in signoff/pending with three recorded attempts each (doc/records, ambient_*). They share one cause. Anything that sinks a current IA from a node held at VC1 is a conductance of about IA / VC1 there, 1 mS at 10 uA and VC1 = 10 mV against M1's 0.15 mS, and the core loop, with about 30 dB of gain, loses that share of the signal: the gain at P1 falls 8 % at tt and 12 % at ff_hot_low with 10 uA (ambient_gain, -7.7 % to -15.8 % at tt and -12.1 % to -24.0 % at ff_hot_low), and S1 and X follow the signal more. At VC1 = 100 mV every cost is about ten times smaller. At P6 the servo's corner is about three times lower than at P1, because MA needs little overdrive there and sits near weak inversion, so 100 Hz lamp flicker is taken down by only 11 dB to 20 dB. With no light the servo pulls G down by the channel's own offset, 22.5 mV at ff_hot_low, which costs 2.8 % of gain at P1 there.
 
@@ -333,7 +334,7 @@ Transimpedance from 10 Hz to 10 MHz with the mode on at 10 uA at P1 and P6, and 
 | figure | value | run |
 |---|---|---|
 | largest DC photocurrent held, P1 | 20 uA at every corner, S1 and X within 0.4 mV of their pins (ambient_gain at 20 uA, ambient_step), VA at most 0.50 V (ss_cold, scratch operating point) | ambient_gain, ambient_step, extracted core |
-| input noise added at VC1 = 10 mV, +20 dB, 10 uA | 31.5 nA to 42.2 nA in all against 8.7 nA to 9.6 nA with the mode off and no light | ambient_noise and noise benches, extracted core |
+| input noise added at VC1 = 10 mV, +20 dB, 10 uA | 31.6 nA to 42.3 nA in all against 8.7 nA to 9.6 nA with the mode off and no light | ambient_noise and noise benches, extracted core |
 | input noise at VC1 = 100 mV (P6), 10 uA | 36.9 nA against 23.0 nA with the mode off and no light, at tt; the model puts most of the added noise on VA's 116 nV/rtHz passed on by MA | a scratch copy of benches/model/noise_density.sp with AMB at VDD, tt only, made while the model was built; model bench |
 | high-pass corner against ambient, P1, tt | 93 Hz with no light, 581 Hz at 1 uA, 1.65 kHz at 10 uA | ambient_curve runs at tt, extracted core |
 
@@ -360,6 +361,6 @@ The open items stand in signoff/pending, which CI prints on every run. As they s
 | S1 within 0.25 mV of the VC1 pin (project's row) | 0.418 mV at ff_hot_low with VC1 = 10 mV, at most 0.095 mV at the other corners (gain bench, extracted core) | out of reach after three recorded attempts (doc/records): the level shift sink at VB1, about 45 mV there, takes less than its copy adds at N4 |
 | supply at most 48 uA (project's row) | 50.7 uA at tt (supply bench, extracted core) | out of reach after three recorded attempts (doc/records): less I1 and I2 costs the core loop margin that the specification sets |
 | saturation margin of 50 mV for every biased device of the six leaves (project's item) | worst MNX2 -90.0 mV, M4k -78.3 mV and MF2S -68.8 mV at ff, 1.14 V, 85 C. The full list is in signoff/pending (`make headroom`, schematic) | open: the sinks at VB1 and VB2 and M4k's drain at the hot fast corner |
-| input noise, at most 3 nA (stretch) | 8.70 nA to 9.60 nA (noise bench, extracted core) | out of reach after three recorded attempts: M1, M3 and M4 alone give about 4.4 nA. It gates nothing |
+| input noise, at most 3 nA (stretch) | 8.73 nA to 9.60 nA (noise bench, extracted core) | out of reach after three recorded attempts: M1, M3 and M4 alone give about 4.4 nA. It gates nothing |
 | ambient gain law, THD, flicker at P6 and passband (project's rows) | 24.0 %, 1.16 %, -10.7 dB and 2.79 % (section Ambient light mode) | out of reach after three recorded attempts each (doc/records): the conductance of MA at S1 against the core loop's gain |
-| ambient bandwidth and noise (stretch) | 0.29 MHz and 42.2 nA (section Ambient light mode) | missed, as the plan foresees for a sink on a node held at 10 mV. They gate nothing |
+| ambient bandwidth and noise (stretch) | 0.29 MHz and 42.3 nA (section Ambient light mode) | missed, as the plan foresees for a sink on a node held at 10 mV. They gate nothing |
