@@ -33,7 +33,7 @@ Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml`
 | supply current at maximum gain | at most 60 uA | 50.7 uA | tt only |
 | gain spread at ratio 10, 30 mismatch samples | sigma/mean at most 0.05 | 0.0447 | tt only |
 | function, tracking across a control step | at most 20 % | 10.0 % | ff_hot_low |
-| start-up from a supply ramp | at most 50 us | 41.7 us | ss_hot |
+| start-up, from the end of a 10 us supply ramp until OUT stays within 5 mV | at most 50 us | 41.7 us | ss_hot |
 | model against transistors, gain at five ratios | at most 0.5 dB | 0.0122 dB | ff_cold |
 | stretch: gain at ratio 0.1 | at most 20 % | 15.3 % | ff_cold |
 | stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 9.60 nA (missed, out of reach) | ff_cold |
@@ -50,7 +50,7 @@ Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml`
 | bandwidth margin at +20 dB | at least 1.2 MHz | 1.21 MHz | ss_hot |
 | supply margin at maximum gain | at most 48 uA | 50.7 uA (missed, out of reach) | tt only |
 | model against transistors at four points off its block runs | at most 0.5 dB | 0.0115 dB | ff_cold |
-| start-up at ss and -40 C, 1.14 V and 1.32 V | at most 50 us | 26.6 us | ss_cold, 1.14 V |
+| the same start-up at ss and -40 C, 1.14 V and 1.32 V | at most 50 us | 26.6 us | ss_cold, 1.14 V |
 
 The ambient light mode's rows, with AMB at VDD (benches ambient_*, same runs):
 

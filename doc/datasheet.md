@@ -44,7 +44,7 @@ The drawn core is 90.80 um by 55.85 um. M3 and M4 share a row of six 12 um finge
 | IBIAS | input | 2 uA drawn out of the pin to VSS by an external reference |
 | VC1 | input | 10 mV to 100 mV, from a source of at most 100 Ohm |
 | VC2 | input | 10 mV to 100 mV, from a source of at most 100 Ohm |
-| IN | input | photodiode anode, up to 2 pF, cathode at VDD |
+| IN | input | photodiode anode, 2 pF, cathode at VDD |
 | OUT | output | VREF - Rf Iz into 2 pF, near 0.3 V at rest |
 | AMB | input | ambient light mode, on at VDD, off at VSS |
 
@@ -91,7 +91,7 @@ Worst means the worst of the five corners, with the ambient light mode off, from
 | supply current | maximum gain, tt | at most 60 uA | 50.7 uA | tt | extracted core, supply bench |
 | gain spread at ratio 10 | 30 mismatch samples, tt | sigma/mean at most 0.05 | 0.0447 | tt | extracted core, gain10 bench |
 | tracking across a control step | transient | at most 20 % | 10.0 % (7.1 % at tt), recovery 1.07 us to 2.34 us before the servo was added | ff_hot_low | extracted core, function bench |
-| start-up from a supply ramp | 0 V to VDD in 10 us | at most 50 us | 41.7 us (28.3 us at tt) | ss_hot | extracted core, startup bench after the gate filter change |
+| start-up from a supply ramp | 0 V to VDD in 10 us, from the end of the ramp until OUT stays within 5 mV of its operating point | at most 50 us | 41.7 us (28.3 us at tt) | ss_hot | extracted core, startup bench after the gate filter change |
 | model against transistors | gain at five ratios | at most 0.5 dB | 0.0122 dB | ff_cold | model and extracted core, model bench |
 | gain error at ratio 0.1 (stretch) | (100, 10) mV | at most 20 % | 15.3 % | ff_cold | extracted core, gain bench |
 | input noise, 1 kHz to 1 MHz (stretch) | +20 dB | at most 3 nA | 9.60 nA, missed (9.19 nA at tt) | ff_cold | extracted core, noise bench after the gate filter change |
@@ -108,7 +108,7 @@ Worst means the worst of the five corners, with the ambient light mode off, from
 | bandwidth margin | +20 dB | at least 1.2 MHz | 1.21 MHz | ss_hot | extracted core, bandwidth bench |
 | supply margin | maximum gain, tt | at most 48 uA | 50.7 uA, missed | tt | extracted core, supply bench |
 | model off its block runs | gain at (25, 85), (60, 12), (12, 45), (85, 30) mV | at most 0.5 dB | 0.0115 dB | ff_cold | model and extracted core, model bench |
-| start-up at ss and -40 C | 0 V to 1.14 V and to 1.32 V in 10 us | at most 50 us | 26.6 us (25.7 us at 1.32 V) | ss_cold, 1.14 V | extracted core, startup bench after the gate filter change |
+| start-up at ss and -40 C | 0 V to 1.14 V and to 1.32 V in 10 us, measured as the start-up row above | at most 50 us | 26.6 us (25.7 us at 1.32 V) | ss_cold, 1.14 V | extracted core, startup bench after the gate filter change |
 
 ### Gain error at P1
 
@@ -297,7 +297,7 @@ The servo holds G a few millivolts below VG0, so that MA carries a little curren
 
 ### Operation
 
-Leave AMB at VDD wherever ambient light reaches the photodiode. After a step of ambient from 0 to 10 uA OUT is back within 5 mV of its rest in at most 1.2 ms. After AMB is switched on under 10 uA, S1 and X are held again within 2.5 ms (the ambient_switch bench checks the held state then, and did not measure a settling time). With the mode off, keep the DC photocurrent within the limits of section Limits of use, DC photocurrent.
+Leave AMB at VDD wherever ambient light reaches the photodiode. After a step of ambient from 0 to 10 uA OUT settles within 5 mV of its final level under the light in at most 1.2 ms. After AMB is switched on under 10 uA, S1 and X are held again within 2.5 ms (the ambient_switch bench checks the held state then, and did not measure a settling time). With the mode off, keep the DC photocurrent within the limits of section Limits of use, DC photocurrent.
 
 ### Characteristics with the mode on
 
@@ -310,7 +310,7 @@ Each figure is the worst over the five corners in the sign-off run that CI makes
 | THD, 0.2 uA at 10 kHz on 10 uA, +20 dB | at most 1 % | 1.16 % (missed; 0.31 % to 0.39 % at the other corners) | ff_hot_low | ambient_thd |
 | 100 Hz against 10 kHz on 10 uA, P1 and P6 | at most -20 dB | -10.7 dB at P6 (missed; -19.6 dB at best, ff_hot_low); at P1 -21.0 dB to -27.9 dB | ss_cold | ambient_response |
 | 10 kHz gain, mode on against off, no light, P1 and P6 | within 1 % | 2.79 % (missed; 0.52 % to 0.94 % at the other corners) | ff_hot_low, P1 | ambient_response |
-| OUT within 5 mV of its rest after 0 to 10 uA, P1 | at most 2 ms | 1.20 ms (0.52 ms to 1.20 ms) | ss_cold | ambient_step |
+| OUT within 5 mV of its final level after 0 to 10 uA, P1 | at most 2 ms | 1.20 ms (0.52 ms to 1.20 ms) | ss_cold | ambient_step |
 | S1 and X held 3 ms after 0 to 10 uA and 0 to 20 uA, P1 | within 5 mV | 0.37 mV | ff_hot_low | ambient_step |
 | S1 and X held under 10 uA after a supply ramp and after AMB off and on, P1 | within 5 mV | 0.36 mV | ff_hot_low | ambient_switch |
 | supply current at maximum gain, no light | at most 60 uA | 47.2 uA | tt only | ambient_supply |
@@ -347,9 +347,9 @@ rhimir takes its technique from "Voltage-controlled current amplifier based on a
 | topic | original 0.35 um design | rhimir | why |
 |---|---|---|---|
 | supply | 1.3 V (section 5.1) | 1.2 V, 1.14 V to 1.32 V | the kit's sg13_lv devices and the sensor's supply. At 1.14 V the stack under G (M1 at up to 100 mV, M3 and one cascode M3c) has no room for the second cascode of the wide-swing mirrors, so M3 has one cascode and M4's drain is lifted by a level shift (design notes, core bias) |
-| currents | IB = 10 uA, about 300 uA from the supply at maximum gain (section 5.3), no photodiode capacitance at the input | 2 uA bias, IG 1.5 uA and I4 4.5 uA, 57.5 uA at maximum gain (supply bench, tt, extracted core), with a 2 pF photodiode | the sensor's current budget of 60 uA. The bandwidth falls from the original's 129 MHz to 1.04 MHz to 1.86 MHz at +20 dB (bandwidth bench, extracted core), set by the core loop with the photodiode on S1, the conveyor's mirror and the TIA (model) |
-| replica ratio | replica mirror at 1:0.25 and a 1:2 conveyor mirror, so half of the amplified DC current stays in the output stage, k = 0.5 (section 3, figure 3.3, equations 3.5 and 3.6) | bias replica at a quarter of M1, mirrored four times into S1, and cancellation replica at a sixteenth of M2, mirrored sixteen times into X, which leaves a fixed floor Imin = 6 uA in M27 | at ratio 10 half of M2's 30 uA would take 15 uA through M27 and 0.75 V across Rf. A fixed floor keeps M27's rest current and OUT's level the same at every gain. The cost is an open-loop cancellation whose mismatch moves M27's rest current (rows M27 current and THD in every mismatch sample) |
-| triode headroom | M1 and M2 of 60/0.35 in the ohmic region, taken as identical (section 3, equations 3.1 to 3.4; table 5.1) | M1 and M2 of two 1.4/1 fingers at about 0.23 V of overdrive and VDS up to 100 mV | the small devices keep S1's capacitance and M1's current low at 2 uA of bias. At 100 mV the drain end nears pinch-off, and the mirror ratio at P1 falls 3.9 % below VC2/VC1 at tt once the pin and offset terms are divided out (model bench). With the VC1 pin's 5.0 uA across the control source's 100 Ohm (-4.8 %), S1's offset (+1.1 %), the VC2 side (+0.7 %), the loop error (-2.1 %) and the conveyor, that makes the -8.7 % gain error at P1 (gain bench and model bench, tt, terms at P1 above). The model carries this compression, which the original ratio law (equation 3.4) leaves out |
+| currents | IB = 10 uA, about 300 uA from the supply at maximum gain (section 5.3), no photodiode capacitance at the input | 2 uA bias, IG and I4 1.5 uA each, 50.7 uA at maximum gain (supply bench, tt, extracted core), with a 2 pF photodiode | the sensor's current budget of 60 uA. The bandwidth falls from the original's 129 MHz to 1.21 MHz (ss_hot) to 2.29 MHz (ff_cold) at +20 dB (bandwidth bench, extracted core), set by the core loop with the photodiode on S1, the conveyor's mirror and the TIA (model) |
+| replica ratio | replica mirror at 1:0.25 and a 1:2 conveyor mirror, so half of the amplified DC current stays in the output stage, k = 0.5 (section 3, figure 3.3, equations 3.5 and 3.6) | bias replica at a quarter of M1, mirrored four times into S1, and cancellation replica at a sixteenth of M2, mirrored sixteen times into X, which leaves a fixed floor Imin = 5 uA in M27 | at ratio 10 half of M2's 30 uA would take 15 uA through M27 and 0.75 V across Rf. A fixed floor keeps M27's rest current and OUT's level the same at every gain. The cost is an open-loop cancellation whose mismatch moves M27's rest current (rows M27 current and THD in every mismatch sample) |
+| triode headroom | M1 and M2 of 60/0.35 in the ohmic region, taken as identical (section 3, equations 3.1 to 3.4; table 5.1) | M1 and M2 of two 1.4/1 fingers at about 0.23 V of overdrive and VDS up to 100 mV | the small devices keep S1's capacitance and M1's current low at 2 uA of bias. At 100 mV the drain end nears pinch-off, and the triode compression takes 4.16 % off the mirror ratio at P1 at tt once the pin and offset terms are divided out (model bench). With the VC1 pin's 1.43 uA across the control source's 100 Ohm (-1.41 %), S1's offset (-0.11 %), the VC2 side (+0.58 %), the core loop error (-2.04 %) and the conveyor, that makes the -6.96 % gain error at P1 (gain bench and model bench, tt, terms at P1 above). The model carries this compression, which the original ratio law (equation 3.4) leaves out |
 
 ## Open items
 
