@@ -14,6 +14,11 @@ VAMB amb 0 pwl(0 0 10u {vdd} 2.5m {vdd} 2.501m 0 3.5m 0 3.501m {vdd})
 Xdut vdd 0 ibias in vc1 vc2 out amb rhimir
 COUT out 0 2p
 
+* The time step collapsed where the servo's inverter switches as AMB falls, at
+* ss_cold, ss_hot and ff_cold, with the default charge tolerance of 10 fC, more
+* than the servo's small nodes hold.
+.option chgtol=1e-16
+
 .control
 set num_threads=1
 * supply ramp from zero

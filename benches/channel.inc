@@ -4,8 +4,10 @@
 * bias current drawn out of IBIAS
 * The reference is a sink that cannot pull the pin below VSS, as an ideal
 * source would at power-up. It takes exactly ibias_ua at the operating point.
+* Below 0 V it goes on linearly, so that Newton's trial steps to negative
+* voltages meet no exponential.
 .param ibias_ua=2
-BIBIAS ibias 0 i={ibias_ua*1e-6}*(1-exp(-v(ibias)/30m))
+BIBIAS ibias 0 i=v(ibias) > 0 ? {ibias_ua*1e-6}*(1-exp(-v(ibias)/30m)) : {ibias_ua*1e-6}*v(ibias)/30m
 RBIAS ibias 0 100meg
 CBIAS ibias 0 1p
 

@@ -79,7 +79,7 @@ The transimpedance from IN to OUT is this gain times Rf, 456 kOhm at +20 dB and 
 
 ## Electrical characteristics
 
-Worst means the worst of the five corners, with the ambient light mode off, from the sign-off run that CI makes (`signoff run signoff/rhimir.toml` on a clean clone at the commit that cut the servo's input pair to 2u/1u) or, where the row gives a figure at tt, from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, with the same decks, netlists and seeds (extracted core). Adding the servo moved the figures with the mode off by a few percent: the gain error at ff_hot_low from 9.6 % to 9.87 %, the bandwidth at ss_hot from 1.23 MHz to 1.21 MHz, the core loop margin at ff_cold from 47.6 deg to 47.5 deg. The in-brackets figures at tt are from the runs before the servo was added. The rows from the gain error in every mismatch sample down are the project's own, and the rows above them are the specification's.
+Worst means the worst of the five corners, with the ambient light mode off, from the sign-off run that CI makes (`signoff run signoff/rhimir.toml` on a clean clone at the commit that cut the servo's input pair to 2u/1u) or, where the row gives a figure at tt, from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, with the same decks, netlists and seeds (extracted core). Adding the servo moved the figures with the mode off by a few percent: the gain error at ff_hot_low from 9.6 % to 9.87 %, the bandwidth at ss_hot from 1.23 MHz to 1.21 MHz, the core loop margin at ff_cold from 47.6 deg to 47.5 deg. The in-brackets figures at tt are from the runs before the servo was added, except in the start-up and noise rows, which come from the runs after the gate filter of the IG and I4 sources was shortened. The rows from the gain error in every mismatch sample down are the project's own, and the rows above them are the specification's.
 
 | characteristic | condition | limit | worst | where | source and run |
 |---|---|---|---|---|---|
