@@ -21,11 +21,11 @@ The two triode devices M1 and M2 share one gate G. A flipped voltage follower (M
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml` that CI makes, run on a clean clone at the commit that cut the servo's input pair to 2u/1u, or from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, which runs the same decks on the same netlists with the same seeds as the sign-off run `signoff run signoff/rhimir.toml` that CI makes, with the extracted rhimir_core in the channel and the other six leaf cells as transistor schematics with estimated wire loads. The start-up and noise figures come from such runs after the gate filter of the IG and I4 sources was shortened. Worst means the worst of the five corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot_low (ff, 1.14 V, 85 C), with the matching resistor and capacitor corners. The model row compares the Python model with the same transistors. The full table, with each corner, the characterisation runs, the model's records and the changes from the original design, is in the datasheet, doc/datasheet.md.
+Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml` that CI makes, run on a clean clone at the commit that continued the bias sink linearly below 0 V, or from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, which runs the same decks on the same netlists with the same seeds as the sign-off run `signoff run signoff/rhimir.toml` that CI makes, with the extracted rhimir_core in the channel and the other six leaf cells as transistor schematics with estimated wire loads. Worst means the worst of the five corners tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot_low (ff, 1.14 V, 85 C), with the matching resistor and capacitor corners. The model row compares the Python model with the same transistors. The full table, with each corner, the characterisation runs, the model's records and the changes from the original design, is in the datasheet, doc/datasheet.md.
 
 | row | limit | worst (extracted core) | where |
 |---|---|---|---|
-| gain within VC2/VC1, ratios 0.3 to 10 | at most 20 % | 9.87 % | ff_hot_low |
+| gain within VC2/VC1, ratios 0.3 to 10 | at most 20 % | 9.81 % | ff_hot_low |
 | bandwidth at +20 dB with 2 pF | at least 1 MHz | 1.21 MHz | ss_hot |
 | THD, 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.30 % | ff_cold |
 | TIA phase margin | at least 55 deg | 65.1 deg | ff_hot_low |
@@ -37,15 +37,15 @@ Every figure below comes from the sign-off run `signoff run signoff/rhimir.toml`
 | model against transistors, gain at five ratios | at most 0.5 dB | 0.0122 dB | ff_cold |
 | stretch: gain at ratio 0.1 | at most 20 % | 15.3 % | ff_cold |
 | stretch: input noise, 1 kHz to 1 MHz | at most 3 nA | 9.60 nA (missed, out of reach) | ff_cold |
-| gain law in every one of 30 mismatch samples | at most 20 % | 18.0 % | ff_hot_low |
+| gain law in every one of 30 mismatch samples | at most 20 % | 17.9 % | ff_hot_low |
 | X offset sigma at (10, 10) mV, 30 samples | at most 0.35 mV | 0.322 mV (0.316 mV at tt) | ff_hot_low |
-| S1 against the VC1 pin, P1 to P7 | at most 0.25 mV | 0.412 mV (missed, out of reach; 0.095 mV at the other corners) | ff_hot_low |
-| current out of the VC1 pin, P1 to P7 | at most 2 uA | 1.47 uA | ff_hot_low |
+| S1 against the VC1 pin, P1 to P7 | at most 0.25 mV | 0.405 mV (missed, out of reach; 0.096 mV at the other corners) | ff_hot_low |
+| current out of the VC1 pin, P1 to P7 | at most 2 uA | 1.48 uA | ff_hot_low |
 | core loop DC gain, least over P1 to P7 | at least 40 dB | 29.9 dB (missed, out of reach) | ss_hot |
 | M27 current in every mismatch sample | at least 2.5 uA | 2.85 uA | tt only |
 | THD in every mismatch sample | at most 1 % | 0.335 % | tt only |
-| stretch: gain within 10 % of VC2/VC1 | at most 10 % | 9.87 % | ff_hot_low |
-| settling 5 us after a 1 us step of VC1 or VC2, both ways | at most 2 % | 1.37 % | ff_hot_low |
+| stretch: gain within 10 % of VC2/VC1 | at most 10 % | 9.81 % | ff_hot_low |
+| settling 5 us after a 1 us step of VC1 or VC2, both ways | at most 2 % | 1.39 % | ff_hot_low |
 | X against the VC2 pin at P3, no mismatch | within 0.5 mV | 0.148 mV | ss_cold |
 | bandwidth margin at +20 dB | at least 1.2 MHz | 1.21 MHz | ss_hot |
 | supply margin at maximum gain | at most 48 uA | 50.7 uA (missed, out of reach) | tt only |
@@ -60,14 +60,14 @@ The ambient light mode's rows, with AMB at VDD (benches ambient_*, same runs):
 | OUT's rest at 20 uA against no light, P1 and P3 | within 50 mV | 24.9 mV | ff_hot_low |
 | THD, 0.2 uA at 10 kHz on 10 uA, +20 dB | at most 1 % | 1.16 % (missed, out of reach) | ff_hot_low |
 | 100 Hz against 10 kHz on 10 uA, P1 and P6 | at most -20 dB | -10.7 dB at P6 (missed, out of reach; -21.0 dB at P1) | ss_cold |
-| 10 kHz gain, mode on against off, no light | within 1 % | 2.79 % (missed, out of reach) | ff_hot_low |
+| 10 kHz gain, mode on against off, no light | within 1 % | 2.80 % (missed, out of reach) | ff_hot_low |
 | settling after 0 to 10 uA | at most 2 ms | 1.20 ms | ss_cold |
-| S1 and X held after steps to 10 uA and 20 uA | within 5 mV | 0.37 mV | ff_hot_low |
+| S1 and X held after steps to 10 uA and 20 uA | within 5 mV | 0.36 mV | ff_hot_low |
 | S1 and X held under 10 uA after start-up and AMB off and on | within 5 mV | 0.36 mV | ff_hot_low |
 | supply current at maximum gain, no light | at most 60 uA | 47.2 uA | tt only |
 | stretch: bandwidth at +20 dB on 10 uA | at least 1 MHz | 0.29 MHz (missed) | ss_hot |
 | stretch: input noise on 10 uA | at most 12 nA | 42.3 nA (missed) | ss_hot |
-| model against transistors, servo corner at P1 and P6 with 10 uA | at most 10 % | 4.65 % | ff_hot_low |
+| model against transistors, servo corner at P1 and P6 with 10 uA | at most 10 % | 4.62 % | ff_hot_low |
 
 The rows from the gain law in every mismatch sample down are the project's own. The mismatch rows of the gain law and the X offset run at tt and ff_hot_low, the other mismatch rows at tt only. The drawn core has its own sign-off, `signoff run signoff/rhimir_core.toml`: zero DRC errors, an LVS match, and the gain law with the extracted core in the channel at the four locked corners. Both configurations carry planted faults, patches in tests/faults that a copy of the project is built with: a Via1 left out of the core's layout (caught by LVS), the conveyor's output mirror doubled (caught by the gain law, and the gain that the model prints doubles with it), the OTA's Miller capacitor at a quarter of its area (caught by the TIA phase margin) and the servo integrator's inputs swapped (caught by the ambient rest row, where no held operating point is found). The open items, with their reasons, are listed in signoff/pending, and CI prints that list on every run.
 
@@ -75,15 +75,15 @@ The gain error is largest at P1 (10, 100) mV. Its terms there, from the gain ben
 
 | term at P1 | tt | ff_hot_low |
 |---|---|---|
-| VC1 pin current across the 100 Ohm source (1.43 uA, 1.47 uA) | -1.41 % | -1.45 % |
-| S1 against the VC1 pin (+0.01 mV, +0.42 mV) | -0.11 % | -3.95 % |
-| VC2 pin current and X against the VC2 pin (6.40 uA and -0.06 mV, 7.70 uA and +0.07 mV) | +0.58 % | +0.84 % |
-| triode compression at VDS2 = 100 mV (rest of the model's mirror ratio) | -4.16 % | -2.54 % |
-| core loop error (model's loop share) | -2.04 % | -2.92 % |
-| conveyor (model's conveyor gain) | -0.00 % | +0.07 % |
-| gain error, gain bench | -6.96 % | -9.60 % |
+| VC1 pin current across the 100 Ohm source (1.43 uA, 1.48 uA) | -1.41 % | -1.46 % |
+| S1 against the VC1 pin (+0.01 mV, +0.40 mV) | -0.12 % | -3.83 % |
+| VC2 pin current and X against the VC2 pin (6.38 uA and -0.06 mV, 7.26 uA and +0.07 mV) | +0.58 % | +0.80 % |
+| triode compression at VDS2 = 100 mV (rest of the model's mirror ratio) | -4.18 % | -2.76 % |
+| core loop error (model's loop share) | -2.04 % | -2.96 % |
+| conveyor (model's conveyor gain) | -0.00 % | +0.04 % |
+| gain error, gain bench | -6.99 % | -9.81 % |
 
-The terms multiply, and their product differs from the bench by the model's 0.0045 dB.
+The terms multiply, and their product differs from the bench by the model's 0.0048 dB.
 
 ![rhimir_core layout](doc/rhimir_core_layout.png)
 

@@ -62,28 +62,28 @@ The drawn core is 90.80 um by 55.85 um. M3 and M4 share a row of six 12 um finge
 
 ## Normal operation
 
-You set the gain with VC2/VC1. The table gives the current gain at the plan's control points, from the gain bench, `signoff sim signoff/rhimir.toml gain --corner C` at each corner (extracted core, the sign-off run's deck), as the current into the TIA per ampere of photocurrent at 10 kHz. Its error against VC2/VC1 is largest at the ends of the range, where the device at 100 mV has a transconductance below beta VDS as its drain end nears pinch-off, and where the loop error and S1's offset weigh most, at VC1 = 10 mV (see the model below). Drive the control pins from sources of low resistance: VC1 carries 1.38 uA to 1.47 uA, M4's current IG (the bias replica's return is sunk at the pin by a copy of its triode pair), so 100 Ohm moves S1 by about 0.15 mV, 1.5 % of the gain at VC1 = 10 mV. VC2 carries M28's current, 2.4 uA to 9.2 uA over the points and corners (gain bench).
+You set the gain with VC2/VC1. The table gives the current gain at the plan's control points, from the gain bench, `signoff sim signoff/rhimir.toml gain --corner C` at each corner (extracted core, the sign-off run's deck), as the current into the TIA per ampere of photocurrent at 10 kHz. Its error against VC2/VC1 is largest at the ends of the range, where the device at 100 mV has a transconductance below beta VDS as its drain end nears pinch-off, and where the loop error and S1's offset weigh most, at VC1 = 10 mV (see the model below). Drive the control pins from sources of low resistance: VC1 carries 1.38 uA to 1.48 uA at VC1 = 10 mV, M4's current IG (the bias replica's return is sunk at the pin by a copy of its triode pair), so 100 Ohm moves S1 by about 0.15 mV, 1.5 % of the gain at VC1 = 10 mV. VC2 carries M28's current, 2.2 uA to 7.3 uA over the points and corners (gain bench).
 
 | point | VC1 (mV) | VC2 (mV) | VC2/VC1 | tt | ss_cold | ss_hot | ff_cold | ff_hot_low |
 |---|---|---|---|---|---|---|---|---|
-| P1 | 10 | 100 | 10 | 9.304 | 9.168 | 9.298 | 9.167 | 9.040 |
-| P2 | 10 | 30 | 3 | 2.930 | 2.932 | 2.890 | 2.956 | 2.817 |
+| P1 | 10 | 100 | 10 | 9.301 | 9.167 | 9.294 | 9.165 | 9.019 |
+| P2 | 10 | 30 | 3 | 2.929 | 2.932 | 2.889 | 2.955 | 2.815 |
 | P3 | 10 | 10 | 1 | 1.024 | 1.031 | 1.000 | 1.051 | 0.979 |
 | P4 | 33.3 | 10 | 0.3 | 0.318 | 0.319 | 0.312 | 0.325 | 0.316 |
 | P5 | 100 | 30 | 0.3 | 0.317 | 0.320 | 0.312 | 0.324 | 0.316 |
 | P6 | 100 | 100 | 1 | 1.002 | 1.000 | 1.000 | 1.003 | 1.003 |
-| P7 | 30 | 100 | 3.33 | 3.183 | 3.133 | 3.204 | 3.126 | 3.198 |
+| P7 | 30 | 100 | 3.33 | 3.183 | 3.133 | 3.203 | 3.126 | 3.191 |
 | (100, 10) | 100 | 10 | 0.1 | 0.111 | 0.112 | 0.108 | 0.115 | 0.110 |
 
 The transimpedance from IN to OUT is this gain times Rf, 456 kOhm at +20 dB and tt (response bench, make plots).
 
 ## Electrical characteristics
 
-Worst means the worst of the five corners, with the ambient light mode off, from the sign-off run that CI makes (`signoff run signoff/rhimir.toml` on a clean clone at the commit that cut the servo's input pair to 2u/1u) or, where the row gives a figure at tt, from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, with the same decks, netlists and seeds (extracted core). Adding the servo moved the figures with the mode off by a few percent: the gain error at ff_hot_low from 9.6 % to 9.87 %, the bandwidth at ss_hot from 1.23 MHz to 1.21 MHz, the core loop margin at ff_cold from 47.6 deg to 47.5 deg. The in-brackets figures at tt are from the runs before the servo was added, except in the start-up and noise rows, which come from the runs after the gate filter of the IG and I4 sources was shortened. The rows from the gain error in every mismatch sample down are the project's own, and the rows above them are the specification's.
+Worst means the worst of the five corners, with the ambient light mode off, from the sign-off run that CI makes (`signoff run signoff/rhimir.toml` on a clean clone at the commit that continued the bias sink linearly below 0 V) or, where the row gives a figure at tt, from `signoff sim signoff/rhimir.toml BENCH --corner C`, one bench and one corner at a time, with the same decks, netlists and seeds (extracted core). The rows from the gain error in every mismatch sample down are the project's own, and the rows above them are the specification's.
 
 | characteristic | condition | limit | worst | where | source and run |
 |---|---|---|---|---|---|
-| gain error against VC2/VC1 | ratios 0.3 to 10, P1 to P7 | at most 20 % | 9.87 % (7.0 % at tt, 8.3 % at the locked corners) | ff_hot_low | extracted core, gain bench |
+| gain error against VC2/VC1 | ratios 0.3 to 10, P1 to P7 | at most 20 % | 9.81 % (7.0 % at tt, 8.3 % at the locked corners) | ff_hot_low | extracted core, gain bench |
 | -3 dB bandwidth | +20 dB, 2 pF photodiode | at least 1 MHz | 1.21 MHz (1.63 MHz at tt, 2.29 MHz at ff_cold) | ss_hot | extracted core, bandwidth bench |
 | THD | 0.2 uA at 10 kHz, +20 dB | at most 1 % | 0.30 % (0.25 % at tt) | ff_cold | extracted core, thd bench |
 | TIA phase margin | P1 to P7 | at least 55 deg | 65.1 deg | ff_hot_low | extracted core, stability bench |
@@ -91,24 +91,24 @@ Worst means the worst of the five corners, with the ambient light mode off, from
 | supply current | maximum gain, tt | at most 60 uA | 50.7 uA | tt | extracted core, supply bench |
 | gain spread at ratio 10 | 30 mismatch samples, tt | sigma/mean at most 0.05 | 0.0447 | tt | extracted core, gain10 bench |
 | tracking across a control step | transient | at most 20 % | 10.0 % (7.1 % at tt), recovery 1.07 us to 2.34 us before the servo was added | ff_hot_low | extracted core, function bench |
-| start-up from a supply ramp | 0 V to VDD in 10 us, from the end of the ramp until OUT stays within 5 mV of its operating point | at most 50 us | 41.7 us (28.3 us at tt) | ss_hot | extracted core, startup bench after the gate filter change |
+| start-up from a supply ramp | 0 V to VDD in 10 us, from the end of the ramp until OUT stays within 5 mV of its operating point | at most 50 us | 41.7 us (28.3 us at tt) | ss_hot | extracted core, startup bench |
 | model against transistors | gain at five ratios | at most 0.5 dB | 0.0122 dB | ff_cold | model and extracted core, model bench |
 | gain error at ratio 0.1 (stretch) | (100, 10) mV | at most 20 % | 15.3 % | ff_cold | extracted core, gain bench |
-| input noise, 1 kHz to 1 MHz (stretch) | +20 dB | at most 3 nA | 9.60 nA, missed (9.19 nA at tt) | ff_cold | extracted core, noise bench after the gate filter change |
-| gain error in every mismatch sample | P1 to P7, 30 samples, tt and ff_hot_low | at most 20 % | 18.0 % | ff_hot_low sample 28 | extracted core, gain bench |
+| input noise, 1 kHz to 1 MHz (stretch) | +20 dB | at most 3 nA | 9.60 nA, missed (9.19 nA at tt) | ff_cold | extracted core, noise bench |
+| gain error in every mismatch sample | P1 to P7, 30 samples, tt and ff_hot_low | at most 20 % | 17.9 % | ff_hot_low sample 28 | extracted core, gain bench |
 | X offset sigma | P3 (10, 10) mV, 30 samples, tt and ff_hot_low | at most 0.35 mV | 0.322 mV (0.316 mV at tt) | ff_hot_low | extracted core, gain bench |
-| S1 against the VC1 pin | P1 to P7 | at most 0.25 mV | 0.412 mV, missed (at most 0.095 mV at the other corners) | ff_hot_low, VC1 = 10 mV | extracted core, gain bench |
-| current out of the VC1 pin | P1 to P7 | at most 2 uA | 1.47 uA | ff_hot_low | extracted core, gain bench |
-| core loop DC gain | least over P1 to P7 | at least 40 dB | 29.9 dB, missed (33.7 dB at tt) | ss_hot | extracted core, stability bench |
+| S1 against the VC1 pin | P1 to P7 | at most 0.25 mV | 0.405 mV, missed (at most 0.096 mV at the other corners) | ff_hot_low, VC1 = 10 mV | extracted core, gain bench |
+| current out of the VC1 pin | P1 to P7 | at most 2 uA | 1.48 uA | ff_hot_low | extracted core, gain bench |
+| core loop DC gain | least over P1 to P7 | at least 40 dB | 29.9 dB, missed (33.6 dB at tt) | ss_hot | extracted core, stability bench |
 | M27 current in every mismatch sample | ratio 10, 30 samples, tt | at least 2.5 uA | 2.85 uA | tt sample 3 | extracted core, gain10 bench |
 | THD in every mismatch sample | +20 dB, 30 samples, tt | at most 1 % | 0.335 % | tt sample 11 | extracted core, thd bench |
-| gain error within 10 % (stretch) | ratios 0.3 to 10, P1 to P7 | at most 10 % | 9.87 % | ff_hot_low | extracted core, gain bench |
-| settling after a control step | 1 us step of VC1 or VC2, both ways, read 5 us after the edge | at most 2 % of the new pin value | 1.37 % (0.46 % at tt), 1 % reached within 9 us | ff_hot_low | extracted core, control_step bench |
+| gain error within 10 % (stretch) | ratios 0.3 to 10, P1 to P7 | at most 10 % | 9.81 % | ff_hot_low | extracted core, gain bench |
+| settling after a control step | 1 us step of VC1 or VC2, both ways, read 5 us after the edge | at most 2 % of the new pin value | 1.39 % (0.44 % at tt), 1 % reached within 9 us | ff_hot_low | extracted core, control_step bench |
 | X against the VC2 pin | P3 (10, 10) mV, no mismatch | within 0.5 mV | 0.148 mV | ss_cold | extracted core, gain bench |
 | bandwidth margin | +20 dB | at least 1.2 MHz | 1.21 MHz | ss_hot | extracted core, bandwidth bench |
 | supply margin | maximum gain, tt | at most 48 uA | 50.7 uA, missed | tt | extracted core, supply bench |
 | model off its block runs | gain at (25, 85), (60, 12), (12, 45), (85, 30) mV | at most 0.5 dB | 0.0115 dB | ff_cold | model and extracted core, model bench |
-| start-up at ss and -40 C | 0 V to 1.14 V and to 1.32 V in 10 us, measured as the start-up row above | at most 50 us | 26.6 us (25.7 us at 1.32 V) | ss_cold, 1.14 V | extracted core, startup bench after the gate filter change |
+| start-up at ss and -40 C | 0 V to 1.14 V and to 1.32 V in 10 us, measured as the start-up row above | at most 50 us | 26.6 us (25.7 us at 1.32 V) | ss_cold, 1.14 V | extracted core, startup bench |
 
 ### Gain error at P1
 
@@ -116,15 +116,15 @@ P1 (10, 100) mV carries the largest gain error. Its terms, from the gain bench's
 
 | term at P1 | tt | ff_hot_low |
 |---|---|---|
-| VC1 pin current across the 100 Ohm source (1.43 uA, 1.47 uA) | -1.41 % | -1.45 % |
-| S1 against the VC1 pin (+0.01 mV, +0.42 mV) | -0.11 % | -3.95 % |
-| VC2 pin current and X against the VC2 pin (6.40 uA and -0.06 mV, 7.70 uA and +0.07 mV) | +0.58 % | +0.84 % |
-| triode compression at VDS2 = 100 mV (rest of the model's mirror ratio) | -4.16 % | -2.54 % |
-| core loop error (model's loop share) | -2.04 % | -2.92 % |
-| conveyor (model's conveyor gain) | -0.00 % | +0.07 % |
-| gain error, gain bench | -6.96 % | -9.60 % |
+| VC1 pin current across the 100 Ohm source (1.43 uA, 1.48 uA) | -1.41 % | -1.46 % |
+| S1 against the VC1 pin (+0.01 mV, +0.40 mV) | -0.12 % | -3.83 % |
+| VC2 pin current and X against the VC2 pin (6.38 uA and -0.06 mV, 7.26 uA and +0.07 mV) | +0.58 % | +0.80 % |
+| triode compression at VDS2 = 100 mV (rest of the model's mirror ratio) | -4.18 % | -2.76 % |
+| core loop error (model's loop share) | -2.04 % | -2.96 % |
+| conveyor (model's conveyor gain) | -0.00 % | +0.04 % |
+| gain error, gain bench | -6.99 % | -9.81 % |
 
-The terms multiply, and their product differs from the gain bench by the model's 0.0045 dB. The VC1 pin term is the one that moves with your source: with a 10 Ohm source it falls to about 0.5 %.
+The terms multiply, and their product differs from the gain bench by the model's 0.0048 dB. The VC1 pin term is the one that moves with your source: with a 10 Ohm source it falls to about 0.5 %.
 
 ## Curves
 
@@ -237,7 +237,7 @@ model/ is a Python model (numpy, scipy) of the channel. It reads like its equati
 
 The parameters come from three short block runs under benches/model that the model bench makes at the same corner, on the corner's models and cells: the triode pair alone (benches/model/triode.sp, gm and current against VG and VDS), the core loop with a test current into S1 (benches/model/core_loop.sp, G's operating point, S1's offset and the gate's response at seven values of VC1), and the conveyor with a test current into X (benches/model/conveyor.sp, X's offset, its impedance, M27's share, the mirror's gain and the TIA's transimpedance). No block run drives the photodiode input. The bench then runs the whole channel's gain at P1, P2, P3, P4 and (100, 10) mV on transistors and prints model.gain_error_max_db.
 
-For the ambient light mode the bench also runs rhimir_ambient alone (benches/model/ambient.sp, with S1 held at VC1 and G set so that MA sinks the ambient current, at VC1 = 10 mV and 100 mV and 2 uA to 20 uA), predicts the servo's corner with 10 uA at P1 and P6, and compares it with the -3 dB point of the whole channel with AMB at VDD (benches/model/servo_corner.sp). It prints model.servo_corner_error_pct, judged by the project's row model_servo_corner at most 10 %: 0.43 % to 4.65 % over the five corners, worst at ff_hot_low, in the sign-off run. While the model was built, the bench read 0.97 % at tt (1708 Hz against 1725 Hz at P1, 534 Hz against 538 Hz at P6) and 4.56 % at ff_hot_low (2394 Hz against 2508 Hz at P1), with the servo's input pair at 8u/2u. The model also gives the noise that the mode adds at tt with 10 uA: 10.7 pA/rtHz from MA and VA at P1 and 26.6 pA/rtHz at P6, and a rise of the IG, M3 and M4 noise by 4.94 at P1 and 1.17 at P6. At P6 most of the added noise is VA's 116 nV/rtHz passed on by MA's transconductance (design notes, model of the ambient light servo).
+For the ambient light mode the bench also runs rhimir_ambient alone (benches/model/ambient.sp, with S1 held at VC1 and G set so that MA sinks the ambient current, at VC1 = 10 mV and 100 mV and 2 uA to 20 uA), predicts the servo's corner with 10 uA at P1 and P6, and compares it with the -3 dB point of the whole channel with AMB at VDD (benches/model/servo_corner.sp). It prints model.servo_corner_error_pct, judged by the project's row model_servo_corner at most 10 %: 0.44 % to 4.62 % over the five corners, worst at ff_hot_low, in the sign-off run. While the model was built, the bench read 0.97 % at tt (1708 Hz against 1725 Hz at P1, 534 Hz against 538 Hz at P6) and 4.56 % at ff_hot_low (2394 Hz against 2508 Hz at P1), with the servo's input pair at 8u/2u. The model also gives the noise that the mode adds at tt with 10 uA: 10.7 pA/rtHz from MA and VA at P1 and 26.6 pA/rtHz at P6, and a rise of the IG, M3 and M4 noise by 4.94 at P1 and 1.17 at P6. At P6 most of the added noise is VA's 116 nV/rtHz passed on by MA's transconductance (design notes, model of the ambient light servo).
 
 ### Agreement with the transistors
 
@@ -245,11 +245,11 @@ The model bench's figure is the largest difference between the model's gain and 
 
 | corner | model against transistors at the five block-run points (limit 0.5 dB) | at the four points off the block runs (limit 0.5 dB) |
 |---|---|---|
-| tt | 0.0045 dB | 0.0065 dB |
-| ss_cold | 0.0070 dB | 0.0063 dB |
+| tt | 0.0048 dB | 0.0065 dB |
+| ss_cold | 0.0070 dB | 0.0064 dB |
 | ss_hot | 0.0022 dB | 0.0037 dB |
 | ff_cold | 0.0122 dB | 0.0115 dB |
-| ff_hot_low | 0.0024 dB | 0.0043 dB |
+| ff_hot_low | 0.0026 dB | 0.0045 dB |
 
 ### Fine control grid
 
@@ -309,9 +309,9 @@ Each figure is the worst over the five corners in the sign-off run that CI makes
 | OUT's rest at 20 uA against no light, P1 and P3, S1 and X held | within 50 mV | 24.9 mV | ff_hot_low | ambient_gain |
 | THD, 0.2 uA at 10 kHz on 10 uA, +20 dB | at most 1 % | 1.16 % (missed; 0.31 % to 0.39 % at the other corners) | ff_hot_low | ambient_thd |
 | 100 Hz against 10 kHz on 10 uA, P1 and P6 | at most -20 dB | -10.7 dB at P6 (missed; -19.6 dB at best, ff_hot_low); at P1 -21.0 dB to -27.9 dB | ss_cold | ambient_response |
-| 10 kHz gain, mode on against off, no light, P1 and P6 | within 1 % | 2.79 % (missed; 0.52 % to 0.94 % at the other corners) | ff_hot_low, P1 | ambient_response |
+| 10 kHz gain, mode on against off, no light, P1 and P6 | within 1 % | 2.80 % (missed; 0.52 % to 0.94 % at the other corners) | ff_hot_low, P1 | ambient_response |
 | OUT within 5 mV of its final level after 0 to 10 uA, P1 | at most 2 ms | 1.20 ms (0.52 ms to 1.20 ms) | ss_cold | ambient_step |
-| S1 and X held 3 ms after 0 to 10 uA and 0 to 20 uA, P1 | within 5 mV | 0.37 mV | ff_hot_low | ambient_step |
+| S1 and X held 3 ms after 0 to 10 uA and 0 to 20 uA, P1 | within 5 mV | 0.36 mV | ff_hot_low | ambient_step |
 | S1 and X held under 10 uA after a supply ramp and after AMB off and on, P1 | within 5 mV | 0.36 mV | ff_hot_low | ambient_switch |
 | supply current at maximum gain, no light | at most 60 uA | 47.2 uA | tt only | ambient_supply |
 | stretch: bandwidth at +20 dB on 10 uA, against 30 kHz | at least 1 MHz | 0.29 MHz (missed; 0.29 MHz to 0.89 MHz) | ss_hot | ambient_response |
@@ -349,7 +349,7 @@ rhimir takes its technique from "Voltage-controlled current amplifier based on a
 | supply | 1.3 V (section 5.1) | 1.2 V, 1.14 V to 1.32 V | the kit's sg13_lv devices and the sensor's supply. At 1.14 V the stack under G (M1 at up to 100 mV, M3 and one cascode M3c) has no room for the second cascode of the wide-swing mirrors, so M3 has one cascode and M4's drain is lifted by a level shift (design notes, core bias) |
 | currents | IB = 10 uA, about 300 uA from the supply at maximum gain (section 5.3), no photodiode capacitance at the input | 2 uA bias, IG and I4 1.5 uA each, 50.7 uA at maximum gain (supply bench, tt, extracted core), with a 2 pF photodiode | the sensor's current budget of 60 uA. The bandwidth falls from the original's 129 MHz to 1.21 MHz (ss_hot) to 2.29 MHz (ff_cold) at +20 dB (bandwidth bench, extracted core), set by the core loop with the photodiode on S1, the conveyor's mirror and the TIA (model) |
 | replica ratio | replica mirror at 1:0.25 and a 1:2 conveyor mirror, so half of the amplified DC current stays in the output stage, k = 0.5 (section 3, figure 3.3, equations 3.5 and 3.6) | bias replica at a quarter of M1, mirrored four times into S1, and cancellation replica at a sixteenth of M2, mirrored sixteen times into X, which leaves a fixed floor Imin = 5 uA in M27 | at ratio 10 half of M2's 30 uA would take 15 uA through M27 and 0.75 V across Rf. A fixed floor keeps M27's rest current and OUT's level the same at every gain. The cost is an open-loop cancellation whose mismatch moves M27's rest current (rows M27 current and THD in every mismatch sample) |
-| triode headroom | M1 and M2 of 60/0.35 in the ohmic region, taken as identical (section 3, equations 3.1 to 3.4; table 5.1) | M1 and M2 of two 1.4/1 fingers at about 0.23 V of overdrive and VDS up to 100 mV | the small devices keep S1's capacitance and M1's current low at 2 uA of bias. At 100 mV the drain end nears pinch-off, and the triode compression takes 4.16 % off the mirror ratio at P1 at tt once the pin and offset terms are divided out (model bench). With the VC1 pin's 1.43 uA across the control source's 100 Ohm (-1.41 %), S1's offset (-0.11 %), the VC2 side (+0.58 %), the core loop error (-2.04 %) and the conveyor, that makes the -6.96 % gain error at P1 (gain bench and model bench, tt, terms at P1 above). The model carries this compression, which the original ratio law (equation 3.4) leaves out |
+| triode headroom | M1 and M2 of 60/0.35 in the ohmic region, taken as identical (section 3, equations 3.1 to 3.4; table 5.1) | M1 and M2 of two 1.4/1 fingers at about 0.23 V of overdrive and VDS up to 100 mV | the small devices keep S1's capacitance and M1's current low at 2 uA of bias. At 100 mV the drain end nears pinch-off, and the triode compression takes 4.18 % off the mirror ratio at P1 at tt once the pin and offset terms are divided out (model bench). With the VC1 pin's 1.43 uA across the control source's 100 Ohm (-1.41 %), S1's offset (-0.12 %), the VC2 side (+0.58 %), the core loop error (-2.04 %) and the conveyor, that makes the -6.99 % gain error at P1 (gain bench and model bench, tt, terms at P1 above). The model carries this compression, which the original ratio law (equation 3.4) leaves out |
 
 ## Open items
 
@@ -357,10 +357,10 @@ The open items stand in signoff/pending, which CI prints on every run. As they s
 
 | item | figure | status |
 |---|---|---|
-| core loop DC gain, at least 40 dB (project's row) | 29.9 dB at ss_hot, 30.4 dB at ff_hot_low, 38.7 dB at ff_cold (stability bench, extracted core) | out of reach after three recorded attempts (doc/records): with one cascode under 1.14 V the resistance at G is set by M3 and M3c |
-| S1 within 0.25 mV of the VC1 pin (project's row) | 0.418 mV at ff_hot_low with VC1 = 10 mV, at most 0.095 mV at the other corners (gain bench, extracted core) | out of reach after three recorded attempts (doc/records): the level shift sink at VB1, about 45 mV there, takes less than its copy adds at N4 |
+| core loop DC gain, at least 40 dB (project's row) | 29.9 dB at ss_hot, 30.3 dB at ff_hot_low, 38.6 dB at ff_cold (stability bench, extracted core) | out of reach after three recorded attempts (doc/records): with one cascode under 1.14 V the resistance at G is set by M3 and M3c |
+| S1 within 0.25 mV of the VC1 pin (project's row) | 0.405 mV at ff_hot_low with VC1 = 10 mV, at most 0.096 mV at the other corners (gain bench, extracted core) | out of reach after three recorded attempts (doc/records): the level shift sink at VB1, about 45 mV there, takes less than its copy adds at N4 |
 | supply at most 48 uA (project's row) | 50.7 uA at tt (supply bench, extracted core) | out of reach after three recorded attempts (doc/records): less I1 and I2 costs the core loop margin that the specification sets |
 | saturation margin of 50 mV for every biased device of the six leaves (project's item) | worst MNX2 -90.0 mV, M4k -78.3 mV and MF2S -68.8 mV at ff, 1.14 V, 85 C. The full list is in signoff/pending (`make headroom`, schematic) | open: the sinks at VB1 and VB2 and M4k's drain at the hot fast corner |
 | input noise, at most 3 nA (stretch) | 8.73 nA to 9.60 nA (noise bench, extracted core) | out of reach after three recorded attempts: M1, M3 and M4 alone give about 4.4 nA. It gates nothing |
-| ambient gain law, THD, flicker at P6 and passband (project's rows) | 24.0 %, 1.16 %, -10.7 dB and 2.79 % (section Ambient light mode) | out of reach after three recorded attempts each (doc/records): the conductance of MA at S1 against the core loop's gain |
+| ambient gain law, THD, flicker at P6 and passband (project's rows) | 24.0 %, 1.16 %, -10.7 dB and 2.80 % (section Ambient light mode) | out of reach after three recorded attempts each (doc/records): the conductance of MA at S1 against the core loop's gain |
 | ambient bandwidth and noise (stretch) | 0.29 MHz and 42.3 nA (section Ambient light mode) | missed, as the plan foresees for a sink on a node held at 10 mV. They gate nothing |

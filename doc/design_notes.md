@@ -36,6 +36,8 @@ Each note is a failure met while bringing the channel up, with its cause and its
 
 **Operating points and time steps lost to the bias sink.** With the sink written as 2 uA (1 - exp(-V/30 mV)) for every voltage, the sign-off run lost two figures. At ss_cold the ambient_response bench's operating point at P6 failed source stepping and fell back on ngspice's transient, which left the servo unsettled and read -3.0 dB of flicker against -10.7 dB. Newton's trial steps to negative IBIAS voltages met the exponential there. Fix: below 0 V the sink goes on linearly with the same slope, after which P6 converges and reads -10.7 dB again (start-up unchanged at 62.9 us with the old filter). The ambient_switch bench's time step also collapsed to 2.5e-18 s when AMB fell, at ss_cold, ss_hot and ff_cold, where the servo's inverter switches. The same collapse followed from the ideal source with CBIAS at 1.1 pF or RBIAS at 90 MOhm, so the bench had passed by chance. Fix: that deck sets a charge tolerance of 0.1 fC in place of ngspice's 10 fC, after which all five corners run and read the same held offsets as before (0.02 mV to 0.36 mV, scratch copies of the deck).
 
+With the shorter filter and the sink together, the sign-off run's DC figures moved a little: the gain law at ff_hot_low from 9.87 % to 9.81 %, S1's offset there from 0.412 mV to 0.405 mV, the current out of the VC1 pin from 1.47 uA to 1.48 uA and the control step from 1.37 % to 1.39 %. No run separated the two changes' shares.
+
 ## Transimpedance stage
 
 **DC gain of 52 dB to 58 dB.** NMOS in weak inversion at L of 1 um to 2 um lose output resistance to drain-induced barrier lowering. Fix: the input pair at L = 4 um and the NMOS mirrors at L = 8 um.
