@@ -15,8 +15,8 @@ Xdut vdd 0 ibias in vc1 vc2 out amb rhimir
 COUT out 0 2p
 
 * The time step collapsed where the servo's inverter switches as AMB falls, at
-* ss_cold, ss_hot and ff_cold, with the default charge tolerance of 10 fC, more
-* than the servo's small nodes hold.
+* ss_cold, ss_hot and ff_cold, with ngspice's default charge tolerance of 10 fC.
+* At 0.1 fC every corner runs.
 .option chgtol=1e-16
 
 .control
