@@ -34,7 +34,7 @@ Each note is a failure met while bringing the channel up, with its cause and its
 
 **Start-up of 63 us at ss_cold with a bias reference that cannot pull IBIAS below VSS.** The fixture drew IBIAS with an ideal 2 uA source, which pulled the unpowered pin to -1.2 V during the supply ramp at ss_cold and so charged the IG and I4 gate filter at once. With a sink of 2 uA (1 - exp(-V/30 mV)) above 0 V, which takes exactly 2 uA at the operating point, the start-up read 62.9 us at ss_cold (startup bench, extracted core). Cause: CF and the gates of MG1, M41, MI1 and MI2 tie VBPF to VDD, so VBPF rode up with the supply and was still 178 mV above IBIAS at the end of the ramp. The sources stayed off until RF had discharged it, the conveyors came up about 30 us after the ramp, and OUT followed the filter's tail, whose corner was 9.7 kHz (16 us) at ss_cold (ac run of VBPF against a current into IBIAS). Fix: RF from about 1.1 MOhm to about 150 kOhm (0.5 um by 50 um, no bends), a corner of 114 kHz at tt and 75 kHz at ss_cold. The input noise at tt moved from 9.181 nA to 9.187 nA, and read 9.193 nA with RF shorted, so the long filter had bought almost no noise (noise bench). The start-up reads 28.3 us at tt, 26.6 us at ss_cold (25.7 us at 1.32 V), 41.7 us at ss_hot, 17.1 us at ff_cold and 26.3 us at ff_hot_low (startup bench, extracted core, one corner at a time), 25.7 us to 31.2 us at the crossings and 26.6 us with gmin at 1e-15, every conveyor live. RF at about 580 kOhm read 32.9 us at ss_cold and 46.2 us at ss_hot, and at about 300 kOhm 29.7 us and 44.3 us, because at ss_hot the bias replica's diode node, with about 0.12 uA at VC1 = 10 mV, sets a 7 us tail of its own, and RF shorted read 40.1 us there (scratch copies of the startup deck). A 1 us ramp reads 33.8 us at ss_cold and 49.2 us at ss_hot after the ramp's end (scratch copies), and no row holds it. Every bench now draws IBIAS from that sink, and the no_bias bench turns it off through its parameter ibias_ua.
 
-**Operating points and time steps lost to the bias sink.** With the sink written as 2 uA (1 - exp(-V/30 mV)) for every voltage, the sign-off run lost two figures. At ss_cold the ambient_response bench's operating point at P6 failed source stepping and fell back on ngspice's transient, which left the servo unsettled and read -3.0 dB of flicker against -10.7 dB. Newton's trial steps to negative IBIAS voltages met the exponential there. Fix: below 0 V the sink goes on linearly with the same slope, after which P6 converges and reads -10.7 dB again (start-up unchanged at 62.9 us with the old filter). The ambient_switch bench's time step also collapsed to 2.5e-18 s when AMB fell, at ss_cold, ss_hot and ff_cold, where the servo's inverter switches. The same collapse followed from the ideal source with CBIAS at 1.1 pF or RBIAS at 90 MOhm, so the bench had passed by chance. Fix: that deck sets a charge tolerance of 0.1 fC in place of ngspice's 10 fC, after which all five corners run and read the same held offsets as before (0.02 mV to 0.36 mV, scratch copies of the deck).
+**Operating points and time steps lost to the bias sink.** With the sink written as 2 uA (1 - exp(-V/30 mV)) for every voltage, the sign-off run lost two figures. At ss_cold the ambient_response bench's operating point at P6 failed source stepping and fell back on ngspice's transient, which left the servo unsettled and read -3.0 dB of flicker against -10.7 dB. The likely cause, not seen in a run, is Newton's trial steps to negative IBIAS voltages, where the exponential grows without bound. Fix: below 0 V the sink goes on linearly with the same slope, after which P6 converges and reads -10.7 dB again (start-up unchanged at 62.9 us with the old filter). The ambient_switch bench's time step also collapsed to 2.5e-18 s when AMB fell, at ss_cold, ss_hot and ff_cold, where the servo's inverter switches. The same collapse followed from the ideal source with CBIAS at 1.1 pF or RBIAS at 90 MOhm, so the bench had passed by chance. Fix: that deck sets a charge tolerance of 0.1 fC in place of ngspice's 10 fC, after which all five corners run and read the same held offsets as before (0.02 mV to 0.36 mV, scratch copies of the deck).
 
 With the shorter filter and the sink together, the sign-off run's DC figures moved a little: the gain law at ff_hot_low from 9.87 % to 9.81 %, S1's offset there from 0.412 mV to 0.405 mV, the current out of the VC1 pin from 1.47 uA to 1.48 uA and the control step from 1.37 % to 1.39 %. No run separated the two changes' shares.
 
